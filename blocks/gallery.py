@@ -1,0 +1,89 @@
+"""Gallery cells of the primitives"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from saket.devices import mos
+from saket.primitives.cross_pair import cross_pair
+from saket.primitives.guard_ring import guard_ring
+from saket.route import label
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def top_cell(layout, name, drawn):
+    top = layout.create_cell(name)
+    top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
+    return top
+
+
+def guard_ring_n():
+    layout = new_layout()
+    device = mos(layout, "guard_ring_n_mos", "nmos", 1.0, 0.13, 4)
+    ring = guard_ring(layout, "guard_ring_n_ring", device, "p")
+    top = top_cell(layout, "guard_ring_n", ring)
+    label(top, "Metal2", "d", ring.port("A.d"))
+    label(top, "Metal2", "g", ring.port("A.g"))
+    label(top, "Metal1", "s", ring.port("s"))
+    label(top, "Metal1", "vss", ring.port("ring"))
+    return layout, top
+
+
+def guard_ring_p():
+    layout = new_layout()
+    device = mos(layout, "guard_ring_p_mos", "pmos", 2.0, 0.13, 4)
+    ring = guard_ring(layout, "guard_ring_p_ring", device, "n")
+    top = top_cell(layout, "guard_ring_p", ring)
+    label(top, "Metal2", "d", ring.port("A.d"))
+    label(top, "Metal2", "g", ring.port("A.g"))
+    label(top, "Metal1", "s", ring.port("s"))
+    label(top, "Metal1", "vdd", ring.port("ring"))
+    return layout, top
+
+
+def pair_cell(name, **sizes):
+    layout = new_layout()
+    pair = cross_pair(layout, f"{name}_core", **sizes)
+    top = top_cell(layout, name, pair)
+    for net in ("outp", "outn", "tail", "vdd", "vss"):
+        layer, box = pair.ports[net][0]
+        label(top, layer, net, box)
+    return layout, top
+
+
+def cross_pair_vco():
+    return pair_cell("cross_pair_vco", n_width=40.0, p_width=120.0, length=0.13, n_finger=2.0, p_finger=6.0)
+
+
+def cross_pair_small():
+    return pair_cell("cross_pair_small", n_width=8.0, p_width=24.0, length=0.13, n_finger=1.0, p_finger=3.0)
+
+
+CELLS = {"guard_ring_n": guard_ring_n, "guard_ring_p": guard_ring_p,
+         "cross_pair_vco": cross_pair_vco, "cross_pair_small": cross_pair_small}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the gallery cells as GDS")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        layout, top = CELLS[name]()
+        top.write(str(out / f"{name}.gds"))
+        print(f"wrote {out / name}.gds")
+
+
+if __name__ == "__main__":
+    main()

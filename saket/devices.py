@@ -1,0 +1,257 @@
+"""MOS transistors, taps and contacts"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from saket import tech
+from saket.route import cut, shape, metal_width, metal_space
+from saket.tech import dbu, rule, snap_up
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "sg13_lv_nmos": "sg13_lv_nmos", "sg13_lv_pmos": "sg13_lv_pmos"}
+
+
+@dataclass
+class Drawn:
+    """A drawn cell, its ports (net to metal shapes) and its devices."""
+    cell: db.Cell
+    ports: dict = field(default_factory=dict)
+    devices: list = field(default_factory=list)
+
+    def add_port(self, net, layer, box):
+        self.ports.setdefault(net, []).append((layer, box))
+
+    def port(self, net, layer=None):
+        """The first shape of a net, on a given metal if named."""
+        for name, box in self.ports.get(net, []):
+            if layer in (None, name):
+                return box
+        raise KeyError(f"{self.cell.name} has no port {net}" + (f" on {layer}" if layer else ""))
+
+
+def model_name(kind):
+    try:
+        return MODELS[kind]
+    except KeyError:
+        raise ValueError(f"kind: unknown device {kind!r}, expected nmos or pmos") from None
+
+
+def positive(name, value):
+    if not isinstance(value, (int, float)) or value != value or value <= 0:
+        raise ValueError(f"{name}: must be a positive number, got {value!r}")
+
+
+def at_least(name, value, least, rule_name):
+    if value < least - 1e-9:
+        raise ValueError(f"{name}: {value} um is below {least} um, rule {rule_name}")
+
+
+def contact_column(cell, x, y0, y1, layer="Activ"):
+    """Contacts centred on x filling y0..y1 (dbu) with the kit's enclosure; returns (first, last) contact edges."""
+    size, space = dbu(rule("Cnt.a")), dbu(rule("Cnt.b"))
+    inset = dbu(rule("Cnt.c") if layer == "Activ" else rule("Cnt.d"))
+    room = y1 - y0 - 2 * inset
+    if room < size:
+        raise ValueError(f"contact: {(y1 - y0) / 1000} um leaves no room for a contact")
+    count = (room + space) // (size + space)
+    span = count * size + (count - 1) * space
+    start = y0 + inset + (room - span) // 2
+    start -= start % dbu(tech.GRID)
+    half = size // 2
+    for step in range(count):
+        bottom = start + step * (size + space)
+        shape(cell, "Cont", db.Box(x - half, bottom, x + half, bottom + size))
+    return start, start + span
+
+
+def contact_row(cell, y, x0, x1, layer="Activ"):
+    """Contacts centred on y filling x0..x1 (dbu)."""
+    size, space = dbu(rule("Cnt.a")), dbu(rule("Cnt.b"))
+    inset = dbu(rule("Cnt.c") if layer == "Activ" else rule("Cnt.d"))
+    room = x1 - x0 - 2 * inset
+    if room < size:
+        raise ValueError(f"contact: {(x1 - x0) / 1000} um leaves no room for a contact")
+    count = (room + space) // (size + space)
+    span = count * size + (count - 1) * space
+    start = x0 + inset + (room - span) // 2
+    start -= start % dbu(tech.GRID)
+    half = size // 2
+    for step in range(count):
+        left = start + step * (size + space)
+        shape(cell, "Cont", db.Box(left, y - half, left + size, y + half))
+
+
+def tap(cell, box, kind):
+    """A tap on Activ with a contact row and Metal1: kind p ties the substrate, n an NWell."""
+    if kind not in ("p", "n"):
+        raise ValueError(f"kind: tap kind must be p or n, got {kind!r}")
+    thinnest = dbu(rule("Cnt.a") + 2 * rule("Cnt.c"))
+    if min(box.width(), box.height()) < thinnest:
+        raise ValueError(f"box: a tap must be at least {thinnest / 1000} um wide for its contacts")
+    shape(cell, "Activ", box)
+    shape(cell, "Metal1", box)
+    if kind == "p":
+        shape(cell, "pSD", box.enlarged(dbu(rule("pSD.c1")), dbu(rule("pSD.c1"))))
+    if box.width() >= box.height():
+        contact_row(cell, box.center().y, box.left, box.right)
+    else:
+        contact_column(cell, box.center().x, box.bottom, box.top)
+
+
+def _parse_fingers(fingers):
+    if isinstance(fingers, int) and not isinstance(fingers, bool):
+        if fingers < 1:
+            raise ValueError(f"fingers: must be at least 1, got {fingers}")
+        return "A" * fingers
+    if not isinstance(fingers, str) or not fingers or not fingers.isalpha() or not fingers.isupper():
+        raise ValueError(f"fingers: a finger count or a string of device letters, got {fingers!r}")
+    return fingers
+
+
+def mos(layout, name, kind, w, l, fingers, dummies=1):
+    """Fingers in a row on one Activ, sources shared, each drain shared by two fingers of one device.
+
+    w is the width of one finger and l the gate length, in um. fingers is a count for a single
+    device A, or a string with one letter a finger ("AABBBBAA"). Region 0, 2, 4 ... is the common
+    source, region 1, 3 ... the drain of the fingers on both its sides. Sources join on a Metal1
+    bus below the row; each device has a Metal2 drain track over the row and a Metal2 gate track
+    above it. Dummy fingers at both ends have gate, source and drain on the source net.
+    """
+    model = model_name(kind)
+    positive("w", w)
+    positive("l", l)
+    tech.check_grid("w", w)
+    tech.check_grid("l", l)
+    at_least("l", l, rule("Gat.a1" if "nmos" in model else "Gat.a2"), "Gat.a1" if "nmos" in model else "Gat.a2")
+    at_least("w", w, rule("Cnt.a") + 2 * rule("Cnt.c"), "Cnt.a and Cnt.c")
+    order = _parse_fingers(fingers)
+    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
+        raise ValueError(f"dummies: a count of 0 or more, got {dummies!r}")
+    if dummies and len(order) % 2:
+        raise ValueError(f"dummies: need an even finger count so that both ends are sources, got {len(order)}")
+    for region in range(1, len(order), 2):
+        if order[region - 1] != order[region]:
+            raise ValueError(f"fingers: fingers {region - 1} and {region} share a drain but are devices "
+                             f"{order[region - 1]} and {order[region]}")
+    devices = list(dict.fromkeys(order))
+
+    cell = layout.create_cell(name)
+    drawn = Drawn(cell)
+    width, length = dbu(w), dbu(l)
+    cont, to_gate, in_activ = dbu(rule("Cnt.a")), dbu(rule("Cnt.f")), dbu(rule("Cnt.c"))
+    half_gap = cont // 2 + to_gate
+    pitch = length + 2 * half_gap
+    total = len(order) + 2 * dummies
+    strip = max(metal_width("Metal1"), dbu(rule("V1.a") + 2 * rule("V1.c")))
+    endcap = dbu(rule("M1.c1"))
+    track = max(metal_width("Metal2"), dbu(rule("V1.a") + 2 * rule("Mn.c")))
+    track_pitch = track + dbu(rule("Mn.b"))
+    via_half = dbu(rule("V1.a")) // 2
+    via_cap = dbu(rule("V1.c1"))
+
+    # regions and fingers along x, region 0 at the left end
+    centres = [region * pitch for region in range(total + 1)]
+    left_edges = [centres[finger] + half_gap for finger in range(total)]
+    activ = db.Box(centres[0] - cont // 2 - in_activ, 0, centres[-1] + cont // 2 + in_activ, width)
+    shape(cell, "Activ", activ)
+
+    # contact columns and their Metal1 strips
+    bottom, top = None, None
+    for centre in centres:
+        bottom, top = contact_column(cell, centre, 0, width)
+    strip_low, strip_high = bottom - endcap, top + endcap
+
+    # drain tracks over the row
+    drain_y = {}
+    span = len(devices) * track + (len(devices) - 1) * (track_pitch - track)
+    first = width // 2 - span // 2 + track // 2
+    for index, device in enumerate(devices):
+        drain_y[device] = snap_up((first + index * track_pitch) / 1000)
+    drain_low = min(strip_low, min(drain_y.values()) - via_half - via_cap)
+    drain_high = max(strip_high, max(drain_y.values()) + via_half + via_cap)
+
+    # source bus below, gate row above
+    bus_top = drain_low - dbu(rule("M1.e"))
+    bus_bottom = bus_top - max(dbu(0.4), metal_width("Metal1"))
+    poly_cap, poly_in = dbu(rule("Gat.c")), dbu(rule("Cnt.d"))
+    row = max(width + dbu(rule("Gat.d")), width + dbu(rule("Cnt.e")) - poly_in,
+              drain_high + metal_space("Metal1") + endcap - poly_in)
+    row = snap_up(row / 1000)
+    row_top = row + cont + 2 * poly_in
+    contact_y = row + poly_in + cont // 2
+    pad_low = contact_y - cont // 2 - endcap
+    gate_first = max(row_top, contact_y + cont // 2 + endcap) + metal_space("Metal2") + track // 2
+    gate_y = {device: snap_up((gate_first + index * track_pitch) / 1000) for index, device in enumerate(devices)}
+
+    # poly fingers
+    for finger in range(total):
+        shape(cell, "GatPoly", db.Box(left_edges[finger], -poly_cap, left_edges[finger] + length, row_top))
+
+    def gate_contact(x):
+        half = cont // 2
+        shape(cell, "Cont", db.Box(x - half, contact_y - half, x + half, contact_y + half))
+
+    # source strips down to the bus, drain strips with their vias
+    real = range(dummies, dummies + len(order) + 1)
+    for region in real:
+        x = centres[region]
+        local = region - dummies
+        if local % 2 == 0:
+            shape(cell, "Metal1", db.Box(x - strip // 2, bus_bottom, x + strip // 2, strip_high))
+        else:
+            device = order[local - 1]
+            shape(cell, "Metal1", db.Box(x - strip // 2, drain_low, x + strip // 2, drain_high))
+            cut(cell, "Via1", x, drain_y[device])
+
+    # gate bridges over each drain, or a head on a lone last finger
+    for local in range(0, len(order), 2):
+        device = order[local]
+        left = left_edges[dummies + local]
+        if local + 1 < len(order):
+            x = centres[dummies + local + 1]
+            right = left_edges[dummies + local + 1] + length
+        else:
+            x = left + length // 2
+            head = max(length, cont + 2 * poly_in) // 2
+            left, right = x - head, x + head
+        shape(cell, "GatPoly", db.Box(left, row, right, row_top))
+        gate_contact(x)
+        shape(cell, "Metal1", db.Box(x - strip // 2, pad_low, x + strip // 2, gate_y[device] + via_half + via_cap))
+        cut(cell, "Via1", x, gate_y[device])
+
+    # dummies: gate combs contacted over their outer regions, all on the source net
+    for side in ("left", "right"):
+        if not dummies:
+            break
+        if side == "left":
+            fingers_here, outer = range(0, dummies), range(0, dummies)
+        else:
+            fingers_here, outer = range(total - dummies, total), range(total - dummies + 1, total + 1)
+        lefts = [left_edges[f] for f in fingers_here] + [centres[r] - cont // 2 - poly_in for r in outer]
+        rights = [left_edges[f] + length for f in fingers_here] + [centres[r] + cont // 2 + poly_in for r in outer]
+        shape(cell, "GatPoly", db.Box(min(lefts), row, max(rights), row_top))
+        for region in outer:
+            x = centres[region]
+            gate_contact(x)
+            shape(cell, "Metal1", db.Box(x - strip // 2, bus_bottom, x + strip // 2, contact_y + cont // 2 + endcap))
+        drawn.devices.append(dict(name="dummy", model=model, w=w, l=l, fingers=dummies, dummy=True))
+
+    # buses and tracks
+    bus = db.Box(activ.left, bus_bottom, activ.right, bus_top)
+    shape(cell, "Metal1", bus)
+    drawn.add_port("s", "Metal1", bus)
+    for device in devices:
+        for net, y in ((f"{device}.d", drain_y[device]), (f"{device}.g", gate_y[device])):
+            box = db.Box(activ.left, y - track // 2, activ.right, y + track // 2)
+            shape(cell, "Metal2", box)
+            drawn.add_port(net, "Metal2", box)
+        count = order.count(device)
+        drawn.devices.append(dict(name=device, model=model, w=round(w * count, 6), l=l, fingers=count, dummy=False))
+
+    # implant and well of a PMOS
+    if "pmos" in model:
+        grow = dbu(max(rule("pSD.c"), rule("pSD.i")))
+        shape(cell, "pSD", activ.enlarged(grow, grow))
+        well = dbu(rule("NW.c"))
+        shape(cell, "NWell", activ.enlarged(well, well))
+    return drawn
