@@ -41,7 +41,9 @@ def guard_ring(layout, name, inner, kind, gap=0.5, width=None):
 
     cell = layout.create_cell(name)
     cell.insert(db.CellInstArray(inner.cell.cell_index(), db.Trans()))
-    drawn = Drawn(cell, {net: list(shapes) for net, shapes in inner.ports.items()}, list(inner.devices))
+    # an inner ring's port keeps its shapes under another name, so "ring" is always this ring
+    ports = {("inner_" + net if net == "ring" else net): list(shapes) for net, shapes in inner.ports.items()}
+    drawn = Drawn(cell, ports, list(inner.devices))
 
     # ring sides, horizontal ones across the corners
     box = inner.cell.bbox()

@@ -1,0 +1,60 @@
+# Saket build: layouts, netlists, benches and sign-off
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
+
+GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small
+BENCHES := cross
+CONFIGS := primitives
+
+GDS := $(GALLERY:%=build/gds/%.gds)
+NETLISTS := $(GALLERY:%=build/netlists/%.spice)
+DECKS := $(BENCHES:%=build/benches/%.spice)
+
+.PHONY: all views signoff test pictures clean
+.DELETE_ON_ERROR:
+
+all: views signoff
+
+views: $(GDS) $(NETLISTS) $(DECKS)
+
+# layouts
+$(GDS) &: blocks/gallery.py $(wildcard saket/*.py saket/primitives/*.py)
+	$(PYTHON) blocks/gallery.py --out build/gds $(GALLERY)
+
+# schematics, with the top level made a subcircuit
+build/netlists/%.spice: xschem/%.sch xschem/%.sym | build/netlists ~/.xschem
+	$(XSCHEM) -o build/netlists -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/netlists/$*.raw.spice > $@
+	rm -f build/netlists/$*.raw.spice
+
+# testbenches
+build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym xschem/*.sch) | build/benches ~/.xschem
+	$(XSCHEM) -o build/benches -N $*.spice $<
+
+build/netlists build/benches:
+	mkdir -p $@
+
+~/.xschem:
+	mkdir -p $@
+
+# sign-off of every configuration
+signoff: views
+	@status=0; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+test: views
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+pictures: $(GDS)
+	$(PYTHON) doc/pictures.py build/gds doc/pictures
+
+clean:
+	rm -rf build

@@ -1,0 +1,116 @@
+Design review
+=============
+
+This table carries every finding of the design review of the release 1 plan, and every case of the second review of the plan that held, into the project. For each it gives the failing case, its severity, the fix, and what covers it now. A finding on a part that is not built yet names the row of ``signoff/pending`` that keeps it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With the varactor gates on the tank, whose common mode runs from 0.61 V (ss, -20 C) to 0.95 V (ff, 1.32 V), the PMOS varactor never inverts over the 0.3 to 0.9 V tuning range and the sense reverses at ss.
+     - serious
+     - Gates coupled through cap_cmim and biased from a replica that tracks the tuning common mode and the threshold voltage.
+     - Not built yet: ``vco:spec:tuning_sense``, ``primitives:spec:varactor_sense``, ``unbuilt:cell:varactor``.
+   * - 2
+     - A 12 MHz code span covers the band at wcs (9.4 MHz code step) only where the band happens to fall, so the three corners pass or fail by chance.
+     - serious
+     - Each code spans the largest step plus 5 MHz (about 15 MHz) at every corner and crossing, and the stretch row ``code_overlap`` reports the shared range.
+     - Not built yet: ``vco:spec:band_coverage``, ``unbuilt:study:crossings``.
+   * - 3
+     - Swing was budgeted at the band centre, but the lowest code at slow has a 6.2 kohm tank, where 70 uA gives 0.48 to 0.58 V against 0.6 V.
+     - serious
+     - Budget at the lowest code: tail 82 uA at slow and 110 uA at typical, 125 uA in all.
+     - Not built yet: ``vco:spec:swing``, ``vco:spec:core_current``, ``unbuilt:cell:bias_resistor``, ``unbuilt:cell:mirror``.
+   * - 4
+     - A dead code still rings at microvolt level on the start kick, and its zero crossings count toward coverage.
+     - serious
+     - A point oscillates only at 0.3 V or more with a settled envelope, a code with any dead point is left out, and -100 is printed when no code qualifies.
+     - Not built yet: the tuning bench, ``vco:spec:band_coverage``.
+   * - 5
+     - A guard-ring check that finds no gates passes trivially, and an outer substrate ring hides a missing inner ring.
+     - moderate
+     - The check fails on no gates, a gate count that differs from the schematic, an ambiguous top cell and a floating ring, and the ring that owns a gate must hold gates of one type only.
+     - ``saket/checks/guard.py`` with the cases of ``tests/test_guard.py``, among them an outer ring with the inner NMOS ring removed. The VCO's fault is not built yet: ``vco:faults:missing_guard_ring``, ``unbuilt:fault:missing_guard_ring``.
+   * - 6
+     - A plain 3 pF Miller capacitor puts a right-half-plane zero at 8 MHz (27 degrees left), and gm1 is 225 uS, not 100 uS, which takes the margin below zero.
+     - serious
+     - rppd nulling resistor of about 1/gm2 with each Miller capacitor, Cc about 6.5 pF from the measured gm1, second pole at 2.5 times the unity gain.
+     - Not built yet: ``ota:spec:phase_margin``, ``unbuilt:block:ota``.
+   * - 7
+     - A trnoise kick forces a 10 ps step for the whole run, 60 s of CPU a tuning point.
+     - serious
+     - Pulse kick in the tuning and osc benches, trnoise only in the phase-noise bench, 30 cycles for the frequency, each bench timed at slow.
+     - Not built yet: ``unbuilt:block:vco``.
+   * - 8
+     - A pair sized for 0.76 V of headroom (160/480 um) adds 0.70 pF, more than the on-chip budget, and the largest pair that fits leaves the tail 0.13 V at ss -20 C.
+     - moderate
+     - Pair and routing capacitance counted first, pair near 40/120 um, tail mirror saturated at 0.1 V, tail voltage printed at the slow-and-cold crossing.
+     - ``cross_pair_vco`` is drawn at 40/120 um and the ``cross`` bench prints its tail voltage (0.21 V at slow with an ideal sink, ``signoff run signoff/primitives.toml``). The mirror and the crossing are not built yet: ``unbuilt:cell:mirror``, ``unbuilt:study:crossings``.
+   * - 9
+     - With outn(t) = outp(t + T/2) the differential output has no even harmonics, so the second-harmonic row passes for any symmetric core.
+     - moderate
+     - The row stays as specified. Only extraction and mismatch give it weight, and ``h2_single_dbc`` is printed beside it.
+     - Not built yet: ``unbuilt:bench:second_harmonic``.
+   * - 10
+     - The slow corner moves the frequency up (386, 408 and 422 MHz lowest frequency at typical, slow and ss with bcs on a stand-in), so a 375 MHz bottom misses 402 MHz at a crossing.
+     - serious
+     - Range centred from simulated shifts, bottom near 362 MHz at typical, ss with bcs run as a crossing, the corner that catches the shorted switch recorded with its fault.
+     - Not built yet: ``vco:spec:band_coverage``, ``unbuilt:fault:shorted_bank_switch``, ``unbuilt:study:crossings``.
+   * - 11
+     - A 5 us trnoise transient took 150 to 615 s of CPU, past the 2-minute limit of one run.
+     - serious
+     - The phase-noise bench's time is measured and set in its configuration, and the CI total is timed on 2 cores.
+     - Not built yet: ``unbuilt:bench:phase_noise``.
+   * - 12
+     - 2,000 cycles resolve no offset below about 200 kHz and miss flicker upconversion, so a spectrum cannot give the 150 kHz figure.
+     - serious
+     - ``pn_150k_dbc`` from the growth of period jitter in the 1/f^2 region, tested on a synthetic waveform, compared with Leeson's formula at 1 MHz.
+     - Not built yet: ``unbuilt:bench:phase_noise``.
+   * - 13
+     - The tuning grid (8 codes, 5 points, 3 corners) is about 80 CPU-minutes before extraction, and the shorted-switch fault repeats it.
+     - serious
+     - Tuning runs start near the final amplitude, the fault runs only the codes it touches, and the full grid moves to ``characterise/`` if the timed run shows it does not fit.
+     - Not built yet: ``unbuilt:block:vco``, ``unbuilt:fault:shorted_bank_switch``.
+
+Second review
+-------------
+
+The second review read the plan and the specification without simulating. Each case below held for the plan as written. None of the parts it concerns is built yet, so no simulation could show it, and its rule now stands in the reason of the named row of ``signoff/pending``, where the part's issue will find it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - failing case
+     - rule for the part
+     - pending row
+   * - 1
+     - In a loop filter that feeds the outputs back to the inputs, a supply ramp with every node at 0 V leaves the NMOS input pair off, the first-stage outputs at vdd and the second stage off. The common-mode loop can only turn the loads off, so the outputs can stay at 0 V, while every bench starts from a solved operating point and passes.
+     - A start-up path pulls the first-stage outputs down while the output common mode is low, and a supply-ramp bench from 0 V with output-to-input feedback runs at every corner and crossing.
+     - ``unbuilt:block:ota``
+   * - 2
+     - The crossings run only the shortest bench, which for the VCO is ``osc`` with one code and no frequency. A core whose lowest frequency is 370 MHz at typical reaches only 404 MHz at ss with bcs, and the crossing still counts as closed. The OTA's shortest bench shows the same gap.
+     - Every bench that feeds a binding row runs at each crossing, ``tuning`` over all codes included.
+     - ``unbuilt:study:crossings``
+   * - 3
+     - An off bank switch with its drain and source biased to vdd sees the tank swing through the series capacitor, about 1.32 + 0.4 V on a 1.2 V device at the fast corner, and no row looks at device voltages.
+     - Off switches are biased near mid-supply, and the peak terminal voltages of every transistor are checked at the fast corner.
+     - ``unbuilt:cell:cap_bank``
+   * - 4
+     - Tail and mirror noise is common mode at the balanced operating point, so ``.noise`` does not rank it, and flicker is left out. With about 0.8 MHz/uA of frequency sensitivity, the 14 pA/rtHz of a tail and its mirror can break the -93 dBc/Hz limit at 150 kHz by several dB.
+     - Tail, reference and varactor-bias noise with flicker is always included, from the simulated frequency sensitivity times the ``.noise`` density.
+     - ``unbuilt:bench:phase_noise``
+   * - 5
+     - Cutting the common-mode loop at the sense node removes the pole of the sense resistors and the amplifier's input. With 200 kohm resistors and 100 fF the pole is at 16 MHz, and the bench reads 50 degrees where the loop has about 33.
+     - The loop stays closed with a Tian probe at the sense node, and a common-mode step confirms it.
+     - ``ota:spec:cm_phase_margin``

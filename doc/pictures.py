@@ -1,0 +1,35 @@
+"""Pictures of the gallery cells"""
+
+import argparse
+import os
+from pathlib import Path
+
+import klayout.lay as lay
+
+
+def picture(gds, png, width=900, height=700):
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), width, height)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw a PNG of each GDS in a folder")
+    parser.add_argument("gds_folder")
+    parser.add_argument("png_folder")
+    args = parser.parse_args()
+    out = Path(args.png_folder)
+    out.mkdir(parents=True, exist_ok=True)
+    for gds in sorted(Path(args.gds_folder).glob("*.gds")):
+        png = out / f"{gds.stem}.png"
+        picture(gds, png)
+        print(f"drew {png}")
+
+
+if __name__ == "__main__":
+    main()

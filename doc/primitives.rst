@@ -1,0 +1,152 @@
+Saket primitives
+================
+
+Saket draws every device from its own generators in klayout.db on sg13_lv_nmos and sg13_lv_pmos. Layer numbers come from the kit's layer properties file (``sg13g2.lyp``, checked against the stream map ``sg13g2.map`` for the metals) and rule values from the kit's DRC rule table (``sg13g2_tech_default.json``), both read when ``saket.tech`` is imported. No rule value is typed in Saket, so a generator follows the kit when the kit changes.
+
+Each generator returns a ``Drawn`` record: the klayout.db cell, its ports (net name to metal shapes) and its devices. A generator never places pins. The gallery or block cell that uses it labels the ports on metal in its own top cell with ``saket.route.label``.
+
+MOS transistors
+---------------
+
+``saket.devices.mos(layout, name, kind, w, l, fingers, dummies=1)`` draws a row of fingers on one Activ. The sources are shared, and every drain is shared by the two fingers on its sides, so a device is built from finger pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - meaning
+   * - ``kind``
+     - ``nmos`` or ``pmos`` (or the model names sg13_lv_nmos and sg13_lv_pmos)
+   * - ``w``, ``l``
+     - finger width and gate length in um, on the 5 nm grid; ``l`` at least Gat.a1 (NMOS) or Gat.a2 (PMOS), ``w`` at least one contact with its Activ enclosure (Cnt.a and Cnt.c)
+   * - ``fingers``
+     - a count for a single device ``A``, or one letter a finger, such as ``AABBBBAA``; the two fingers around a drain must be the same device
+   * - ``dummies``
+     - dummy fingers at each end; their gate, source and drain are on the source net, so they are off
+
+The routing is fixed by the generator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - shape
+   * - ``s``
+     - Metal1 bus below the row, joined to every source column
+   * - ``X.d``
+     - Metal2 track over the row for the drains of device X
+   * - ``X.g``
+     - Metal2 track above the row; each finger pair's gates are joined by a poly bridge over their drain and contacted once
+
+A PMOS row gets its pSD and an NWell around its Activ. ``saket.devices.tap`` draws a p tap (with pSD) or an n tap with a contact row and Metal1. A wrong argument raises ``ValueError`` naming the argument and, where it applies, the rule: for example ``l: 0.125 um is below 0.13 um, rule Gat.a1``. An unknown kit, such as ``nokit``, raises ``KitError``.
+
+Guard ring
+----------
+
+``saket.primitives.guard_ring.guard_ring(layout, name, inner, kind, gap=0.5)`` wraps a drawn cell in a closed tap ring with contacts all round and a Metal1 ring over it. Use kind ``p`` (p taps in the substrate) around NMOS and kind ``n`` (n taps in an NWell that covers the ring and its hole) around PMOS. The gap is measured from the inner cell's extent to the ring's Activ. Its least value follows the rules (Act.b, M1.e and Gat.d, with pSD.j for a p ring and NW.d for an n ring): 0.33 um for a p ring and 0.31 um for an n ring. The ring's Metal1 is the port ``ring``.
+
+Cross-coupled pair
+------------------
+
+``saket.primitives.cross_pair.cross_pair(layout, name, n_width=40, p_width=120, length=0.13, n_finger=2, p_finger=6)`` draws the complementary negative-resistance core of the VCO: an NMOS pair to ``tail`` and a PMOS pair to ``vdd``, each half in its own ring. Widths are per device. Both halves use the same finger count per device, and the finger pairs of the two devices are placed ABBA along each row, so each device's pairs share a centroid. One dummy finger ends each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connection
+   * - ``outp``
+     - Metal3 strap at the left
+     - drains of NMOS A and PMOS A, gates of NMOS B and PMOS B
+   * - ``outn``
+     - Metal3 strap at the right
+     - drains of NMOS B and PMOS B, gates of NMOS A and PMOS A
+   * - ``tail``
+     - Metal2 below the NMOS ring
+     - NMOS sources
+   * - ``vdd``
+     - Metal1 of the PMOS ring
+     - PMOS sources and the n taps
+   * - ``vss``
+     - Metal1 of the NMOS ring
+     - the p taps
+
+Gallery
+-------
+
+``blocks/gallery.py`` draws each primitive alone with its own ports, and ``signoff/primitives.toml`` signs them off through the kit's DRC, LVS with device sizes and extraction. Each cell has a schematic and symbol in ``xschem/``, and the schematics list the dummy fingers as their own devices. The pictures are drawn by ``doc/pictures.py`` (``make pictures``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - area (um2)
+   * - ``guard_ring_n``
+     - NMOS, 4 fingers of 1/0.13 um, in a p ring (ports d, g, s, vss)
+     - 20.8
+   * - ``guard_ring_p``
+     - PMOS, 4 fingers of 2/0.13 um, in an n ring (ports d, g, s, vdd)
+     - 33.8
+   * - ``cross_pair_vco``
+     - pair of 40/120 um at L 0.13 um, 20 fingers a device, the size of the VCO budget
+     - 435.3
+   * - ``cross_pair_small``
+     - pair of 8/24 um at L 0.13 um, 8 fingers a device
+     - 174.0
+
+The areas are those that ``signoff run signoff/primitives.toml`` printed for the drawn cells.
+
+.. image:: pictures/guard_ring_n.png
+   :width: 45%
+.. image:: pictures/guard_ring_p.png
+   :width: 45%
+.. image:: pictures/cross_pair_vco.png
+   :width: 90%
+.. image:: pictures/cross_pair_small.png
+   :width: 60%
+
+Pair conductance
+----------------
+
+The testbench ``benches/cross.sch`` holds both pairs with an ideal tail sink (100 uA for the VCO size, 40 uA for the small one), forces ``outp`` and ``outn`` equal at DC with a test source, and reads the admittance into that port at 1 kHz. The negative differential conductance is ``(gmn + gmp - gdsn - gdsp) / 2``. The row ``pair_conductance`` asks at least 300 uS of the VCO size at every corner, which is a start-up loop gain of 3 in the 10 kohm tank that the VCO budget gives at its lowest code. The figures below were printed by ``signoff run signoff/primitives.toml`` on the netlists that Magic extracted from the layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 40/120 um, 50 uA a side (uS)
+     - tail voltage (V)
+     - 8/24 um, 20 uA a side (uS)
+     - tail voltage (V)
+   * - typical (tt, 1.2 V, 37 C)
+     - 1055
+     - 0.37
+     - 366
+     - 0.30
+   * - slow (ss, 1.08 V, 85 C)
+     - 999
+     - 0.21
+     - 348
+     - 0.14
+   * - fast (ff, 1.32 V, -20 C)
+     - 1165
+     - 0.51
+     - 399
+     - 0.45
+
+At typical, the operating point of the schematic gives gm of 1093 uS and gds of 86 uS for each NMOS, and 1155 uS and 52 uS for each PMOS, so the formula gives 1055 uS, as the bench does. ``tests/test_cross_bench.py`` makes that comparison on every run and also checks the sign with a 1 kohm resistor in place of the pair. Note that gm/Id is about 22 /V for both devices, so the VCO pair runs in moderate inversion at this current.
+
+Guard-ring check
+----------------
+
+``python3 -m saket.checks.guard GDS --schematic NETLIST [--top CELL]`` reads a layout and the SPICE netlist of the same cell. A gate is GatPoly over Activ. It is an NMOS gate outside NWell and pSD, and a PMOS gate inside both. A closed ring is a merged tap polygon with a hole (p taps are Activ with pSD outside NWell, n taps Activ without pSD inside NWell), and each gate belongs to the innermost ring whose hole contains it. The check reports:
+
+* a gate in no closed ring, which is what a ring with a gap gives, and a gate that meets tap diffusion;
+* a gate of neither type, or in a ring of the wrong tap type;
+* a ring whose net carries no label (floating), or a label that is not a supply name (``--ground``, default ``vss``, for p rings and ``--supply``, default ``vdd``, for n rings);
+* a ring that owns a gate and holds gates of both types anywhere in its hole, so an outer substrate ring does not hide a missing inner ring;
+* no gate at all, or a gate count that differs from the schematic's, where each finger is one gate and the schematic's count is ng times m summed through its subcircuits (list dummy fingers as devices).
+
+A missing or unreadable file, a schematic without MOS devices and a layout with several top cells and no ``--top`` end the check with ``GUARD ERROR`` (exit 2). Findings end it with ``GUARD FAIL`` (exit 1), and a clean layout with ``GUARD PASS`` (exit 0). ``tests/test_guard.py`` runs the check over every gallery cell against its xschem netlist, and over drawn cases for each finding.

@@ -1,0 +1,1 @@
+"""Inputs written by the tests"""

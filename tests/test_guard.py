@@ -1,0 +1,267 @@
+"""Guard-ring check tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cases import guard_cases as cases
+from saket.checks import guard
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(case, folder, **options):
+    gds, netlist = case.write(folder)
+    print(f"case {case.name}: {gds.name} against {netlist.name} {options or ''}")
+    findings = guard.check(gds, netlist, log=print, **options)
+    for finding in findings:
+        print(f"  finding: {finding}")
+    return findings
+
+
+def only(findings, text):
+    """The findings are exactly one, which contains text."""
+    assert len(findings) == 1, findings
+    assert text in findings[0], findings[0]
+
+
+# layouts that pass
+
+@pytest.mark.parametrize("make", [
+    cases.good_nmos,
+    cases.good_pmos,
+    cases.nested_pair,
+    lambda: cases.nested_rings("p"),
+    lambda: cases.labelled_ring("nmos", "vss", "pin"),
+    cases.stacked_label,
+], ids=["nmos", "pmos", "pair_in_outer_ring", "p_ring_in_n_ring", "pin_label", "label_on_metal5"])
+def test_good_layout_passes(make, tmp_path):
+    assert run(make(), tmp_path) == []
+
+
+# broken rings
+
+def test_missing_inner_ring_gives_a_mixed_hole(tmp_path):
+    only(run(cases.nested_pair(inner_nmos_ring=False), tmp_path), "holds both NMOS (10) and PMOS (10)")
+
+
+def test_ring_with_gap_fails(tmp_path):
+    only(run(cases.gap_ring(), tmp_path), "missing or has a gap: 6 gates")
+
+
+def test_missing_ring_fails(tmp_path):
+    only(run(cases.missing_ring(), tmp_path), "NMOS gate in no closed tap ring")
+
+
+def test_nmos_in_n_ring_fails(tmp_path):
+    only(run(cases.wrong_ring("nmos"), tmp_path), "wrong tap type for its 6 NMOS gates, which need a p tap ring")
+
+
+def test_pmos_in_p_ring_fails(tmp_path):
+    only(run(cases.wrong_ring("pmos"), tmp_path), "wrong tap type for its 6 PMOS gates, which need an n tap ring")
+
+
+def test_innermost_ring_owns_the_gates(tmp_path):
+    assert run(cases.nested_rings("p"), tmp_path) == []
+    findings = run(cases.nested_rings("n"), tmp_path)
+    only(findings, "is the wrong tap type for its 6 NMOS gates")
+    assert findings[0].startswith("n ring"), findings
+
+
+def test_gate_of_neither_type_fails(tmp_path):
+    findings = run(cases.nmos_in_well(), tmp_path)
+    assert any("neither type (NWell without pSD): 6 gates" in finding for finding in findings), findings
+
+
+def test_floating_ring_fails(tmp_path):
+    only(run(cases.floating_ring(), tmp_path), "floating")
+
+
+def test_ring_on_a_signal_net_fails(tmp_path):
+    only(run(cases.labelled_ring("nmos", "sub"), tmp_path), "tied to sub, which is not a ground name")
+
+
+def test_p_ring_on_the_supply_fails(tmp_path):
+    only(run(cases.labelled_ring("nmos", "vdd"), tmp_path), "tied to vdd, which is not a ground name (vss)")
+
+
+def test_label_on_unconnected_metal5_leaves_the_ring_floating(tmp_path):
+    only(run(cases.stacked_label(connected=False), tmp_path), "floating")
+
+
+def test_extra_ground_and_supply_names(tmp_path):
+    ground = cases.labelled_ring("nmos", "gnd")
+    only(run(ground, tmp_path), "tied to gnd")
+    assert run(ground, tmp_path, grounds=("vss", "gnd")) == []
+    supply = cases.labelled_ring("pmos", "vcc")
+    only(run(supply, tmp_path), "tied to vcc, which is not a supply name (vdd)")
+    assert run(supply, tmp_path, supplies=("vdd", "vcc")) == []
+
+
+# gate counts
+
+def test_no_gates_fails(tmp_path):
+    only(run(cases.no_gates(), tmp_path), "no MOS gate in no_gates")
+
+
+@pytest.mark.parametrize("fingers", [5, 3], ids=["one_more", "one_less"])
+def test_schematic_count_one_off_fails(fingers, tmp_path):
+    only(run(cases.nmos_count(fingers), tmp_path), f"6 gates (6 NMOS, 0 PMOS) but the schematic has {fingers + 2}")
+
+
+# one grid step either side of a limit
+
+def test_gate_one_step_inside_or_outside_the_hole(tmp_path):
+    assert run(cases.gate_at_hole_edge(cases.STEP), tmp_path) == []
+    only(run(cases.gate_at_hole_edge(-cases.STEP), tmp_path), "gate meeting tap diffusion")
+
+
+def test_gate_one_step_clear_of_or_under_the_ring_psd(tmp_path):
+    assert run(cases.gate_at_psd_edge(cases.STEP), tmp_path) == []
+    only(run(cases.gate_at_psd_edge(-cases.STEP), tmp_path), "pSD covers only part of it")
+
+
+def test_gap_closed_by_an_abutting_patch_or_left_one_step_open(tmp_path):
+    assert run(cases.gap_ring(patch=0), tmp_path) == []
+    only(run(cases.gap_ring(patch=cases.STEP), tmp_path), "missing or has a gap")
+
+
+# top cell
+
+def test_two_top_cells(tmp_path):
+    case = cases.two_tops()
+    with pytest.raises(guard.GuardError, match="2 top cells"):
+        run(case, tmp_path)
+    assert run(case, tmp_path, top="two_tops") == []
+    with pytest.raises(guard.GuardError, match="no cell no_such_cell"):
+        run(case, tmp_path, top="no_such_cell")
+
+
+# unusable input
+
+def test_missing_gds(tmp_path):
+    gds, netlist = cases.good_nmos().write(tmp_path)
+    gds.unlink()
+    print(f"missing {gds.name}")
+    with pytest.raises(guard.GuardError, match="no file"):
+        guard.check(gds, netlist)
+
+
+@pytest.mark.parametrize("damage", ["random", "truncated"])
+def test_garbled_gds(damage, tmp_path):
+    gds, netlist = cases.good_nmos().write(tmp_path)
+    if damage == "random":
+        cases.garbled_gds(gds)
+    else:
+        gds, netlist = cases.truncated_gds(cases.good_nmos(), tmp_path)
+    print(f"{damage} bytes in {gds.name}")
+    with pytest.raises(guard.GuardError, match="cannot read"):
+        guard.check(gds, netlist)
+
+
+def test_missing_schematic(tmp_path):
+    gds, netlist = cases.good_nmos().write(tmp_path)
+    netlist.unlink()
+    print(f"missing {netlist.name}")
+    with pytest.raises(guard.GuardError, match="schematic: no file"):
+        guard.check(gds, netlist)
+
+
+def test_garbled_schematic(tmp_path):
+    gds, netlist = cases.good_nmos().write(tmp_path)
+    cases.garbled_gds(netlist)
+    print(f"random bytes in {netlist.name}")
+    with pytest.raises(guard.GuardError, match="schematic"):
+        guard.check(gds, netlist)
+
+
+def test_schematic_without_mos(tmp_path):
+    gds, netlist = cases.good_nmos().write(tmp_path)
+    netlist.write_text(cases.NO_MOS)
+    print("schematic with a resistor and a capacitor only")
+    with pytest.raises(guard.GuardError, match="no MOS device"):
+        guard.check(gds, netlist)
+
+
+@pytest.mark.parametrize("key, value", [("ng", "{nf}"), ("ng", "2.5"), ("m", "two"), ("m", "0")])
+def test_unparsable_finger_count(key, value, tmp_path):
+    case = cases.good_nmos()
+    case.spice = cases.bad_value(case.top, key, value)
+    gds, netlist = case.write(tmp_path)
+    print(f"schematic with {key}={value}")
+    with pytest.raises(guard.GuardError, match=f"{key}="):
+        guard.check(gds, netlist)
+
+
+# schematic reading
+
+def test_counts_through_the_hierarchy(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(cases.HIERARCHY)
+    print("core: leaf m=2 and leaf, each leaf 3 * 2 NMOS and 2 PMOS fingers, plus one of each")
+    assert guard.schematic_gates(netlist, "core") == ("core", {"nmos": 19, "pmos": 7})
+    assert guard.schematic_gates(netlist, "other") == ("core", {"nmos": 19, "pmos": 7})
+    assert guard.schematic_gates(netlist, "leaf") == ("leaf", {"nmos": 6, "pmos": 2})
+
+
+def test_top_subcircuit_by_cell_name_only_when_several_roots(tmp_path):
+    netlist = tmp_path / "roots.spice"
+    netlist.write_text(cases.TWO_ROOTS)
+    print("two uninstantiated subcircuits")
+    assert guard.schematic_gates(netlist, "first") == ("first", {"nmos": 2, "pmos": 0})
+    assert guard.schematic_gates(netlist, "second") == ("second", {"nmos": 0, "pmos": 3})
+    with pytest.raises(guard.GuardError, match="2 top subcircuits"):
+        guard.schematic_gates(netlist, "third")
+
+
+# gallery cells
+
+@pytest.mark.parametrize("name", ["guard_ring_n", "guard_ring_p", "cross_pair_vco", "cross_pair_small"])
+def test_gallery_cell_passes(name):
+    gds, netlist = ROOT / "build" / "gds" / f"{name}.gds", ROOT / "build" / "netlists" / f"{name}.spice"
+    for path in (gds, netlist):
+        if not path.exists():
+            pytest.fail(f"{path} is missing; run make views first")
+    print(f"gallery cell {name} against its xschem netlist")
+    assert guard.check(gds, netlist, log=print) == []
+
+
+# command line
+
+def cli(*args):
+    command = [sys.executable, "-m", "saket.checks.guard", *map(str, args)]
+    print("running", " ".join(command[1:]))
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(done.stdout, done.stderr)
+    return done.returncode, done.stdout.splitlines()
+
+
+def test_cli_pass_fail_and_error(tmp_path):
+    gds, netlist = cases.good_nmos().write(tmp_path)
+    code, lines = cli(gds, "--schematic", netlist)
+    assert code == 0 and lines[-1].startswith("GUARD PASS good_nmos: 6 gates")
+
+    gds, netlist = cases.floating_ring().write(tmp_path)
+    code, lines = cli(gds, "--schematic", netlist)
+    assert code == 1 and lines[-1] == "GUARD FAIL 1 findings"
+    assert sum(line.startswith("finding: ") for line in lines) == 1
+
+    code, lines = cli(gds, "--schematic", tmp_path / "none.spice")
+    assert code == 2 and lines[-1].startswith("GUARD ERROR schematic: no file")
+
+    code, lines = cli(gds)
+    assert code == 2 and lines[-1].startswith("GUARD ERROR")
+
+
+def test_cli_repeated_names_and_top(tmp_path):
+    gds, netlist = cases.labelled_ring("nmos", "gnd").write(tmp_path)
+    code, lines = cli(gds, "--schematic", netlist, "--ground", "vss", "--ground", "gnd", "--supply", "vdd")
+    assert code == 0 and lines[-1].startswith("GUARD PASS")
+
+    gds, netlist = cases.two_tops().write(tmp_path)
+    code, lines = cli(gds, "--schematic", netlist)
+    assert code == 2 and "2 top cells" in lines[-1]
+    code, lines = cli(gds, "--schematic", netlist, "--top", "two_tops")
+    assert code == 0 and lines[-1].startswith("GUARD PASS")

@@ -1,0 +1,43 @@
+# Saket
+
+Saket is a Python library of IHP SG13G2 layout primitives and of the analog blocks built from them. Every layout is drawn by klayout.db scripts from Saket's own generators on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The first blocks are for a 402-405 MHz implant-band transmitter: a push-pull LC VCO and a fully differential OTA with common-mode feedback for the PLL loop filter.
+
+## Set-up
+
+On a fresh machine, from the root of a clone:
+
+    make        # build every layout and netlist, then run signoff on each configuration
+    make test   # the Python tests, then the same sign-off
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
+| KLayout 0.30 and its Python module `klayout` | layouts, the guard-ring check, pictures |
+| xschem | schematics and testbenches |
+| ngspice | simulation |
+| Magic and Netgen | extraction and LVS, called by `signoff` |
+| the IHP SG13G2 PDK under `$PDK_ROOT` | layer map, rule values, models, symbols |
+| Python 3.10 or later with numpy and pytest | generators and tests |
+
+`.ci/run` installs the Python packages and the few system packages that it needs, checks that the tools above are on the path, and calls `make test`.
+
+A configuration is signed off only where the last line of `signoff run signoff/NAME.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `saket/tech.py` | layer numbers and rule values read from the kit at import |
+| `saket/devices.py`, `saket/route.py` | MOS fingers, taps, contacts, vias, straps and port labels |
+| `saket/primitives/` | guard ring, cross-coupled complementary pair |
+| `saket/checks/guard.py` | the guard-ring layout check |
+| `blocks/gallery.py` | the gallery cells, each primitive drawn alone with its ports |
+| `xschem/` | schematics and symbols of every signed-off cell |
+| `benches/` | testbenches |
+| `signoff/` | configurations, the locked limits and `pending` |
+| `doc/` | user guide and design review |
+| `tests/` | pytest; `tests/cases/` inputs written here, `tests/misses` known failing cases |
+
+See `doc/primitives.rst` for the generators and their gallery cells.
