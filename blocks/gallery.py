@@ -4,26 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from saket.devices import mos
 from saket.primitives.cross_pair import cross_pair
 from saket.primitives.guard_ring import guard_ring
-from saket.route import label
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-def top_cell(layout, name, drawn):
-    top = layout.create_cell(name)
-    top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
-    return top
+from saket.route import label, new_layout, top_cell
 
 
 def guard_ring_n():

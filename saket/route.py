@@ -108,3 +108,16 @@ def label(cell, name, text, box):
     shape(cell, name, box, "pin")
     index = cell.layout().layer(*tech.layer(name, "text"))
     cell.shapes(index).insert(db.Text(text, db.Trans(box.center())))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def top_cell(layout, name, drawn):
+    """A top cell holding one drawn cell, where its ports get their labels."""
+    top = layout.create_cell(name)
+    top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
+    return top

@@ -200,10 +200,18 @@ def test_unparsable_finger_count(key, value, tmp_path):
 def test_counts_through_the_hierarchy(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text(cases.HIERARCHY)
-    print("core: leaf m=2 and leaf, each leaf 3 * 2 NMOS and 2 PMOS fingers, plus one of each")
+    print("core: three leaves, each 3 * 2 NMOS and 2 PMOS fingers, plus one of each")
     assert guard.schematic_gates(netlist, "core") == ("core", {"nmos": 19, "pmos": 7})
     assert guard.schematic_gates(netlist, "other") == ("core", {"nmos": 19, "pmos": 7})
     assert guard.schematic_gates(netlist, "leaf") == ("leaf", {"nmos": 6, "pmos": 2})
+
+
+def test_multiplier_on_an_own_subcircuit_is_refused(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(cases.HIERARCHY.replace("Xleaf3 a b leaf", "Xleaf3 a b leaf m=2"))
+    print("core with m=2 on a leaf instance")
+    with pytest.raises(guard.GuardError, match="xleaf3 has m=2 on subcircuit leaf"):
+        guard.schematic_gates(netlist, "core")
 
 
 def test_top_subcircuit_by_cell_name_only_when_several_roots(tmp_path):

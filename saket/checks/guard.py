@@ -141,7 +141,11 @@ def schematic_gates(path, top_name=None):
             elif instance.name.startswith("x") and instance.model in named:
                 if instance.model in stack:
                     raise GuardError(f"schematic: {path} subcircuit {instance.model} instantiates itself")
-                walk(instance.model, scale * whole(path, instance, "m"), stack + (instance.model,))
+                if whole(path, instance, "m") != 1:
+                    raise GuardError(f"schematic: {path} line {instance.line}: {instance.name} has "
+                                     f"m={instance.params['m']} on subcircuit {instance.model}, which ngspice "
+                                     "can drop; repeat the instance instead")
+                walk(instance.model, scale, stack + (instance.model,))
 
     walk(top, 1, (top,))
     if not sum(counts.values()):

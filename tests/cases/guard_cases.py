@@ -10,7 +10,7 @@ from saket import tech
 from saket.devices import mos, tap
 from saket.primitives.cross_pair import cross_pair
 from saket.primitives.guard_ring import guard_ring
-from saket.route import label, shape, via
+from saket.route import label, new_layout, shape, top_cell, via
 from saket.tech import dbu, rule
 
 STEP = dbu(tech.GRID)
@@ -38,18 +38,6 @@ def deck(cell, *devices):
         bulk = "vss" if kind == "nmos" else "vdd"
         lines.append(f"XM{index} d g s {bulk} sg13_lv_{kind} w=1u l=0.13u ng={fingers} m=1")
     return "\n".join(lines + [".ends", ".end", ""])
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-def top_cell(layout, name, drawn):
-    top = layout.create_cell(name)
-    top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
-    return top
 
 
 def layer_region(cell, name):
@@ -299,8 +287,9 @@ XM2 a b a vdd sg13_hv_pmos w=1u l=0.45u ng=2
 XR1 a b rppd w=0.5u l=2u m=1
 .ends
 .subckt core a b
-Xleaf1 a b leaf m=2
+Xleaf1 a b leaf
 Xleaf2 a b leaf
+Xleaf3 a b leaf
 XM3 a b a vdd sg13_lv_pmos w = 1u l = 0.13u
 XM4 a b a vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; one more
 .ends
