@@ -136,7 +136,7 @@ The testbench ``benches/cross.sch`` holds both pairs with an ideal tail sink (10
      - 399
      - 0.45
 
-At typical, the operating point of the schematic gives gm of 1093 uS and gds of 86 uS for each NMOS, and 1155 uS and 52 uS for each PMOS, so the formula gives 1055 uS, as the bench does. ``tests/test_cross_bench.py`` makes that comparison on every run and also checks the sign with a 1 kohm resistor in place of the pair. Note that gm/Id is about 22 /V for both devices, so the VCO pair runs in moderate inversion at this current.
+At typical, the operating point of the schematic (printed by ``tests/test_cross_bench.py``) gives gm of 1093 uS and gds of 86 uS for each NMOS, and 1155 uS and 52 uS for each PMOS, so the formula gives 1055 uS, as the bench does. ``tests/test_cross_bench.py`` makes that comparison on every run and also checks the sign with a 1 kohm resistor in place of the pair. Note that gm/Id is about 22 /V for both devices, so the VCO pair runs in moderate inversion at this current.
 
 Guard-ring check
 ----------------
