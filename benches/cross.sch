@@ -18,7 +18,7 @@ C {lab_pin.sym} 620 -300 0 0 {name=l8 lab=small_tail}
 C {lab_pin.sym} 620 -280 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 620 -260 0 0 {name=l10 lab=0}
 C {devices/code_shown.sym} 0 -200 0 0 {name=bench only_toplevel=true value="
-* supply from the corner, tail sinks of 100 uA, a test source across each tank port
+* supply from the corner, tail sinks of 100 uA (VCO size) and 40 uA (small size), a test source across each tank port
 vsupply vdd 0 \{vdd\}
 ivco vco_tail 0 100u
 vvco vco_p vco_n dc 0 ac 1
