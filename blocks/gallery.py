@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from saket.devices import mos
+from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.cross_pair import cross_pair
 from saket.primitives.guard_ring import guard_ring
 from saket.route import label, new_layout, top_cell
@@ -54,8 +55,22 @@ def cross_pair_small():
     return pair_cell("cross_pair_small", n_width=8.0, p_width=24.0, length=0.13, n_finger=1.0, p_finger=3.0)
 
 
+RESISTORS = {"bias_resistor_50k": dict(value=50e3, w=1.0), "bias_resistor_5k": dict(value=5e3, w=2.0)}
+
+
+def resistor_cell(name):
+    layout = new_layout()
+    resistor = bias_resistor(layout, f"{name}_core", **RESISTORS[name])
+    top = top_cell(layout, name, resistor)
+    for net in ("a", "b", "vss"):
+        layer, box = resistor.ports[net][0]
+        label(top, layer, net, box)
+    return layout, top
+
+
 CELLS = {"guard_ring_n": guard_ring_n, "guard_ring_p": guard_ring_p,
          "cross_pair_vco": cross_pair_vco, "cross_pair_small": cross_pair_small}
+CELLS.update({name: (lambda name=name: resistor_cell(name)) for name in RESISTORS})
 
 
 def main():

@@ -255,3 +255,44 @@ def mos(layout, name, kind, w, l, fingers, dummies=1):
         well = dbu(rule("NW.c"))
         shape(cell, "NWell", activ.enlarged(well, well))
     return drawn
+
+
+def rppd(layout, name, w, l):
+    """One straight rppd resistor, body w by l um along y from 0, contact heads below and above.
+
+    Ports a (bottom head) and b (top head) are the Metal1 over the contacts.
+    """
+    positive("w", w)
+    positive("l", l)
+    tech.check_grid("w", w)
+    tech.check_grid("l", l)
+    at_least("w", w, rule("Rppd.a"), "Rppd.a")
+    at_least("l", l, rule("Rppd.e"), "Rppd.e")
+
+    cell = layout.create_cell(name)
+    drawn = Drawn(cell)
+    width, length = dbu(w), dbu(l)
+    cont, poly_in, to_block = dbu(rule("Cnt.a")), dbu(rule("Cnt.d")), dbu(rule("Rppd.c"))
+    endcap = dbu(rule("M1.c1"))
+    head = to_block + cont + poly_in
+    block = dbu(rule("Sal.c"))
+    implant = dbu(rule("Rppd.b"))
+
+    # body and its salicide block
+    shape(cell, "PolyRes", db.Box(0, 0, width, length))
+    shape(cell, "SalBlock", db.Box(-block, 0, width + block, length))
+
+    # contact heads on plain poly
+    for port, low, contact_y in (("a", -head, -to_block - cont // 2), ("b", length, length + to_block + cont // 2)):
+        shape(cell, "GatPoly", db.Box(0, low, width, low + head))
+        contact_row(cell, contact_y, 0, width, layer="GatPoly")
+        pad = db.Box(poly_in - endcap, contact_y - cont // 2 - endcap, width - poly_in + endcap, contact_y + cont // 2 + endcap)
+        shape(cell, "Metal1", pad)
+        drawn.add_port(port, "Metal1", pad)
+
+    # implant and extraction block over the whole resistor
+    cover = max(implant, block)
+    shape(cell, "pSD", db.Box(-cover, -head - implant, width + cover, length + head + implant))
+    shape(cell, "EXTBlock", db.Box(-cover, -head - implant, width + cover, length + head + implant))
+    drawn.devices.append(dict(name="R", model="rppd", w=w, l=l, dummy=False))
+    return drawn

@@ -1,0 +1,72 @@
+"""Model constants read from the kit"""
+
+import re
+from functools import lru_cache
+
+from saket import tech
+
+# ngspice's nominal temperature, which the kit's resistor models do not override
+TNOM = 27.0
+
+
+def _number(text):
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*", text)
+    if not match:
+        raise tech.KitError(f"models: {text!r} is not a plain number")
+    return float(match.group(1))
+
+
+def _section(text, start, end):
+    begin = re.search(start, text, flags=re.I | re.M)
+    if not begin:
+        raise tech.KitError(f"models: no {start!r} in the kit's model file")
+    finish = re.search(end, text[begin.end():], flags=re.I | re.M)
+    if not finish:
+        raise tech.KitError(f"models: {start!r} has no end")
+    return text[begin.end():begin.end() + finish.start()]
+
+
+def _parameter(block, name):
+    match = re.search(rf"(?:^|[\s+]){name}\s*=\s*([^\s;]+)", block, flags=re.M)
+    if not match:
+        raise tech.KitError(f"models: parameter {name} not found")
+    return match.group(1)
+
+
+@lru_cache(maxsize=None)
+def rppd(corner="typ", kit=tech.KIT):
+    """Sheet resistance, width offset and contact term of the rppd model, in ohm and um."""
+    folder = tech.kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    try:
+        corners = (folder / "cornerRES.lib").read_text()
+        model = (folder / "resistors_mod.lib").read_text()
+    except OSError as error:
+        raise tech.KitError(f"models: {error}") from None
+    sheet = _number(_parameter(_section(corners, rf"^\.lib\s+res_{corner}\s*$", r"^\.endl"), "rsh_rppd"))
+    body = _section(model, r"^\.subckt\s+rppd\b.*$", r"^\.ends")
+    card = _section(body, r"^\.model\s+res_rppd\b.*$", r"\Z")
+
+    # the subcircuit widens w once and the model's xw once more
+    offset = re.fullmatch(r"w\s*\+\s*(.+)", _parameter(body, "weff"))
+    if not offset:
+        raise tech.KitError("models: rppd weff is not of the form w+offset")
+    widening = _number(offset.group(1)) * 1e6 + _number(_parameter(card, "xw"))
+    return dict(sheet=sheet, width_offset=widening, contact=_number(_parameter(body, "rzspec")) * 1e6,
+                tc1=_number(_parameter(card, "tc1")), tc2=_number(_parameter(card, "tc2")),
+                tc1_contact=_number(_parameter(card, "tc1rc")))
+
+
+def rppd_resistance(w, l, temp=37.0, corner="typ"):
+    """Low-current resistance in ohm of one straight rppd of w by l um at temp in C."""
+    model = rppd(corner)
+    rise = temp - TNOM
+    body = model["sheet"] * l / (w + model["width_offset"]) * (1 + model["tc1"] * rise + model["tc2"] * rise ** 2)
+    return body + 2 * model["contact"] / w * (1 + model["tc1_contact"] * rise)
+
+
+def rppd_length(value, w, temp=37.0, corner="typ"):
+    """Length in um of one straight rppd of w um for a resistance in ohm at temp in C."""
+    contacts = rppd_resistance(w, 0.0, temp, corner)
+    if value <= contacts:
+        raise ValueError(f"value: {value} ohm is not above the contacts' own {contacts:.1f} ohm")
+    return (value - contacts) / (rppd_resistance(w, 1.0, temp, corner) - contacts)
