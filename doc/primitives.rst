@@ -72,6 +72,60 @@ Cross-coupled pair
      - Metal1 of the NMOS ring
      - the p taps
 
+Bias resistor
+-------------
+
+``saket.primitives.bias_resistor.bias_resistor(layout, name, value, w=1.0, longest=25.0, space=1.0, dummies=1, gap=0.8, temp=37.0)`` draws an rppd resistor of ``value`` ohm as equal straight segments in series, with a dummy segment at each end and a p-tap ring around them. Each segment is drawn by ``saket.devices.rppd(layout, name, w, l)``: a PolyRes body of w by l um under SalBlock, a poly head with a row of contacts at each end (Rppd.c from the SalBlock), and pSD and EXTBlock over the whole. Magic extracts the body between the SalBlock edges, so its l is the drawn l exactly.
+
+The segment count is the least that keeps every segment at most ``longest`` um long, and the length comes from the kit's rppd model, read from its model files by ``saket.models``:
+
+.. code-block:: text
+
+   R = 260 ohm/sq * l / (w + 0.012 um) * (1 + tc1 dT + tc2 dT^2) + 2 * 35 ohm um / w * (1 + tc1rc dT)
+
+The width grows by 6 nm in the kit's subcircuit and by 6 nm more in the model card, tc1 is 170 ppm/K, tc1rc is -950 ppm/K and dT is counted from 27 C. Lengths are rounded to the 5 nm grid. By default the value holds at 37 C, the typical corner. A value that would need segments shorter than Rppd.e (0.5 um) raises ``ValueError``, so choose a narrower ``w`` or a smaller ``longest``. The spacing between bodies must be at least Sal.b plus both SalBlock overlaps (0.82 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connection
+   * - ``a``
+     - Metal1 over the bottom contacts of the first segment
+     - one end
+   * - ``b``
+     - Metal1 over the last segment's free contacts
+     - the other end
+   * - ``vss``
+     - Metal1 of the ring
+     - the p taps, the resistor's body terminal and both ends of each dummy
+
+The schematics list every segment as an ``rppd`` instance with its body terminal on ``vss``, and the dummies as instances with all three terminals on ``vss``.
+
+Resistor value
+~~~~~~~~~~~~~~
+
+The testbench ``benches/resistor.sch`` puts 0.1 V across each gallery resistor and prints its resistance. The post script ``benches/post/resistor.py`` compares it with the value given to the generator (``RESISTORS`` in ``blocks/gallery.py``) and prints ``error_pct`` for each cell. It exits with an error on a missing run log, a missing or garbled value, or a resistance that is not positive. The row ``resistor_value`` holds the error to 2 % at the typical corner. The figures below were printed by ``signoff run signoff/primitives.toml`` on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - value asked
+     - measured at typical
+     - error
+   * - ``bias_resistor_50k``
+     - 50 kohm
+     - 49999.5 ohm
+     - 0.0010 %
+   * - ``bias_resistor_5k``
+     - 5 kohm
+     - 5000.1 ohm
+     - 0.0014 %
+
+The error is the rounding of the lengths to the grid. ``tests/test_resistor.py`` compares the formula with an ngspice operating point of one rppd at three widths, temperatures and resistor corners (within 0.02 %), and runs the post script on logs in ``tests/cases/resistor/`` just inside and just past the limit on both sides.
+
 Gallery
 -------
 
@@ -95,6 +149,12 @@ Gallery
    * - ``cross_pair_small``
      - pair of 8/24 um at L 0.13 um, 8 fingers a device
      - 174.0
+   * - ``bias_resistor_50k``
+     - 50 kohm rppd, eight segments of 1/24.015 um and two dummies (ports a, b, vss)
+     - 621.9
+   * - ``bias_resistor_5k``
+     - 5 kohm rppd, two segments of 2/19.045 um and two dummies (ports a, b, vss)
+     - 329.3
 
 The areas are those that ``signoff run signoff/primitives.toml`` printed for the drawn cells.
 
@@ -106,6 +166,10 @@ The areas are those that ``signoff run signoff/primitives.toml`` printed for the
    :width: 90%
 .. image:: pictures/cross_pair_small.png
    :width: 60%
+.. image:: pictures/bias_resistor_50k.png
+   :width: 60%
+.. image:: pictures/bias_resistor_5k.png
+   :width: 40%
 
 Pair conductance
 ----------------

@@ -30,14 +30,16 @@ A configuration is signed off only where the last line of `signoff run signoff/N
 | path | holds |
 |---|---|
 | `saket/tech.py` | layer numbers and rule values read from the kit at import |
-| `saket/devices.py`, `saket/route.py` | MOS fingers, taps, contacts, vias, straps and port labels |
-| `saket/primitives/` | guard ring, cross-coupled complementary pair |
+| `saket/devices.py`, `saket/route.py` | MOS fingers, rppd segments, taps, contacts, vias, straps and port labels |
+| `saket/models.py`, `saket/inductor.py` | rppd model constants read from the kit, the off-chip inductor's impedance by hand |
+| `saket/primitives/` | guard ring, cross-coupled complementary pair, rppd bias resistor |
 | `saket/checks/guard.py` | the guard-ring layout check |
 | `blocks/gallery.py` | the gallery cells, each primitive drawn alone with its ports |
 | `xschem/` | schematics and symbols of every signed-off cell |
-| `benches/` | testbenches |
+| `benches/` | testbenches, their post scripts (`benches/post/`) and the board model (`board.spice`) |
+| `characterise/` | studies run outside CI, which write tables under `doc/` |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `doc/` | user guide and design review |
+| `doc/` | user guide (`primitives.rst`), the inductor study (`inductor.rst`) and the design review |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/misses` known failing cases |
 
-See `doc/primitives.rst` for the generators and their gallery cells.
+See `doc/primitives.rst` for the generators and their gallery cells, and `doc/inductor.rst` for the tank inductor.
