@@ -108,22 +108,22 @@ def test_drawn_bodies_have_the_length():
 
 # post script
 def test_post_exact_values():
-    code, errors = post(CASES / "exact.log")
+    code, errors = post(CASES / "exact.txt")
     assert code == 0 and len(errors) == 2 and max(errors) < 0.01
 
 
 def test_post_inside_limit_both_signs():
-    code, errors = post(CASES / "inside_limit.log")
+    code, errors = post(CASES / "inside_limit.txt")
     assert code == 0 and errors == pytest.approx([1.98, 1.98], abs=1e-3)
 
 
-@pytest.mark.parametrize("case", ["high_past_limit.log", "low_past_limit.log"])
+@pytest.mark.parametrize("case", ["high_past_limit.txt", "low_past_limit.txt"])
 def test_post_just_past_limit(case):
     code, errors = post(CASES / case)
     assert code == 0 and max(errors) > LIMIT and max(errors) == pytest.approx(2.01, abs=1e-3)
 
 
-@pytest.mark.parametrize("case", ["missing_line.log", "garbled.log", "negative.log", "no_such_run.log"])
+@pytest.mark.parametrize("case", ["missing_line.txt", "garbled.txt", "negative.txt", "no_such_run.txt"])
 def test_post_bad_input_fails(case):
     code, errors = post(CASES / case)
     assert code != 0 and errors == []
