@@ -8,8 +8,9 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
 
-GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small
-BENCHES := cross
+GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small \
+	mirror_n_small mirror_n_large mirror_p_small mirror_p_large
+BENCHES := cross mirror
 CONFIGS := primitives
 
 GDS := $(GALLERY:%=build/gds/%.gds)

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from saket.devices import mos
 from saket.primitives.cross_pair import cross_pair
 from saket.primitives.guard_ring import guard_ring
+from saket.primitives.mirror import mirror
 from saket.route import label, new_layout, top_cell
 
 
@@ -54,8 +55,36 @@ def cross_pair_small():
     return pair_cell("cross_pair_small", n_width=8.0, p_width=24.0, length=0.13, n_finger=1.0, p_finger=3.0)
 
 
+def mirror_cell(name, kind, **sizes):
+    layout = new_layout()
+    drawn = mirror(layout, f"{name}_core", kind, ratio=4, **sizes)
+    top = top_cell(layout, name, drawn)
+    for net in ("in", "out", "vss" if kind == "nmos" else "vdd"):
+        layer, box = drawn.ports[net][0]
+        label(top, layer, net, box)
+    return layout, top
+
+
+def mirror_n_small():
+    return mirror_cell("mirror_n_small", "nmos", w=2.0, l=3.0, units=1)
+
+
+def mirror_n_large():
+    return mirror_cell("mirror_n_large", "nmos", w=2.0, l=4.0, units=2, style="interdigitated")
+
+
+def mirror_p_small():
+    return mirror_cell("mirror_p_small", "pmos", w=4.0, l=2.0, units=1)
+
+
+def mirror_p_large():
+    return mirror_cell("mirror_p_large", "pmos", w=4.0, l=3.0, units=2)
+
+
 CELLS = {"guard_ring_n": guard_ring_n, "guard_ring_p": guard_ring_p,
-         "cross_pair_vco": cross_pair_vco, "cross_pair_small": cross_pair_small}
+         "cross_pair_vco": cross_pair_vco, "cross_pair_small": cross_pair_small,
+         "mirror_n_small": mirror_n_small, "mirror_n_large": mirror_n_large,
+         "mirror_p_small": mirror_p_small, "mirror_p_large": mirror_p_large}
 
 
 def main():

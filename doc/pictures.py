@@ -6,6 +6,10 @@ from pathlib import Path
 
 import klayout.lay as lay
 
+# give the long, low mirror rows a wide frame
+FRAMES = {"mirror_n_small": (1400, 300), "mirror_n_large": (1800, 240),
+          "mirror_p_small": (1400, 420), "mirror_p_large": (1800, 300)}
+
 
 def picture(gds, png, width=900, height=700):
     view = lay.LayoutView()
@@ -27,7 +31,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     for gds in sorted(Path(args.gds_folder).glob("*.gds")):
         png = out / f"{gds.stem}.png"
-        picture(gds, png)
+        picture(gds, png, *FRAMES.get(gds.stem, ()))
         print(f"drew {png}")
 
 

@@ -72,6 +72,135 @@ Cross-coupled pair
      - Metal1 of the NMOS ring
      - the p taps
 
+Current mirror
+--------------
+
+``saket.primitives.mirror.mirror(layout, name, kind, w, l, ratio, units=1, style="centroid", dummies=1)`` draws a 1:ratio current mirror as one row of fingers from ``mos``, inside its own guard ring. The reference device A is diode-connected, and the output device B shares its gate. A unit is one finger pair around a shared drain, so A has ``units`` pairs and B has ``ratio * units`` pairs of the same finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - meaning
+   * - ``kind``
+     - ``nmos`` (in a p ring) or ``pmos`` (in an n ring)
+   * - ``w``, ``l``
+     - finger width and gate length in um, with the limits of ``mos``
+   * - ``ratio``
+     - output current over reference current, a whole number of at least 1
+   * - ``units``
+     - finger pairs of the reference device, at least 1
+   * - ``style``
+     - ``centroid`` or ``interdigitated``
+   * - ``dummies``
+     - dummy fingers at each end of the row, at least 1
+
+With ``centroid`` the reference pairs are gathered in the middle of the row and the output pairs are split evenly on both sides. The row then reads the same from both ends, so both devices share a centroid: ``BBABB`` for 1:4 with one unit, ``BBBBAABBBB`` with two. If both devices would have an odd number of pairs, no symmetric row exists and the generator raises ``ValueError`` naming ``units``. With ``interdigitated`` each reference pair sits in the middle of its own group of output pairs (``BBABBBBABB`` for 1:4 with two units), which spreads the reference along the whole row.
+
+A Metal3 strap at each end of the row joins the reference drain track to both gate tracks through Via2. The source bus is joined to the lower side of the ring, which is tied to the supply that you label.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connection
+   * - ``in``
+     - Metal3 straps at both ends, and the Metal2 tracks ``A.d``, ``A.g`` and ``B.g``
+     - reference drain and the common gate
+   * - ``out``
+     - Metal2 track ``B.d``
+     - output drain
+   * - ``vss`` (NMOS) or ``vdd`` (PMOS)
+     - Metal1 of the ring
+     - sources, dummies and the ring's taps
+
+The gallery holds four 1:4 mirrors with one dummy finger at each end. Their schematics in ``xschem/`` list the dummies as their own device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - finger W/L (um)
+     - units and style
+     - reference current in the bench
+     - area (um2)
+   * - ``mirror_n_small``
+     - 2/3
+     - 1, centroid
+     - 30 uA
+     - 236.6
+   * - ``mirror_n_large``
+     - 2/4
+     - 2, interdigitated
+     - 50 uA
+     - 547.2
+   * - ``mirror_p_small``
+     - 4/2
+     - 1, centroid
+     - 10 uA
+     - 245.1
+   * - ``mirror_p_large``
+     - 4/3
+     - 2, centroid
+     - 16 uA
+     - 600.7
+
+.. image:: pictures/mirror_n_small.png
+   :width: 90%
+.. image:: pictures/mirror_p_large.png
+   :width: 100%
+
+A simple mirror errs by the output conductance of B times the difference between the output's drain voltage (held at 0.6 V) and the reference's own gate-source voltage. Each reference current is chosen so that the gate-source voltage is close to 0.6 V at typical, so the slow and fast corners move the error to either side of a small value. The long gates keep the output conductance low, and the areas are set by the kit's mismatch model, which draws for each extracted finger a threshold spread of 3.9 mV (NMOS) or 2.2 mV (PMOS) divided by the square root of its gate area in um2.
+
+Mirror ratio
+------------
+
+The testbench ``benches/mirror.sch`` holds the four mirrors. Each reference is fed from an ideal current source through a 0 V source that measures it, and each output is held at 0.6 V by a voltage source, for the PMOS mirrors as well. The bench prints both currents of each mirror, and ``benches/post/mirror.py`` prints ``ratio_error_pct``, the absolute error of Iout / (4 Iin) in percent, once per mirror, with the signed error beside it. The row ``mirror_ratio`` asks at most 2 % at every corner, and ``mirror_ratio_mismatch`` at most 3 % in every one of 30 mismatch samples at typical.
+
+The signed errors below were printed by ``signoff run signoff/primitives.toml`` on the netlists that Magic extracted from the layouts. Note that this extraction carries capacitance only, so these DC figures equal the schematic's and leave out the drop along the source bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``mirror_n_small`` (%)
+     - ``mirror_n_large`` (%)
+     - ``mirror_p_small`` (%)
+     - ``mirror_p_large`` (%)
+   * - typical (tt, 1.2 V, 37 C)
+     - +0.16
+     - -0.02
+     - +0.07
+     - -0.03
+   * - slow (ss, 1.08 V, 85 C)
+     - -0.65
+     - -0.74
+     - -0.65
+     - -0.58
+   * - fast (ff, 1.32 V, -20 C)
+     - +1.20
+     - +0.91
+     - +0.80
+     - +0.51
+   * - 30 samples at typical, mean
+     - +0.32
+     - +0.03
+     - +0.01
+     - -0.02
+   * - 30 samples at typical, sigma
+     - 0.63
+     - 0.36
+     - 0.57
+     - 0.25
+   * - 30 samples at typical, largest magnitude
+     - +1.53
+     - +0.83
+     - +1.28
+     - -0.52
+
+The error is positive at the fast corner, where the lower threshold leaves the reference's drain below the output's, and negative at the slow corner. ``tests/test_mirror.py`` runs the schematic bench at typical and compares each error with the output conductance times the drain-voltage difference over the output current. For ``mirror_n_small`` the operating point gives gds of 16.0 uS, a difference of 12.2 mV and 120.2 uA, so 0.162 % against the bench's 0.163 %.
+
 Gallery
 -------
 
