@@ -9,8 +9,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
 
 GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small \
-	bias_resistor_50k bias_resistor_5k
-BENCHES := cross resistor
+	bias_resistor_50k bias_resistor_5k \
+	mirror_n_small mirror_n_large mirror_p_small mirror_p_large
+BENCHES := cross resistor mirror
 CONFIGS := primitives
 
 GDS := $(GALLERY:%=build/gds/%.gds)
