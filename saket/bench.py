@@ -1,5 +1,6 @@
 """Reading a bench run's printed figures"""
 
+import math
 import os
 import re
 from pathlib import Path
@@ -22,22 +23,27 @@ def log_path(argument=None):
     return Path(folder) / "run.log"
 
 
-def read_values(path, names):
-    """The last value printed for each name; a missing log, name or number is an error."""
+def read_values(path, names, kind="value"):
+    """The value printed for each name; a missing log, name or number, or a name printed twice, is an error."""
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(errors="replace")
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
     found = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         match = LINE.match(line)
         if not match or match.group(1) not in names:
             continue
-        if not NUMBER.fullmatch(match.group(2)):
-            raise BenchError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}")
-        found[match.group(1)] = float(match.group(2))
+        name, value = match.groups()
+        if value.lower().lstrip("+-") in ("nan", "inf", "infinity") or (NUMBER.fullmatch(value) and math.isinf(float(value))):
+            raise BenchError(f"{path}, line {number}: {name} = {value} is not a finite number")
+        if not NUMBER.fullmatch(value):
+            raise BenchError(f"{path}, line {number}: {name} = {value} is not a number")
+        if name in found:
+            raise BenchError(f"{path}, line {number}: {name} is printed twice")
+        found[name] = float(value)
     missing = [name for name in names if name not in found]
     if missing:
-        raise BenchError(f"{path}: no value for {', '.join(missing)}")
+        raise BenchError(f"{path}: no {kind} printed for {', '.join(missing)}")
     return found
