@@ -5,16 +5,11 @@ import re
 import pytest
 
 from characterise import vco_bias as bias
-from saket import sim
+from saket import models, sim
 
 RATIO = 9
 TYPICAL = ("typical", "tt", 1.2, 37, "typ")
 SLOW = ("slow", "ss", 1.08, 85, "wcs")
-
-# kit's rppd value expression (xschem symbol), typical sheet resistance
-RPPD_SHEET = 260.0
-RPPD_ENDS = 70e-6
-RPPD_WIDTH_GROWTH = 6e-9
 
 
 def si(text):
@@ -52,14 +47,14 @@ def typical(tmp_path_factory):
 
 
 def test_reference_matches_resistor(typical):
-    # resistor from the kit's formula over the drawn segments
+    # resistor from the kit's model constants over the drawn segments
     segments = [device for name, device in bias_cell(bias.DECK.read_text()).items() if name.startswith("xr")]
     assert len(segments) >= 2
     resistance = 0.0
     for device in segments:
         width, length = si(device["w"]), si(device["l"])
         assert device["b"] == "0" and width == pytest.approx(1e-6) and length <= 25e-6 + 1e-12
-        resistance += RPPD_ENDS / width + RPPD_SHEET * length / (width + RPPD_WIDTH_GROWTH)
+        resistance += models.rppd_resistance(width * 1e6, length * 1e6, temp=37.0)
 
     drop = 1.2 - typical["ref_gate_v"] - typical["switch_drop_v"]
     hand = drop / resistance * 1e6
