@@ -383,7 +383,7 @@ Sizes
      - size
      - reason
    * - reference resistor ``R1`` to ``R13``
-     - rppd, 13 equal segments of 1.0 um by 24 um, b = 0, body on ``vss``, 81.6 kohm at typical
+     - rppd, 13 equal segments of 1.0 um by 24 um, b = 0, body on ``vss``, 81.2 kohm at 37 C by the kit's model
      - sets the reference current (11.8 uA at typical) and is chosen from the slow-corner minimum
    * - reference ``MNR`` and tail ``MNT``
      - sg13_lv_nmos, fingers of 15 um by 3 um, 2 and 18 fingers (ratio 9)
