@@ -305,6 +305,10 @@ The areas are those that ``signoff run signoff/primitives.toml`` printed for the
    :width: 60%
 .. image:: pictures/bias_resistor_5k.png
    :width: 40%
+.. image:: pictures/mirror_n_large.png
+   :width: 100%
+.. image:: pictures/mirror_p_small.png
+   :width: 90%
 
 Pair conductance
 ----------------
