@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 import re
 from pathlib import Path
 
@@ -47,3 +48,17 @@ def read_values(path, names, kind="value"):
     if missing:
         raise BenchError(f"{path}: no {kind} printed for {', '.join(missing)}")
     return found
+
+
+def post(label, names, compute, argv=None, kind="value"):
+    """Read the run's values, print what compute returns; 1 on any bench error."""
+    arguments = sys.argv[1:] if argv is None else argv
+    try:
+        values = read_values(log_path(arguments[0] if arguments else None), names, kind)
+        lines = compute(values)
+    except BenchError as error:
+        print(f"{label} post: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from saket.bench import BenchError, log_path, read_values
+from saket.bench import BenchError, post
 
 MIRRORS = {"n_small": 4, "n_large": 4, "p_small": 4, "p_large": 4}
 
@@ -22,20 +22,14 @@ def ratio_errors(found):
     return errors
 
 
-def main():
-    names = [f"{mirror}_{end}_ua" for mirror in MIRRORS for end in ("iin", "iout")]
-    try:
-        errors = ratio_errors(read_values(log_path(sys.argv[1] if len(sys.argv) > 1 else None), names, "current"))
-    except BenchError as error:
-        print(f"mirror post: {error}", file=sys.stderr)
-        return 1
-
+def report(currents):
     # round to four places so that an error of exactly the limit prints as the limit
-    for mirror, error in errors.items():
-        print(f"{mirror}_error_pct = {error:.4f}")
-        print(f"ratio_error_pct = {abs(error):.4f}")
-    return 0
+    lines = []
+    for mirror, error in ratio_errors(currents).items():
+        lines += [f"{mirror}_error_pct = {error:.4f}", f"ratio_error_pct = {abs(error):.4f}"]
+    return lines
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    names = [f"{mirror}_{end}_ua" for mirror in MIRRORS for end in ("iin", "iout")]
+    sys.exit(post("mirror", names, report, kind="current"))

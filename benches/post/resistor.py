@@ -1,12 +1,11 @@
 """Bias resistor error against the value asked"""
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from saket.bench import BenchError, log_path, read_values
+from saket.bench import BenchError, post
 
 
 def requested():
@@ -25,22 +24,14 @@ def errors(values, wanted):
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", nargs="?", help="the deck's output (default: $SIGNOFF_DIR/run.log)")
-    args = parser.parse_args(argv)
-    try:
-        wanted = requested()
-        values = read_values(log_path(args.log), [f"resistance_{name}" for name in wanted])
-        found = errors(values, wanted)
-    except BenchError as error:
-        print(f"resistor post: {error}", file=sys.stderr)
-        return 1
-    for name, error in found.items():
-        print(f"* {name}: {values['resistance_' + name]:.1f} ohm against {wanted[name]:.1f} ohm")
-        print(f"error_pct = {error:.4f}")
-    return 0
+def report(values):
+    wanted = requested()
+    lines = []
+    for name, error in errors(values, wanted).items():
+        lines += [f"* {name}: {values['resistance_' + name]:.1f} ohm against {wanted[name]:.1f} ohm",
+                  f"error_pct = {error:.4f}"]
+    return lines
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post("resistor", [f"resistance_{name}" for name in requested()], report))
