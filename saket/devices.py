@@ -1,10 +1,11 @@
-"""MOS transistors, taps and contacts"""
+"""MOS transistors, resistors, capacitors, taps and contacts"""
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from saket import tech
+from saket import models, tech
 from saket.route import cut, shape, metal_width, metal_space
 from saket.tech import dbu, rule, snap_up
 
@@ -295,4 +296,66 @@ def rppd(layout, name, w, l):
     shape(cell, "pSD", db.Box(-cover, -head - implant, width + cover, length + head + implant))
     shape(cell, "EXTBlock", db.Box(-cover, -head - implant, width + cover, length + head + implant))
     drawn.devices.append(dict(name="R", model="rppd", w=w, l=l, dummy=False))
+    return drawn
+
+
+def mim_size(value, temp=37.0, corner="typ"):
+    """Width and length in um, on the grid, of the square cap_cmim nearest a capacitance in F."""
+    positive("value", value)
+    side = round(models.cmim_side(value, temp, corner) / tech.GRID) * tech.GRID
+    least = math.ceil(max(rule("Mim.a"), rule("Mim.f") ** 0.5) / tech.GRID - 1e-9) * tech.GRID
+    side = round(max(side, least), 3)
+    if side * side > rule("Mim.g") + 1e-9:
+        raise ValueError(f"value: {value} F needs {side} um square, above the largest MIM of {rule('Mim.g')} um2")
+    return side, side
+
+
+def mim(layout, name, value=None, w=None, l=None):
+    """One cap_cmim, either of a capacitance in F or of w by l um, with its MIM from (0, 0).
+
+    Port top is the TopMetal1 over the Vmim array (the model's first terminal), bottom the Metal5 plate.
+    """
+    if value is not None:
+        if w is not None or l is not None:
+            raise ValueError("value: give a capacitance or w and l, not both")
+        w, l = mim_size(value)
+    elif w is None or l is None:
+        raise ValueError("value: give a capacitance or both w and l")
+    for label, size in (("w", w), ("l", l)):
+        positive(label, size)
+        tech.check_grid(label, size)
+        at_least(label, size, rule("Mim.a"), "Mim.a")
+    if w * l < rule("Mim.f") - 1e-9 or w * l > rule("Mim.g") + 1e-9:
+        raise ValueError(f"w, l: {w} by {l} um is outside the MIM area rules Mim.f and Mim.g")
+
+    cell = layout.create_cell(name)
+    drawn = Drawn(cell)
+    width, length = dbu(w), dbu(l)
+    plate = db.Box(0, 0, width, length)
+    shape(cell, "MIM", plate)
+
+    # bottom plate
+    bottom = shape(cell, "Metal5", plate.enlarged(dbu(rule("Mim.c")), dbu(rule("Mim.c"))))
+    drawn.add_port("bottom", "Metal5", bottom)
+
+    # Vmim array centred in the plate, at the pitch that the kit's own cells use
+    size, inset, pitch = dbu(rule("TV1.a")), dbu(rule("Mim.d")), dbu(rule("TV1.a") + 0.84)
+    columns = max(1, (width - 2 * inset - size) // pitch + 1)
+    rows = max(1, (length - 2 * inset - size) // pitch + 1)
+    step = dbu(tech.GRID)
+    x0 = (width - (columns - 1) * pitch - size) // (2 * step) * step
+    y0 = (length - (rows - 1) * pitch - size) // (2 * step) * step
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            shape(cell, "Vmim", db.Box(x, y, x + size, y + size))
+
+    # top plate over the array, at least TopMetal1's width
+    cover = dbu(rule("TV1.d"))
+    array = db.Box(x0, y0, x0 + (columns - 1) * pitch + size, y0 + (rows - 1) * pitch + size).enlarged(cover, cover)
+    least = dbu(rule("TM1.a"))
+    grow_x, grow_y = max(0, least - array.width()), max(0, least - array.height())
+    top = shape(cell, "TopMetal1", array.enlarged(-(-grow_x // (2 * step)) * step, -(-grow_y // (2 * step)) * step))
+    drawn.add_port("top", "TopMetal1", top)
+    drawn.devices.append(dict(name="C", model="cap_cmim", w=w, l=l, dummy=False))
     return drawn

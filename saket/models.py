@@ -70,3 +70,47 @@ def rppd_length(value, w, temp=37.0, corner="typ"):
     if value <= contacts:
         raise ValueError(f"value: {value} ohm is not above the contacts' own {contacts:.1f} ohm")
     return (value - contacts) / (rppd_resistance(w, 1.0, temp, corner) - contacts)
+
+
+@lru_cache(maxsize=None)
+def cmim(corner="typ", kit=tech.KIT):
+    """Area and edge capacitance of cap_cmim, in F per um2 and F per um, with its temperature terms."""
+    folder = tech.kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    try:
+        corners = (folder / "cornerCAP.lib").read_text()
+        model = (folder / "capacitors_mod.lib").read_text()
+    except OSError as error:
+        raise tech.KitError(f"models: {error}") from None
+    area = _parameter(_section(corners, rf"^\.lib\s+cap_{corner}\s*$", r"^\.endl"), "cap_carea")
+
+    # corners write the area term as a factor times the typical value
+    factors = area.split("*")
+    if not 1 <= len(factors) <= 2:
+        raise tech.KitError(f"models: cap_carea {area!r} is not a number or a product of two")
+    value = 1.0
+    for factor in factors:
+        value *= _number(factor)
+    card = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", model, flags=re.I | re.M)
+    if not card:
+        raise tech.KitError("models: no cmim_core model card")
+    return dict(area=value, edge=_number(_parameter(card.group(1), "CJSW")),
+                tc1=_number(_parameter(card.group(1), "TC1")), tc2=_number(_parameter(card.group(1), "TC2")),
+                tnom=_number(_parameter(card.group(1), "TNOM")))
+
+
+def cmim_capacitance(w, l, temp=37.0, corner="typ"):
+    """Capacitance in F of one cap_cmim of w by l um at temp in C."""
+    model = cmim(corner)
+    rise = temp - model["tnom"]
+    return (model["area"] * w * l + model["edge"] * 2 * (w + l)) * (1 + model["tc1"] * rise + model["tc2"] * rise ** 2)
+
+
+def cmim_side(value, temp=37.0, corner="typ"):
+    """Side in um of a square cap_cmim of a capacitance in F, before snapping to the grid."""
+    model = cmim(corner)
+    rise = temp - model["tnom"]
+    plain = value / (1 + model["tc1"] * rise + model["tc2"] * rise ** 2)
+    if plain <= 0:
+        raise ValueError(f"value: {value} F is not a positive capacitance")
+    area, edge = model["area"], 4 * model["edge"]
+    return (-edge + (edge ** 2 + 4 * area * plain) ** 0.5) / (2 * area)

@@ -121,3 +121,15 @@ def top_cell(layout, name, drawn):
     top = layout.create_cell(name)
     top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
     return top
+
+
+def top_via(cell, x, y):
+    """A TopVia1 centred on (x, y) in dbu, with a Metal5 pad below and a TopMetal1 pad of least width above."""
+    size = dbu(rule("TV1.a"))
+    half = size // 2
+    shape(cell, "TopVia1", db.Box(x - half, y - half, x + half, y + half))
+    low = half + dbu(rule("TV1.c"))
+    low = max(low, -(-dbu(rule("Mn.d") ** 0.5) // 2))
+    shape(cell, "Metal5", db.Box(x - low, y - low, x + low, y + low))
+    high = max(half + dbu(rule("TV1.d")), dbu(rule("TM1.a")) // 2)
+    return shape(cell, "TopMetal1", db.Box(x - high, y - high, x + high, y + high))
