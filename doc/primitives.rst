@@ -126,6 +126,26 @@ The testbench ``benches/resistor.sch`` puts 0.1 V across each gallery resistor a
 
 The error is the rounding of the lengths to the grid. ``tests/test_resistor.py`` compares the formula with an ngspice operating point of one rppd at three widths, temperatures and resistor corners (within 0.02 %), and runs the post script on synthetic run outputs in ``tests/cases/resistor/`` just inside and just past the limit on both sides.
 
+MIM capacitor
+-------------
+
+``saket.devices.mim(layout, name, value)`` draws one square cap_cmim of a capacitance in F, or ``mim(layout, name, w=..., l=...)`` one of a given size in um. The MIM plate starts at (0, 0). Metal5 encloses it by Mim.c as the bottom plate, and a Vmim array at the kit cells' pitch (0.42 um cuts, 0.84 um apart, Mim.d from the plate's edge) joins the top plate on TopMetal1, which is never narrower than TM1.a. ``saket.devices.mim_size(value)`` gives the size that ``mim`` would draw, for the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - terminal
+   * - ``top``
+     - TopMetal1
+     - the model's first terminal (PLUS)
+   * - ``bottom``
+     - Metal5
+     - the model's second terminal (MINUS)
+
+The size comes from ``saket.models.cmim_capacitance``, which reads the area term of each capacitor corner (1.5 fF/um2 at typ, 0.9 and 1.1 times that at bcs and wcs) and the 40 aF/um edge term and temperature terms of the kit's ``cmim_core`` model. A 72 fF capacitor is 6.875 um square. ``tests/test_mim.py`` compares the formula with an ngspice AC run of one cap_cmim at three sizes, corners and temperatures (within 0.01 %). Put the bottom plate on the node with the larger capacitance to ground, because the Metal5 plate carries the substrate capacitance. To take the top plate down, ``saket.route.top_via`` draws a TopVia1 with its Metal5 and TopMetal1 pads; keep it 1.17 um from the MIM and any Via4 0.81 um from it.
+
 Current mirror
 --------------
 
