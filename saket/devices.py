@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from saket import tech
-from saket.route import cut, shape, metal_width, metal_space
+from saket.route import cut, shape, metal_width, metal_space, via_size
 from saket.tech import dbu, rule, snap_up
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "sg13_lv_nmos": "sg13_lv_nmos", "sg13_lv_pmos": "sg13_lv_pmos"}
@@ -108,7 +108,7 @@ def _parse_fingers(fingers):
     return fingers
 
 
-def mos(layout, name, kind, w, l, fingers, dummies=1):
+def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
     """Fingers in a row on one Activ, sources shared, each drain shared by two fingers of one device.
 
     w is the width of one finger and l the gate length, in um. fingers is a count for a single
@@ -116,6 +116,10 @@ def mos(layout, name, kind, w, l, fingers, dummies=1):
     source, region 1, 3 ... the drain of the fingers on both its sides. Sources join on a Metal1
     bus below the row; each device has a Metal2 drain track over the row and a Metal2 gate track
     above it. Dummy fingers at both ends have gate, source and drain on the source net.
+
+    crossed names one of exactly two devices. Its tracks then change places with the other's at the
+    middle of the row, hopping over on Metal3 while the other's drop on Metal2, so that both devices
+    see the same tracks; each track port is then a left and a right piece.
     """
     model = model_name(kind)
     positive("w", w)
@@ -134,6 +138,11 @@ def mos(layout, name, kind, w, l, fingers, dummies=1):
             raise ValueError(f"fingers: fingers {region - 1} and {region} share a drain but are devices "
                              f"{order[region - 1]} and {order[region]}")
     devices = list(dict.fromkeys(order))
+    if crossed is not None:
+        if len(devices) != 2 or crossed not in devices:
+            raise ValueError(f"crossed: must name one of exactly two devices, got {crossed!r} for {''.join(devices)}")
+        if len(order) % 4:
+            raise ValueError(f"crossed: needs a multiple of 4 fingers so that a source sits at the middle, got {len(order)}")
 
     cell = layout.create_cell(name)
     drawn = Drawn(cell)
@@ -183,6 +192,14 @@ def mos(layout, name, kind, w, l, fingers, dummies=1):
     gate_first = max(row_top, contact_y + cont // 2 + endcap) + metal_space("Metal2") + track // 2
     gate_y = {device: snap_up((gate_first + index * track_pitch) / 1000) for index, device in enumerate(devices)}
 
+    # tracks change places right of the middle source when crossed
+    middle = centres[total // 2]
+
+    def track_y(ys, device, x):
+        if crossed is None or x < middle:
+            return ys[device]
+        return ys[devices[1 - devices.index(device)]]
+
     # poly fingers
     for finger in range(total):
         shape(cell, "GatPoly", db.Box(left_edges[finger], -poly_cap, left_edges[finger] + length, row_top))
@@ -201,7 +218,7 @@ def mos(layout, name, kind, w, l, fingers, dummies=1):
         else:
             device = order[local - 1]
             shape(cell, "Metal1", db.Box(x - strip // 2, drain_low, x + strip // 2, drain_high))
-            cut(cell, "Via1", x, drain_y[device])
+            cut(cell, "Via1", x, track_y(drain_y, device, x))
 
     # gate bridges over each drain, or a head on a lone last finger
     for local in range(0, len(order), 2):
@@ -216,8 +233,9 @@ def mos(layout, name, kind, w, l, fingers, dummies=1):
             left, right = x - head, x + head
         shape(cell, "GatPoly", db.Box(left, row, right, row_top))
         gate_contact(x)
-        shape(cell, "Metal1", db.Box(x - strip // 2, pad_low, x + strip // 2, gate_y[device] + via_half + via_cap))
-        cut(cell, "Via1", x, gate_y[device])
+        top = track_y(gate_y, device, x)
+        shape(cell, "Metal1", db.Box(x - strip // 2, pad_low, x + strip // 2, top + via_half + via_cap))
+        cut(cell, "Via1", x, top)
 
     # dummies: gate combs contacted over their outer regions, all on the source net
     for side in ("left", "right"):
@@ -236,15 +254,45 @@ def mos(layout, name, kind, w, l, fingers, dummies=1):
             shape(cell, "Metal1", db.Box(x - strip // 2, bus_bottom, x + strip // 2, contact_y + cont // 2 + endcap))
         drawn.devices.append(dict(name="dummy", model=model, w=w, l=l, fingers=dummies, dummy=True))
 
+    # Metal3 hop for the crossed device and Metal2 step for the other
+    end = via_size("Via2") // 2 + dbu(rule("Vn.c1"))
+    upper = metal_width("Metal3")
+    if crossed is not None and pitch - end - track // 2 < metal_space("Metal2"):
+        raise ValueError(f"crossed: l = {l} um leaves no room for the crossing")
+
+    def hop(left_y, right_y):
+        for x, y in ((middle - pitch, left_y), (middle + pitch, right_y)):
+            cut(cell, "Via2", x, y)
+        shape(cell, "Metal3", db.Box(middle - pitch - end, left_y - upper // 2, middle + upper // 2, left_y + upper // 2))
+        shape(cell, "Metal3", db.Box(middle - upper // 2, min(left_y, right_y) - upper // 2, middle + upper // 2, max(left_y, right_y) + upper // 2))
+        shape(cell, "Metal3", db.Box(middle - upper // 2, right_y - upper // 2, middle + pitch + end, right_y + upper // 2))
+
+    def drop(left_y, right_y):
+        shape(cell, "Metal2", db.Box(middle - pitch, left_y - track // 2, middle + track // 2, left_y + track // 2))
+        shape(cell, "Metal2", db.Box(middle - track // 2, min(left_y, right_y) - track // 2, middle + track // 2, max(left_y, right_y) + track // 2))
+        shape(cell, "Metal2", db.Box(middle - track // 2, right_y - track // 2, middle + pitch, right_y + track // 2))
+
     # buses and tracks
     bus = db.Box(activ.left, bus_bottom, activ.right, bus_top)
     shape(cell, "Metal1", bus)
     drawn.add_port("s", "Metal1", bus)
     for device in devices:
-        for net, y in ((f"{device}.d", drain_y[device]), (f"{device}.g", gate_y[device])):
-            box = db.Box(activ.left, y - track // 2, activ.right, y + track // 2)
-            shape(cell, "Metal2", box)
-            drawn.add_port(net, "Metal2", box)
+        for net, ys in ((f"{device}.d", drain_y), (f"{device}.g", gate_y)):
+            y = ys[device]
+            if crossed is None:
+                box = db.Box(activ.left, y - track // 2, activ.right, y + track // 2)
+                shape(cell, "Metal2", box)
+                drawn.add_port(net, "Metal2", box)
+                continue
+            right_y = track_y(ys, device, activ.right)
+            left = shape(cell, "Metal2", db.Box(activ.left, y - track // 2, middle - pitch + end, y + track // 2))
+            right = shape(cell, "Metal2", db.Box(middle + pitch - end, right_y - track // 2, activ.right, right_y + track // 2))
+            drawn.add_port(net, "Metal2", left)
+            drawn.add_port(net, "Metal2", right)
+            if device == crossed:
+                hop(y, right_y)
+            else:
+                drop(y, right_y)
         count = order.count(device)
         drawn.devices.append(dict(name=device, model=model, w=round(w * count, 6), l=l, fingers=count, dummy=False))
 

@@ -41,8 +41,10 @@ def cross_pair(layout, name, n_width=40.0, p_width=120.0, length=0.13, n_finger=
                          "choose fingers so that both halves have the same count")
     order = centroid_order(n_count // 2)
 
-    nmos = mos(layout, f"{name}_nmos", "nmos", n_finger, length, order)
-    pmos = mos(layout, f"{name}_pmos", "pmos", p_finger, length, order)
+    # tracks cross at the middle of each row, A hopping over in the NMOS row and B in the PMOS row,
+    # so that the Metal3 hops are shared out between outp and outn
+    nmos = mos(layout, f"{name}_nmos", "nmos", n_finger, length, order, crossed="A")
+    pmos = mos(layout, f"{name}_pmos", "pmos", p_finger, length, order, crossed="B")
     n_half = guard_ring(layout, f"{name}_nring", nmos, "p")
     p_half = guard_ring(layout, f"{name}_pring", pmos, "n")
 
@@ -58,7 +60,7 @@ def cross_pair(layout, name, n_width=40.0, p_width=120.0, length=0.13, n_finger=
     moved = db.Trans(shift, snap_up(lift / 1000))
     p_ports = {net: [(layer, box.transformed(moved)) for layer, box in shapes] for net, shapes in p_half.ports.items()}
 
-    # straps for outp at the left and outn at the right
+    # straps for outp at the left and outn at the right, each fed from the track pieces on its own side
     extent = cell.bbox()
     width = dbu(strap)
     clear = dbu(0.3)
@@ -69,7 +71,8 @@ def cross_pair(layout, name, n_width=40.0, p_width=120.0, length=0.13, n_finger=
     for ports in (n_half.ports, p_ports):
         for device in "AB":
             for net, key in ((DRAINS[device], f"{device}.d"), (GATES[device], f"{device}.g")):
-                box = [b for layer, b in ports[key] if layer == "Metal2"][0]
+                pieces = [b for layer, b in ports[key] if layer == "Metal2"]
+                box = pieces[0] if net == "outp" else pieces[-1]
                 y = box.center().y
                 x = strap_x[net]
                 if net == "outp":
