@@ -36,8 +36,8 @@ ivco vco_tail 0 100u
 vvco vco_p vco_n dc 0 ac 1
 ismall small_tail 0 40u
 vsmall small_p small_n dc 0 ac 1
-* second copies for the port capacitance: ports held to ground by their own sources, tails held at AC ground
-* by 1 uF because the tail is a virtual ground for the tank's differential swing
+* second copies for the port capacitance, each port held by its own source and the tail held at AC ground
+* by 1 uF, because the tail is a virtual ground for the tank's differential swing
 ivco_cap cap_vco_tail 0 100u
 cvco_cap cap_vco_tail 0 1u
 vvco_capp cap_vco_p 0 dc 0 ac 0
@@ -65,8 +65,9 @@ alter vvco_capp dc = $&op1.vco_level
 alter vvco_capn dc = $&op1.vco_level
 alter vsmall_capp dc = $&op1.small_level
 alter vsmall_capn dc = $&op1.small_level
-* drive outp with outn held, then the other way round; Im(Y) / omega is the port's whole capacitance, wiring,
-* junctions, gates and overlaps, to ground, the supplies, the tail and the other port
+* drive outp with outn held, then the other way round
+* Im(Y) / omega is the port's whole capacitance to ground, the supplies, the tail and the other port,
+* with wiring, junctions, gates and overlaps
 alter @vvco_capp[acmag] = 1
 alter @vsmall_capp[acmag] = 1
 ac lin 1 403.5meg 403.5meg

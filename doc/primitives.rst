@@ -8,7 +8,7 @@ Each generator returns a ``Drawn`` record: the klayout.db cell, its ports (net n
 MOS transistors
 ---------------
 
-``saket.devices.mos(layout, name, kind, w, l, fingers, dummies=1)`` draws a row of fingers on one Activ. The sources are shared, and every drain is shared by the two fingers on its sides, so a device is built from finger pairs.
+``saket.devices.mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None)`` draws a row of fingers on one Activ. The sources are shared, and every drain is shared by the two fingers on its sides, so a device is built from finger pairs.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,10 @@ MOS transistors
      - a count for a single device ``A``, or one letter a finger, such as ``AABBBBAA``; the two fingers around a drain must be the same device
    * - ``dummies``
      - dummy fingers at each end; their gate, source and drain are on the source net, so they are off
+   * - ``crossed``
+     - one of exactly two devices, or ``None`` for straight tracks. The named device's tracks change places with the other's at the middle source of the row and cross on Metal3, while the other's step across on Metal2. Each track port is then a left and a right piece, and the finger count must be a multiple of 4
 
-The routing is fixed by the generator:
+Unless the tracks are crossed, the routing is fixed by the generator:
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +51,8 @@ Cross-coupled pair
 ------------------
 
 ``saket.primitives.cross_pair.cross_pair(layout, name, n_width=40, p_width=120, length=0.13, n_finger=2, p_finger=6)`` draws the complementary negative-resistance core of the VCO: an NMOS pair to ``tail`` and a PMOS pair to ``vdd``, each half in its own ring. Widths are per device. Both halves use the same finger count per device, and the finger pairs of the two devices are placed ABBA along each row, so each device's pairs share a centroid. One dummy finger ends each row.
+
+The routing of ``outn`` is the mirror image of that of ``outp`` about the middle of the pair, so that both sides of the tank see the same capacitance. In each row the two drain tracks change places at the middle source, and so do the two gate tracks, so every port runs on the lower track over one half of the row and on the upper track over the other half. Device A's tracks cross on Metal3 in the NMOS row and device B's in the PMOS row, which gives each port two of the four Metal3 crossings. Each strap is fed only from the track pieces on its own side, and both straps have the same length. The drain strips, their vias and the gate contacts stay where the ABBA placement puts them, and the mirror maps those onto the same device rather than onto the other one. An exact mirror of the whole wiring would therefore need a placement without a common centroid.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +344,39 @@ The testbench ``benches/cross.sch`` holds both pairs with an ideal tail sink (10
      - 0.45
 
 At typical, the operating point of the schematic (printed by ``tests/test_cross_bench.py``) gives gm of 1093 uS and gds of 86 uS for each NMOS, and 1155 uS and 52 uS for each PMOS, so the formula gives 1055 uS, as the bench does. ``tests/test_cross_bench.py`` makes that comparison on every run and also checks the sign with a 1 kohm resistor in place of the pair. Note that gm/Id is about 22 /V for both devices, so the VCO pair runs in moderate inversion at this current.
+
+Port capacitance
+----------------
+
+The testbench ``benches/cross.sch`` holds a second copy of each pair for the capacitance of its ports. Both ports of the copy are held by their own sources at the DC level that the first copy settles at, and its tail is held at AC ground by 1 uF, because the tail is a virtual ground for the tank's differential swing. The bench drives ``outp`` with 1 V at 403.5 MHz while ``outn`` is held, then the other way round, and prints Im(Y)/omega of each port. The figure is the port's whole capacitance as the tank sees it: wiring, drain junctions, gates and overlaps, to ground, the supplies, the tail and the other port. The row ``pair_cap_mismatch`` holds ``cap_mismatch_vco_ff``, outp less outn, within 1 fF either way at every corner, and the stretch row ``pair_cap_mismatch_small`` does the same for the small pair. The figures below were printed by ``signoff run signoff/primitives.toml`` on the netlists that Magic extracted from the layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 40/120 um, outp and outn (fF)
+     - mismatch (fF)
+     - 8/24 um, outp and outn (fF)
+     - mismatch (fF)
+   * - typical (tt, 1.2 V, 37 C)
+     - 283.34, 283.51
+     - -0.16
+     - 65.40, 65.62
+     - -0.22
+   * - slow (ss, 1.08 V, 85 C)
+     - 280.39, 280.55
+     - -0.16
+     - 64.78, 65.00
+     - -0.22
+   * - fast (ff, 1.32 V, -20 C)
+     - 287.93, 288.09
+     - -0.16
+     - 66.39, 66.61
+     - -0.22
+
+The mismatch does not move with the corner, because every finger is extracted with the same junction areas and only the wiring differs between the ports. With straight tracks, which put ``outp`` on the lower drain track and the upper gate track over the whole of both rows, the same bench (``signoff sim signoff/primitives.toml cross``) gave 284.64 fF against 281.99 fF (+2.65 fF) for the VCO pair and 66.31 fF against 64.47 fF (+1.84 fF) for the small one at typical. The extracted wiring alone was then 57.3 fF on ``outp`` and 54.7 fF on ``outn``, against 56.0 fF and 56.2 fF with crossed tracks.
+
+``tests/test_cross_bench.py`` runs the bench on the schematic at typical and compares the ``outp`` figure of the VCO pair with a transient run that ramps the port by 10 mV up and down in 1 ns each, with ``outn`` held. The difference of the currents at the same voltage gives the capacitance with the conductance taken out: 248.8 fF, against 249.2 fF from the bench. A second test puts known capacitors in place of the pair, in both orders, and checks the sign of the mismatch.
 
 Guard-ring check
 ----------------
