@@ -52,7 +52,7 @@ Cross-coupled pair
 
 ``saket.primitives.cross_pair.cross_pair(layout, name, n_width=40, p_width=120, length=0.13, n_finger=2, p_finger=6)`` draws the complementary negative-resistance core of the VCO: an NMOS pair to ``tail`` and a PMOS pair to ``vdd``, each half in its own ring. Widths are per device. Both halves use the same finger count per device, and the finger pairs of the two devices are placed ABBA along each row, so each device's pairs share a centroid. One dummy finger ends each row.
 
-The routing of ``outn`` is the mirror image of that of ``outp`` about the middle of the pair, so that both sides of the tank see the same capacitance. In each row the two drain tracks change places at the middle source, and so do the two gate tracks, so every port runs on the lower track over one half of the row and on the upper track over the other half. Device A's tracks cross on Metal3 in the NMOS row and device B's in the PMOS row, which gives each port two of the four Metal3 crossings. Each strap is fed only from the track pieces on its own side, and both straps have the same length. The drain strips, their vias and the gate contacts stay where the ABBA placement puts them, and the mirror maps those onto the same device rather than onto the other one. An exact mirror of the whole wiring would therefore need a placement without a common centroid.
+The routing of ``outn`` follows that of ``outp`` piece for piece, so that both sides of the tank see the same capacitance. In each row the two drain tracks change places at the middle source, and so do the two gate tracks, so every port runs on the lower track over one half of the row and on the upper track over the other half. Device A's tracks cross on Metal3 in the NMOS row and device B's in the PMOS row, which gives each port two of the four Metal3 crossings. Each strap is fed only from the track pieces on its own side, and both straps have the same length. The drain strips, their vias and the gate contacts stay where the ABBA placement puts them, and the mirror maps those onto the same device rather than onto the other one. An exact mirror of the whole wiring would therefore need a placement without a common centroid.
 
 .. list-table::
    :header-rows: 1
