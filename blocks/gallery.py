@@ -11,6 +11,7 @@ from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.cross_pair import cross_pair
 from saket.primitives.guard_ring import guard_ring
 from saket.primitives.mirror import mirror
+from saket.primitives.varactor import varactor
 from saket.route import label, new_layout, top_cell
 
 
@@ -95,11 +96,25 @@ def mirror_p_large():
     return mirror_cell("mirror_p_large", "pmos", w=4.0, l=3.0, units=2)
 
 
+VARACTORS = {"varactor_vco": dict(w=1.0, l=0.5, fingers=20), "varactor_small": dict(w=1.25, l=0.5, fingers=8)}
+
+
+def varactor_cell(name):
+    layout = new_layout()
+    drawn = varactor(layout, f"{name}_core", **VARACTORS[name])
+    top = top_cell(layout, name, drawn)
+    for net in ("outp", "outn", "tune_p", "tune_n", "vmid", "vdd", "vss"):
+        layer, box = drawn.ports[net][0]
+        label(top, layer, net, box)
+    return layout, top
+
+
 CELLS = {"guard_ring_n": guard_ring_n, "guard_ring_p": guard_ring_p,
          "cross_pair_vco": cross_pair_vco, "cross_pair_small": cross_pair_small,
          "mirror_n_small": mirror_n_small, "mirror_n_large": mirror_n_large,
          "mirror_p_small": mirror_p_small, "mirror_p_large": mirror_p_large}
 CELLS.update({name: (lambda name=name: resistor_cell(name)) for name in RESISTORS})
+CELLS.update({name: (lambda name=name: varactor_cell(name)) for name in VARACTORS})
 
 
 def main():

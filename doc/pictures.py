@@ -6,9 +6,10 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# give the long, low mirror rows a wide frame
+# give the long, low rows a wide frame
 FRAMES = {"mirror_n_small": (1400, 300), "mirror_n_large": (1800, 240),
-          "mirror_p_small": (1400, 420), "mirror_p_large": (1800, 300)}
+          "mirror_p_small": (1400, 420), "mirror_p_large": (1800, 300),
+          "varactor_vco": (1800, 620), "varactor_small": (1800, 720)}
 
 
 def picture(gds, png, width=900, height=700):
