@@ -10,8 +10,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; a
 
 GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small \
 	bias_resistor_50k bias_resistor_5k \
-	mirror_n_small mirror_n_large mirror_p_small mirror_p_large
-BENCHES := cross resistor mirror vco_bias
+	mirror_n_small mirror_n_large mirror_p_small mirror_p_large \
+	cap_bank_vco cap_bank_small
+BENCHES := cross resistor mirror vco_bias bank
 CONFIGS := primitives
 
 GDS := $(GALLERY:%=build/gds/%.gds)

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from saket.devices import mos
 from saket.primitives.bias_resistor import bias_resistor
+from saket.primitives.cap_bank import cap_bank
 from saket.primitives.cross_pair import cross_pair
 from saket.primitives.guard_ring import guard_ring
 from saket.primitives.mirror import mirror
@@ -95,11 +96,27 @@ def mirror_p_large():
     return mirror_cell("mirror_p_large", "pmos", w=4.0, l=3.0, units=2)
 
 
+# MIM values at 37 C and the bit trims, set from the bank bench on the extracted netlists at typical
+BANKS = {"cap_bank_vco": dict(lsb=119e-15, trim=(1.0391, 1.0226, 1.0), finger=5.3, fingers=15),
+         "cap_bank_small": dict(lsb=73.87e-15, trim=(1.0450, 1.0261, 1.0), finger=5.3, fingers=15)}
+
+
+def bank_cell(name):
+    layout = new_layout()
+    bank = cap_bank(layout, f"{name}_core", **BANKS[name])
+    top = top_cell(layout, name, bank)
+    for net in ("outp", "outn", "b0", "b1", "b2", "vmid", "vdd", "vss"):
+        layer, box = bank.ports[net][0]
+        label(top, layer, net, box)
+    return layout, top
+
+
 CELLS = {"guard_ring_n": guard_ring_n, "guard_ring_p": guard_ring_p,
          "cross_pair_vco": cross_pair_vco, "cross_pair_small": cross_pair_small,
          "mirror_n_small": mirror_n_small, "mirror_n_large": mirror_n_large,
          "mirror_p_small": mirror_p_small, "mirror_p_large": mirror_p_large}
 CELLS.update({name: (lambda name=name: resistor_cell(name)) for name in RESISTORS})
+CELLS.update({name: (lambda name=name: bank_cell(name)) for name in BANKS})
 
 
 def main():

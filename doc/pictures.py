@@ -8,7 +8,8 @@ import klayout.lay as lay
 
 # give the long, low mirror rows a wide frame
 FRAMES = {"mirror_n_small": (1400, 300), "mirror_n_large": (1800, 240),
-          "mirror_p_small": (1400, 420), "mirror_p_large": (1800, 300)}
+          "mirror_p_small": (1400, 420), "mirror_p_large": (1800, 300),
+          "cap_bank_vco": (1600, 1000), "cap_bank_small": (1600, 1000)}
 
 
 def picture(gds, png, width=900, height=700):

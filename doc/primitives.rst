@@ -255,6 +255,337 @@ The signed errors below were printed by ``signoff run signoff/primitives.toml`` 
 
 The error is positive at the fast corner, where the lower threshold leaves the reference's drain below the output's, and negative at the slow corner. ``tests/test_mirror.py`` runs the schematic bench at typical and compares each error with the output conductance times the drain-voltage difference over the output current. For ``mirror_n_small`` the operating point gives gds of 16.0 uS, a difference of 12.2 mV and 120.2 uA, so 0.162 % against the bench's 0.163 %.
 
+Capacitor bank
+--------------
+
+``saket.primitives.cap_bank.cap_bank(layout, name, lsb, trim=(1.0, 1.0, 1.0), finger=5.3, fingers=15, line_segments=8, line_length=25.0, line_width=0.5, order=(2, 1, 2, 0, 2, 1, 2))`` draws the VCO's 3-bit switched-capacitor bank. A unit is two cap_cmim capacitors in series between ``outp`` and ``outn``, with their top plates on the outputs and their bottom plates on the switch nodes ``dpN`` and ``dnN``. An sg13_lv_nmos switch joins the two nodes, and its gate is the bit itself. Bit 0 has one unit, bit 1 two and bit 2 four, and the units of one bit share their two nodes.
+
+Each node is biased through an rppd line from the bit's inverter, whose output is ``biasN``. The inverter's NMOS source is ``vss`` and its PMOS source is ``vmid``, so the nodes sit at ground when the bit is 1 (the switch is on) and at ``vmid`` when it is 0. An off switch then has its gate at 0 V and its drain and source swinging about 0.6 V, which keeps every terminal inside the rails at full tank swing. The PMOS body is on ``vdd``. Every MOS sits in its own guard ring, a p ring on ``vss`` for NMOS and an n ring on ``vdd`` for PMOS, and each bias line has the p ring of ``bias_resistor``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - meaning
+   * - ``lsb``
+     - value in F of each MIM of a bit-2 unit, at 37 C and the typical corner; the MIMs are square (``mim_size``)
+   * - ``trim``
+     - factors on ``lsb`` for the MIMs of bits 0, 1 and 2
+   * - ``finger``, ``fingers``
+     - switch finger width in um and an odd finger count, at L 0.13 um; an odd count gives drain and source the same diffusion
+   * - ``line_segments``, ``line_length``, ``line_width``
+     - each bias line as rppd segments in series, at most 25 um long and at least 0.5 um wide (Rppd.a)
+   * - ``order``
+     - the bit of each unit along the row; bits 0, 1 and 2 must appear 1, 2 and 4 times, and the row must read the same from both ends
+
+The differential step of one unit is its capacitance with the switch on less that with it off, so it is less than ``lsb / 2`` by the share that the switch nodes' own capacitance keeps when the switch is off. That share is not the same for every bit, because bit 0's single unit carries a whole pair of lines and node buses, while bit 2's four units share theirs. The trims make up for it. The gallery's trims were set from the bench on the extracted netlists at typical, and you should set them the same way for a new size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connection
+   * - ``outp``, ``outn``
+     - TopMetal1 buses above and below the MIM rows
+     - MIM top plates, the tank nodes
+   * - ``b0``, ``b1``, ``b2``
+     - Metal4 buses above the switch row
+     - switch gates and inverter inputs, CMOS levels, ``b2`` the most significant
+   * - ``vmid``
+     - Metal4 line through the inverters
+     - PMOS sources of the inverters, 0.6 V
+   * - ``vdd``
+     - Metal4 line through the inverters
+     - n rings and PMOS bodies
+   * - ``vss``
+     - Metal4 line through the switch row, and three shield lines below it
+     - p rings, NMOS sources and bodies, the bias lines' rings and dummies
+
+The units stand in a row, one column each, with the ``outp`` MIM above the switch and the ``outn`` MIM below it. The interleaved order puts the centroid of every bit on the middle of the row, and each column is a mirror image about the switch row, so the two tank nodes see the same capacitance. The node buses run on Metal4 only as far as their furthest unit, and they alternate with quiet lines (the gate buses above the row, ``vss`` shields below it), because buses side by side coupled the bits and made the step of bit 0 depend on bit 1 by about 3 fF. The lines and inverters stand to the left of the row, bit 0 nearest.
+
+The bias lines are drawn as short segments on purpose. At 403.5 MHz a line of rppd 0.5 um wide has about 508 ohm/um and 95 aF/um, a characteristic impedance near 46 kohm, so a long line looks from the switch node like about 65 kohm in parallel with its own capacitance, whatever its length. The kit's rppd model lumps each segment's capacitance at its two ends, and a single segment hundreds of um long would hide that. The generator therefore refuses segments longer than 25 um, so that the extracted netlist sees the line as it is. Eight segments of 25 um (about 103 kohm at DC) gave the highest code-0 Q in the sizing runs, against 11.8 for five and 13.8 for twelve at the second attempt's size.
+
+The gallery holds two sizes. Their schematics are written by ``xschem/make_banks.py`` from ``BANKS`` in ``blocks/gallery.py``, so that the MIM sides and line lengths are those that the generator draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - MIM sides, bits 0, 1, 2 (um)
+     - switch
+     - step at typical
+     - area (um2)
+   * - ``cap_bank_vco``
+     - 9.025, 8.955, 8.855
+     - 15 fingers of 5.3 um (79.5 um)
+     - 36.0 fF
+     - 11065
+   * - ``cap_bank_small``
+     - 7.12, 7.055, 6.965
+     - 15 fingers of 5.3 um (79.5 um)
+     - 18.0 fF
+     - 10883
+
+The picture of ``cap_bank_vco`` is drawn by ``doc/pictures.py`` (``make pictures``). The bias lines stand at the left, with the inverters between them, and the units to the right.
+
+.. image:: pictures/cap_bank_vco.png
+   :width: 100%
+
+Bank bench
+~~~~~~~~~~
+
+The testbench ``benches/bank.sch`` holds both cells. The bits come from ideal sources at 0 V or ``vdd``, ``vmid`` from an ideal 0.6 V source, and each bank is driven across ``outp`` and ``outn`` about a common mode of 0.6 V. For each code an AC run at 403.5 MHz gives the differential admittance Y, and the bench prints the capacitance Im Y / omega in fF and the Q, Im Y / Re Y (``c_vco_N``, ``q_vco_N``, ``c_small_N``, ``q_small_N``). A transient of 20 cycles at 1.0 V peak differential follows at code 0 (every switch off) and code 7 (every switch on). It prints ``excess_vco_N`` and ``excess_small_N``, the furthest that any switch node, inverter output, gate or ``vmid`` goes above ``vdd`` or below ground. The gates sit on a rail, so the figure is never below 0, and the rows still carry a lower limit of -1.2 V so that a lone upper limit never meets a negative figure.
+
+``benches/post/bank.py`` prints the figures below. The VCO size takes the plain names, which the rows judge, and the small size the names with ``small``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (VCO, small)
+     - meaning
+     - row
+   * - ``step_error_pct``, ``step_error_pct_small``
+     - largest departure of the seven code steps from their mean, in %
+     - ``bank_step`` (locked) and ``bank_step_small``, at most 5 % at typical
+   * - ``q_min``, ``q_min_small``
+     - least Q over the eight codes, which falls at code 0
+     - ``bank_q``, at least 50 at every corner (VCO size only)
+   * - ``rail_excess_v``, ``rail_excess_v_small``
+     - greatest excess over codes 0 and 7, in V
+     - ``bank_rail_excess`` and ``bank_rail_excess_small``, from -1.2 to 0.1 V at every corner
+   * - ``rp_kohm_N``, ``rp_small_kohm_N``
+     - differential parallel resistance Q / (omega C) at code N, for the VCO's tank budget
+     - none
+   * - ``step_ff``, ``step_small_ff``
+     - mean code step in fF
+     - none
+
+The post script exits with an error on a missing run log, a missing or garbled figure, a mean step that is not positive, or a code whose capacitance or Q is not positive.
+
+The figures below were printed by ``signoff run signoff/primitives.toml`` on the netlists that Magic extracted from the layouts (capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - mean step (fF)
+     - step error (%)
+     - least Q
+     - excess (V)
+     - code 0 (fF)
+     - code 7 (fF)
+   * - typical (tt, 1.2 V, 37 C)
+     - ``cap_bank_vco``
+     - 36.01
+     - 0.63
+     - 57.3
+     - 0.0005
+     - 177.8
+     - 429.9
+   * - typical (tt, 1.2 V, 37 C)
+     - ``cap_bank_small``
+     - 18.01
+     - 0.56
+     - 71.5
+     - 0.0002
+     - 142.8
+     - 268.9
+   * - slow (ss, 1.08 V, 85 C)
+     - ``cap_bank_vco``
+     - 40.90
+     - 0.98
+     - 58.4
+     - 0.0009
+     - 185.3
+     - 471.6
+   * - slow (ss, 1.08 V, 85 C)
+     - ``cap_bank_small``
+     - 20.65
+     - 0.55
+     - 72.1
+     - 0.0006
+     - 150.2
+     - 294.8
+   * - fast (ff, 1.32 V, -20 C)
+     - ``cap_bank_vco``
+     - 31.20
+     - 0.88
+     - 56.3
+     - 0.0000
+     - 169.7
+     - 388.1
+   * - fast (ff, 1.32 V, -20 C)
+     - ``cap_bank_small``
+     - 15.45
+     - 1.09
+     - 71.0
+     - 0.0000
+     - 134.9
+     - 243.0
+
+The capacitance, Q and parallel resistance of ``cap_bank_vco`` at each code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - typical C (fF)
+     - typical Q
+     - typical Rp (kohm)
+     - slow C (fF)
+     - slow Q
+     - slow Rp (kohm)
+     - fast C (fF)
+     - fast Q
+     - fast Rp (kohm)
+   * - 0
+     - 177.8
+     - 57.3
+     - 127
+     - 185.3
+     - 58.4
+     - 124
+     - 169.7
+     - 56.3
+     - 131
+   * - 1
+     - 214.0
+     - 98.1
+     - 181
+     - 226.5
+     - 99.5
+     - 173
+     - 201.0
+     - 95.8
+     - 188
+   * - 2
+     - 250.3
+     - 112.7
+     - 178
+     - 267.7
+     - 113.1
+     - 167
+     - 232.5
+     - 110.1
+     - 187
+   * - 3
+     - 286.4
+     - 220.0
+     - 303
+     - 308.8
+     - 209.9
+     - 268
+     - 263.7
+     - 220.3
+     - 330
+   * - 4
+     - 322.3
+     - 139.9
+     - 171
+     - 349.3
+     - 137.5
+     - 155
+     - 295.1
+     - 137.6
+     - 184
+   * - 5
+     - 358.2
+     - 256.8
+     - 283
+     - 390.1
+     - 235.9
+     - 238
+     - 326.1
+     - 262.7
+     - 318
+   * - 6
+     - 394.1
+     - 274.4
+     - 275
+     - 430.8
+     - 247.1
+     - 226
+     - 357.2
+     - 284.5
+     - 314
+   * - 7
+     - 429.9
+     - 813.4
+     - 746
+     - 471.6
+     - 549.2
+     - 459
+     - 388.1
+     - 1098.4
+     - 1116
+
+Every switch node stays inside the rails. At code 7 the on nodes sit at ground and swing by less than a millivolt below it, which is the small positive excess. The Q is lowest at code 0, where every unit is off, and the parallel resistance is lowest there too.
+
+``tests/test_bank.py`` checks the generator's argument errors and runs the post script on synthetic run logs in ``tests/cases/bank/``: just inside and just past each limit, the worst step, Q and excess picked with unequal values in either order, and a missing log, a missing figure, a garbled number and falling steps, which must fail. It also runs the schematic bench at code 7 at typical and compares the capacitance with 1.5 fF/um2 over the drawn MIM plates, two in series a unit (421.6 fF against 416.6 fF for ``cap_bank_vco``, 262.2 fF against 258.2 fF for ``cap_bank_small``), and runs the guard-ring check on both cells against their schematics.
+
+The old bias
+~~~~~~~~~~~~
+
+An earlier plan biased the nodes of an off switch to ``vdd``. ``characterise/bank_old_bias.py`` runs that bias beside the product's at the fast corner (ff, 1.32 V, -20 C, bcs passives), from a patched copy of the ``cap_bank_vco`` schematic netlist in which the inverters' PMOS sources are on ``vdd``. It drives both with 1.0 V peak differential for 20 cycles at each code. To remake the figures, run ``make build/netlists/cap_bank_vco.spice && python3 characterise/bank_old_bias.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias of an off switch
+     - excess at code 0
+     - greatest excess over the eight codes
+   * - ``vmid`` (the product)
+     - -0.251 V
+     - 0.000 V
+   * - ``vdd`` (the old bias)
+     - +0.369 V
+     - +0.369 V
+
+With the old bias an off switch's drain and source rise to about 1.69 V on a 1.2 V device, at every code that leaves a bit off.
+
+Code-0 Q
+~~~~~~~~
+
+An off unit is a MIM in series with its node, and the node is held by the bias line (about 65 kohm, whatever its length) in parallel with its own capacitance to ground. The bias scheme is fixed by the VCO's architecture. With the small switch of the first plan the node capacitance was low, so most of the unit's current ran through the line, and the Q of the bank at code 0 was about 2.5, far below the 50 that the row asks. The Q of an off unit rises with the node capacitance, and sharing one pair of lines among a bit's units gives each unit of bit 2 a quarter of a line. Four attempts were made, each with the MIMs sized for a 36 fF step. Attempts 1 and 2 are schematic runs of one unit or one bit at a time, with ideal sources in place of the inverters, made during sizing and not kept in the repository. Attempts 3 and 4 are the gallery cell at that size, on the schematic and on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - switch
+     - bias lines
+     - code-0 Q, typical
+     - code-0 capacitance
+     - outcome
+   * - 1
+     - 10 um
+     - a pair for every unit
+     - 2.6 (slow 2.6)
+     - 38 fF
+     - missed
+   * - 2
+     - 40 um
+     - a pair for each bit
+     - 13.6 (slow 14.2)
+     - 70 fF
+     - missed
+   * - 3
+     - 159 um (15 by 10.6 um)
+     - a pair for each bit
+     - 67.8 on the schematic, 128 extracted
+     - 187 fF on the schematic, 270 fF extracted
+     - met, with the largest code-0 capacitance
+   * - 4, kept
+     - 79.5 um (15 by 5.3 um)
+     - a pair for each bit
+     - 57.3 extracted (slow 58.4, fast 56.3)
+     - 178 fF extracted
+     - met at every corner
+
+The extracted layout adds node capacitance (the Metal5 plates, buses and jumpers), which raises the Q above the schematic's. Attempt 4 is kept because it meets the row with 92 fF less fixed capacitance than attempt 3. Note that the code-0 capacitance of 178 fF is fixed tank capacitance that the VCO's tank budget must carry at the top of the band, beside the pair, the routing and the varactors.
+
 Gallery
 -------
 
@@ -290,6 +621,9 @@ Gallery
    * - ``mirror_p_small``, ``mirror_p_large``
      - 1:4 PMOS mirrors (ports in, out, vdd), see Current mirror
      - 245.1, 600.7
+   * - ``cap_bank_vco``, ``cap_bank_small``
+     - 3-bit capacitor banks of 36 fF and 18 fF steps (ports outp, outn, b0, b1, b2, vmid, vdd, vss), see Capacitor bank
+     - 11065, 10883
 
 The areas are those that ``signoff run signoff/primitives.toml`` printed for the drawn cells.
 
@@ -309,6 +643,8 @@ The areas are those that ``signoff run signoff/primitives.toml`` printed for the
    :width: 100%
 .. image:: pictures/mirror_p_small.png
    :width: 90%
+.. image:: pictures/cap_bank_small.png
+   :width: 100%
 
 Pair conductance
 ----------------
