@@ -19,12 +19,12 @@ First review
      - With the varactor gates on the tank, whose common mode runs from 0.61 V (ss, -20 C) to 0.95 V (ff, 1.32 V), the PMOS varactor never inverts over the 0.3 to 0.9 V tuning range and the sense reverses at ss.
      - serious
      - Gates coupled through cap_cmim and biased from a replica that tracks the tuning common mode and the threshold voltage.
-     - Not built yet: ``vco:spec:tuning_sense``, ``primitives:spec:varactor_sense``, ``unbuilt:cell:varactor``.
+     - The row ``varactor_sense`` on ``varactor_vco``, whose gates are coupled through cap_cmim and biased from the replica: the large-signal capacitance rises at every step from -0.6 to +0.6 V, by at least 7.4, 9.1 and 5.6 fF at typical, slow and fast (``signoff run signoff/primitives.toml``, doc/primitives.rst, Varactor). The VCO's own sense row needs the VCO: ``vco:spec:tuning_sense``.
    * - 2
      - A 12 MHz code span covers the band at wcs (9.4 MHz code step) only where the band happens to fall, so the three corners pass or fail by chance.
      - serious
      - Each code spans the largest step plus 5 MHz (about 15 MHz) at every corner and crossing, and the stretch row ``code_overlap`` reports the shared range.
-     - Not built yet: ``vco:spec:band_coverage``, ``unbuilt:study:crossings``.
+     - The bank and the varactor are drawn at the budget's sizes. On the extracted cells the code step is 36.0, 40.9 and 31.2 fF at typical, slow and fast, and the varactor's span 66.4, 63.3 and 68.9 fF, so the span is at least 1.5 code steps at each corner (``signoff run signoff/primitives.toml``). The frequency margins need the VCO and the tuning bench, and the span at ss -20 C, where it is smallest, needs the crossing: ``vco:spec:band_coverage``, ``unbuilt:study:crossings``.
    * - 3
      - Swing was budgeted at the band centre, but the lowest code at slow has a 6.2 kohm tank, where 70 uA gives 0.48 to 0.58 V against 0.6 V.
      - serious
@@ -84,7 +84,7 @@ First review
 Second review
 -------------
 
-The second review read the plan and the specification without simulating. Each case below held for the plan as written. None of the parts it concerns is built yet, so no simulation could show it, and its rule now stands in the reason of the named row of ``signoff/pending``, where the part's issue will find it.
+The second review read the plan and the specification without simulating. Each case below held for the plan as written. Where the part is not built yet, the case's rule stands in the reason of the named row of ``signoff/pending``, where the part's issue will find it. Where it is built, the last column names what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The second review read the plan and the specification without simulating. Each c
    * - #
      - failing case
      - rule for the part
-     - pending row
+     - pending row or cover
    * - 1
      - In a loop filter that feeds the outputs back to the inputs, a supply ramp with every node at 0 V leaves the NMOS input pair off, the first-stage outputs at vdd and the second stage off. The common-mode loop can only turn the loads off, so the outputs can stay at 0 V, while every bench starts from a solved operating point and passes.
      - A start-up path pulls the first-stage outputs down while the output common mode is low, and a supply-ramp bench from 0 V with output-to-input feedback runs at every corner and crossing.
@@ -105,7 +105,7 @@ The second review read the plan and the specification without simulating. Each c
    * - 3
      - An off bank switch with its drain and source biased to vdd sees the tank swing through the series capacitor, about 1.32 + 0.4 V on a 1.2 V device at the fast corner, and no row looks at device voltages.
      - Off switches are biased near mid-supply, and the peak terminal voltages of every transistor are checked at the fast corner.
-     - ``unbuilt:cell:cap_bank``
+     - Covered by the rows ``bank_rail_excess`` and ``bank_rail_excess_small``, at most 0.1 V at every corner: 0.0009 V at worst (``signoff run signoff/primitives.toml``). ``python3 characterise/bank_old_bias.py`` runs the old bias (off nodes to ``vdd``) beside the product's at the fast corner: +0.369 V, drains at about 1.69 V, against 0.000 V (doc/primitives.rst, The old bias).
    * - 4
      - Tail and mirror noise is common mode at the balanced operating point, so ``.noise`` does not rank it, and flicker is left out. With about 0.8 MHz/uA of frequency sensitivity, the 14 pA/rtHz of a tail and its mirror can break the -93 dBc/Hz limit at 150 kHz by several dB.
      - Tail, reference and varactor-bias noise with flicker is always included, from the simulated frequency sensitivity times the ``.noise`` density.
@@ -114,3 +114,25 @@ The second review read the plan and the specification without simulating. Each c
      - Cutting the common-mode loop at the sense node removes the pole of the sense resistors and the amplifier's input. With 200 kohm resistors and 100 fF the pole is at 16 MHz, and the bench reads 50 degrees where the loop has about 33.
      - The loop stays closed with a Tian probe at the sense node, and a common-mode step confirms it.
      - ``ota:spec:cm_phase_margin``
+
+Found while building
+--------------------
+
+These cases were found while the parts were built and measured. Each one is carried to the part that must answer it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - case
+     - what was done
+     - what stays open
+   * - B1
+     - An rppd line 0.5 um wide has about 508 ohm/um and 95 aF/um, a characteristic impedance near 46 kohm at 403.5 MHz. A bias line of many short segments therefore looks from its node like about 65 kohm in parallel with its own capacitance, whatever its DC value. The kit's model lumps each segment's capacitance at its two ends, so one long straight segment would hide this.
+     - The varactor and the bank draw their bias lines as segments of at most 25 um, so the extracted netlists see the lines as they are. The bank reaches a code-0 Q of 56.3 to 58.4 (row ``bank_q``) with a 79.5 um switch, whose node capacitance lifts the off units' Q, at the cost of 178 fF at code 0. The varactor's small-signal Q is 9.8 to 25.8 at typical over the tuning range, about 69 to 83 kohm of differential parallel loss (doc/primitives.rst, Varactor).
+     - The VCO's tank budget must carry both loads: the reasons of ``vco:spec:startup`` and ``vco:spec:swing`` name them.
+   * - B2
+     - The kit's PSP cards give an inversion capacitance of 0.67 (PMOS) to 0.83 (NMOS) times 3.9 e0 / TOXO at the varactor's biases, so a Cox times W times L estimate is 21 % above the simulated varactor.
+     - The hand check stays in and fails, listed in ``tests/misses``.
+     - Nothing in the design depends on it, because the varactor is sized from simulation.

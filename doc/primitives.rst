@@ -648,6 +648,9 @@ Gallery
    * - ``cap_bank_vco``, ``cap_bank_small``
      - 3-bit capacitor banks of 36 fF and 18 fF steps (ports outp, outn, b0, b1, b2, vmid, vdd, vss), see Capacitor bank
      - 11065, 10883
+   * - ``varactor_vco``, ``varactor_small``
+     - MOS varactors with their replica bias, spans near 64 fF and 32 fF (ports outp, outn, tune_p, tune_n, vmid, vdd, vss), see Varactor
+     - 16564, 15056
 
 The areas are those that ``signoff run signoff/primitives.toml`` printed for the drawn cells.
 

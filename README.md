@@ -30,9 +30,9 @@ A configuration is signed off only where the last line of `signoff run signoff/N
 | path | holds |
 |---|---|
 | `saket/tech.py` | layer numbers and rule values read from the kit at import |
-| `saket/devices.py`, `saket/route.py` | MOS fingers, rppd segments, taps, contacts, vias, straps and port labels |
-| `saket/models.py`, `saket/inductor.py` | rppd model constants read from the kit, the off-chip inductor's impedance by hand |
-| `saket/primitives/` | guard ring, cross-coupled complementary pair, rppd bias resistor, current mirror |
+| `saket/devices.py`, `saket/route.py` | MOS fingers, rppd segments, cap_cmim capacitors, taps, contacts, vias, straps and port labels |
+| `saket/models.py`, `saket/inductor.py` | rppd and cap_cmim model constants read from the kit, the off-chip inductor's impedance by hand |
+| `saket/primitives/` | guard ring, cross-coupled complementary pair, rppd bias resistor, current mirror, MOS varactor with its replica bias, switched-capacitor bank |
 | `saket/checks/guard.py` | the guard-ring layout check |
 | `blocks/gallery.py` | the gallery cells, each primitive drawn alone with its ports |
 | `xschem/` | schematics and symbols of every signed-off cell |
