@@ -202,19 +202,3 @@ def test_code_7_against_mim_area(tmp_path):
         bench = found[f"c_{short}_7"]
         print(f"{cell}: code 7 {bench:.2f} fF against {hand:.2f} fF from the MIM area")
         assert bench == pytest.approx(hand, rel=0.05)
-
-
-# guard rings
-
-@pytest.mark.parametrize("name", CELLS)
-def test_guard_check_passes(name):
-    gds, netlist = ROOT / "build" / "gds" / f"{name}.gds", ROOT / "build" / "netlists" / f"{name}.spice"
-    for path in (gds, netlist):
-        if not path.exists():
-            pytest.fail(f"{path} is missing; run make views first")
-    command = [sys.executable, "-m", "saket.checks.guard", str(gds), "--schematic", str(netlist)]
-    print("running", " ".join(command[1:]))
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    print(done.stdout, done.stderr)
-    assert done.returncode == 0
-    assert done.stdout.splitlines()[-1].startswith(f"GUARD PASS {name}:")

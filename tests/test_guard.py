@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from blocks.gallery import CELLS, RESISTORS
 from cases import guard_cases as cases
 from saket.checks import guard
 
@@ -226,7 +227,11 @@ def test_top_subcircuit_by_cell_name_only_when_several_roots(tmp_path):
 
 # gallery cells
 
-@pytest.mark.parametrize("name", ["guard_ring_n", "guard_ring_p", "cross_pair_vco", "cross_pair_small"])
+# every gallery cell that holds a MOS, so not the bias resistors
+GALLERY = [name for name in CELLS if name not in RESISTORS]
+
+
+@pytest.mark.parametrize("name", GALLERY)
 def test_gallery_cell_passes(name):
     gds, netlist = ROOT / "build" / "gds" / f"{name}.gds", ROOT / "build" / "netlists" / f"{name}.spice"
     for path in (gds, netlist):

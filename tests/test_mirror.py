@@ -209,19 +209,3 @@ def test_ratio_error_matches_output_conductance(tmp_path):
         assert bench == pytest.approx(hand, rel=0.25, abs=0.01)
         checked += abs(bench) > 0.05
     assert checked >= 2, "too few mirrors with an error large enough to tell a factor of 2"
-
-
-# guard rings of the gallery cells
-
-@pytest.mark.parametrize("name", CELLS)
-def test_guard_check_passes(name):
-    gds, netlist = ROOT / "build" / "gds" / f"{name}.gds", ROOT / "build" / "netlists" / f"{name}.spice"
-    for path in (gds, netlist):
-        if not path.exists():
-            pytest.fail(f"{path} is missing; run make views first")
-    command = [sys.executable, "-m", "saket.checks.guard", str(gds), "--schematic", str(netlist)]
-    print("running", " ".join(command[1:]))
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
-    print(done.stdout, done.stderr)
-    assert done.returncode == 0
-    assert done.stdout.splitlines()[-1].startswith(f"GUARD PASS {name}:")

@@ -192,19 +192,3 @@ def test_strong_inversion_capacitance_by_hand(tmp_path):
         print(f"{cell}: small-signal {measured:.2f} fF at +0.6 V, Cox W L with the coupling caps {hand:.2f} fF, "
               f"ratio {measured / hand:.3f}")
         assert measured == pytest.approx(hand, rel=0.10)
-
-
-# guard rings of the gallery cells
-
-@pytest.mark.parametrize("name", CELLS)
-def test_guard_check_passes(name):
-    gds, netlist = ROOT / "build" / "gds" / f"{name}.gds", ROOT / "build" / "netlists" / f"{name}.spice"
-    for path in (gds, netlist):
-        if not path.exists():
-            pytest.fail(f"{path} is missing; run make views first")
-    command = [sys.executable, "-m", "saket.checks.guard", str(gds), "--schematic", str(netlist)]
-    print("running", " ".join(command[1:]))
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
-    print(done.stdout, done.stderr)
-    assert done.returncode == 0
-    assert done.stdout.splitlines()[-1].startswith(f"GUARD PASS {name}:")
