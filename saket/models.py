@@ -33,15 +33,19 @@ def _parameter(block, name):
     return match.group(1)
 
 
+def _model_files(kit, *names):
+    """Text of model files from the kit's ngspice folder."""
+    folder = tech.kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    try:
+        return [(folder / name).read_text() for name in names]
+    except OSError as error:
+        raise tech.KitError(f"models: {error}") from None
+
+
 @lru_cache(maxsize=None)
 def rppd(corner="typ", kit=tech.KIT):
     """Sheet resistance, width offset and contact term of the rppd model, in ohm and um."""
-    folder = tech.kit_root(kit) / "libs.tech" / "ngspice" / "models"
-    try:
-        corners = (folder / "cornerRES.lib").read_text()
-        model = (folder / "resistors_mod.lib").read_text()
-    except OSError as error:
-        raise tech.KitError(f"models: {error}") from None
+    corners, model = _model_files(kit, "cornerRES.lib", "resistors_mod.lib")
     sheet = _number(_parameter(_section(corners, rf"^\.lib\s+res_{corner}\s*$", r"^\.endl"), "rsh_rppd"))
     body = _section(model, r"^\.subckt\s+rppd\b.*$", r"^\.ends")
     card = _section(body, r"^\.model\s+res_rppd\b.*$", r"\Z")
@@ -75,12 +79,7 @@ def rppd_length(value, w, temp=37.0, corner="typ"):
 @lru_cache(maxsize=None)
 def cmim(corner="typ", kit=tech.KIT):
     """Area and edge capacitance of cap_cmim, in F per um2 and F per um, with its temperature terms."""
-    folder = tech.kit_root(kit) / "libs.tech" / "ngspice" / "models"
-    try:
-        corners = (folder / "cornerCAP.lib").read_text()
-        model = (folder / "capacitors_mod.lib").read_text()
-    except OSError as error:
-        raise tech.KitError(f"models: {error}") from None
+    corners, model = _model_files(kit, "cornerCAP.lib", "capacitors_mod.lib")
     area = _parameter(_section(corners, rf"^\.lib\s+cap_{corner}\s*$", r"^\.endl"), "cap_carea")
 
     # corners write the area term as a factor times the typical value
