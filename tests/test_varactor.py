@@ -192,3 +192,14 @@ def test_strong_inversion_capacitance_by_hand(tmp_path):
         print(f"{cell}: small-signal {measured:.2f} fF at +0.6 V, Cox W L with the coupling caps {hand:.2f} fF, "
               f"ratio {measured / hand:.3f}")
         assert measured == pytest.approx(hand, rel=0.10)
+
+
+# generated schematics
+
+def test_schematics_are_up_to_date():
+    sys.path.insert(0, str(ROOT / "xschem"))
+    import varactor_sch
+    for name, sizes in VARACTORS.items():
+        print(f"comparing xschem/{name}.sch with its generator")
+        assert (ROOT / "xschem" / f"{name}.sch").read_text() == varactor_sch.sheet(name, **sizes), \
+            f"xschem/{name}.sch is stale; run python3 xschem/varactor_sch.py"
