@@ -1,9 +1,6 @@
 """Capacitor bank: generator arguments, bench post script, code-7 capacitance and guard rings"""
 
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -11,13 +8,12 @@ from pathlib import Path
 import pytest
 
 from blocks.gallery import BANKS
+from post_runner import run_post
 from saket import models, sim
 from saket.primitives.cap_bank import cap_bank
 from saket.route import new_layout
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "bank"
-POST = ROOT / "benches" / "post" / "bank.py"
 DECK = ROOT / "build" / "benches" / "bank.spice"
 CELLS = list(BANKS)
 
@@ -100,11 +96,7 @@ def test_schematics_match_their_generator():
 
 def post(case, tmp_path):
     """Run the post script as signoff does, on a case copied to run.log; return its exit code, figures and errors."""
-    if case is not None:
-        shutil.copy(CASES / case, tmp_path / "run.log")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(f"post on {case}: exit {done.returncode}\n{done.stdout}{done.stderr}")
+    done = run_post("bank", case, tmp_path)
     return done.returncode, sim.figures(done.stdout), done.stderr
 
 

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -11,11 +10,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from post_runner import run_post
 from saket import sim, tech
 from saket.primitives.mirror import mirror, placement
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "mirror"
 POST = ROOT / "benches" / "post" / "mirror.py"
 DECK = ROOT / "build" / "benches" / "mirror.spice"
 CELLS = ["mirror_n_small", "mirror_n_large", "mirror_p_small", "mirror_p_large"]
@@ -107,11 +106,7 @@ def test_odd_counts_are_drawn_interdigitated():
 
 def post(case, tmp_path):
     """Run the post script as signoff does, on a case copied to run.log; return its exit code and figures."""
-    if case is not None:
-        shutil.copy(CASES / case, tmp_path / "run.log")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(f"post on {case}: exit {done.returncode}\n{done.stdout}{done.stderr}")
+    done = run_post("mirror", case, tmp_path)
     errors = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("ratio_error_pct =")]
     signed = sim.figures(done.stdout)
     return done.returncode, errors, signed, done.stderr

@@ -1,23 +1,19 @@
 """MOS varactor: generator arguments, bench post script, capacitance by hand and guard rings"""
 
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from post_runner import run_post
 from saket import models, route, sim
 from saket.devices import mim_size
 from blocks.gallery import VARACTORS
 from saket.primitives.varactor import coupling_value, oxide_capacitance, varactor
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "varactor"
-POST = ROOT / "benches" / "post" / "varactor.py"
 DECK = ROOT / "build" / "benches" / "varactor.spice"
 CELLS = ["varactor_vco", "varactor_small"]
 POINTS = ("m06", "m03", "0", "p03", "p06")
@@ -102,11 +98,7 @@ def test_unknown_device_kind():
 
 def post(case, tmp_path):
     """Run the post script as signoff does, on a case copied to run.log; return its exit code and figures."""
-    if case is not None:
-        shutil.copy(CASES / case, tmp_path / "run.log")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(f"post on {case}: exit {done.returncode}\n{done.stdout}{done.stderr}")
+    done = run_post("varactor", case, tmp_path)
     return done.returncode, sim.figures(done.stdout), done.stderr
 
 
