@@ -133,3 +133,18 @@ def top_via(cell, x, y):
     shape(cell, "Metal5", db.Box(x - low, y - low, x + low, y + low))
     high = max(half + dbu(rule("TV1.d")), dbu(rule("TM1.a")) // 2)
     return shape(cell, "TopMetal1", db.Box(x - high, y - high, x + high, y + high))
+
+
+def via_stack(cell, bottom, x, y, top=None):
+    """A via stack as via draws it, on the grid, with pads that also meet each metal's least area.
+
+    Use it where a pad lands on nothing else, because via's pads alone are below Mn.d.
+    """
+    step = dbu(tech.GRID)
+    x, y = int(round(x / step)) * step, int(round(y / step)) * step
+    top = top or METALS[METALS.index(bottom) + 1]
+    via(cell, bottom, x, y, top)
+    for metal in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+        least = rule("M1.d") if metal == "Metal1" else rule("Mn.d")
+        half = -(-dbu(least ** 0.5) // (2 * step)) * step
+        shape(cell, metal, db.Box(x - half, y - half, x + half, y + half))

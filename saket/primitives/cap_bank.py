@@ -6,7 +6,7 @@ from saket import models
 from saket.devices import Drawn, mim, mos, positive
 from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.guard_ring import guard_ring
-from saket.route import METALS, shape, strap, via
+from saket.route import shape, strap, via_stack
 from saket.tech import dbu, rule
 
 WEIGHTS = (1, 2, 4)
@@ -41,16 +41,6 @@ class Placed:
 
     def ports(self, net):
         return [(layer, box.transformed(self.trans)) for layer, box in self.drawn.ports[net]]
-
-
-def stack(cell, bottom, x, y, top):
-    """A via stack whose pads also meet each metal's least area, since most of them land on nothing else."""
-    x, y = grid(x), grid(y)
-    via(cell, bottom, x, y, top)
-    for metal in METALS[METALS.index(bottom):METALS.index(top) + 1]:
-        least = rule("M1.d") if metal == "Metal1" else rule("Mn.d")
-        half = -(-dbu(least ** 0.5) // (2 * STEP)) * STEP
-        shape(cell, metal, db.Box(x - half, y - half, x + half, y + half))
 
 
 def check_order(order):
@@ -168,23 +158,23 @@ def cap_bank(layout, name, lsb, trim=(1.0, 1.0, 1.0), finger=5.3, fingers=15, li
                              drain_x + dbu(0.5), max(edge, sign * (band_top + dbu(0.3))))
             shape(cell, "Metal5", tab_box)
             tab_y = sign * (band_top + dbu(0.8))
-            stack(cell, "Metal3", drain_x, tab_y, "Metal5")
+            via_stack(cell, "Metal3", drain_x, tab_y, "Metal5")
 
             # jumper from the switch to the plate, joined to its bit's node bus
             if sign > 0:
                 start = sw.port("A.d").center().y
-                stack(cell, "Metal2", drain_x, start, "Metal3")
+                via_stack(cell, "Metal2", drain_x, start, "Metal3")
                 node_y = p_y[bit]
             else:
                 start = sw.port("s").center().y
-                stack(cell, "Metal1", drain_x, start, "Metal3")
+                via_stack(cell, "Metal1", drain_x, start, "Metal3")
                 node_y = n_y[bit]
             wires.jumper(drain_x, start, tab_y)
             wires.tap(drain_x, node_y)
 
         # gate jumper to the bit's gate bus
         start = sw.port("A.g").center().y
-        stack(cell, "Metal2", gate_x, start, "Metal3")
+        via_stack(cell, "Metal2", gate_x, start, "Metal3")
         wires.jumper(gate_x, start, gate_y[bit])
         wires.tap(gate_x, gate_y[bit])
 
@@ -222,17 +212,17 @@ def cap_bank(layout, name, lsb, trim=(1.0, 1.0, 1.0), finger=5.3, fingers=15, li
 
         # bias node: both lines' far ends and both drains
         top_end, bottom_end = upper.port("b").center().y, lower.port("b").center().y
-        stack(cell, "Metal1", bias_x, top_end, "Metal3")
-        stack(cell, "Metal1", bias_x, bottom_end, "Metal3")
+        via_stack(cell, "Metal1", bias_x, top_end, "Metal3")
+        via_stack(cell, "Metal1", bias_x, bottom_end, "Metal3")
         wires.jumper(bias_x, bottom_end, top_end)
         for placed in (p_place, n_place):
-            stack(cell, "Metal2", bias_x, placed.port("A.d").center().y, "Metal3")
+            via_stack(cell, "Metal2", bias_x, placed.port("A.d").center().y, "Metal3")
 
         # gates to the bit's gate bus
         gate_x = centre + dbu(0.5)
         low = n_place.port("A.g").center().y
         for placed in (p_place, n_place):
-            stack(cell, "Metal2", gate_x, placed.port("A.g").center().y, "Metal3")
+            via_stack(cell, "Metal2", gate_x, placed.port("A.g").center().y, "Metal3")
         wires.jumper(gate_x, low, gate_y[bit])
         wires.tap(gate_x, gate_y[bit])
 
@@ -240,7 +230,7 @@ def cap_bank(layout, name, lsb, trim=(1.0, 1.0, 1.0), finger=5.3, fingers=15, li
         for placed, node_y in ((upper, p_y[bit]), (lower, n_y[bit])):
             x, y = placed.port("a").center().x, placed.port("a").center().y
             extent[bit].append(x)
-            stack(cell, "Metal1", x, y, "Metal3")
+            via_stack(cell, "Metal1", x, y, "Metal3")
             wires.jumper(x, y, node_y)
             wires.tap(x, node_y)
 
@@ -263,8 +253,8 @@ def cap_bank(layout, name, lsb, trim=(1.0, 1.0, 1.0), finger=5.3, fingers=15, li
         x = rings[0].center().x
         upper_y = rings[0].bottom + dbu(0.5)
         lower_y = rings[1].top - dbu(0.5)
-        stack(cell, "Metal1", x, upper_y, "Metal3")
-        stack(cell, "Metal1", x, lower_y, "Metal3")
+        via_stack(cell, "Metal1", x, upper_y, "Metal3")
+        via_stack(cell, "Metal1", x, lower_y, "Metal3")
         wires.jumper(x, lower_y, upper_y)
         ends["vss"].append((x, "tap"))
         for y in shield_y:
@@ -282,7 +272,7 @@ def cap_bank(layout, name, lsb, trim=(1.0, 1.0, 1.0), finger=5.3, fingers=15, li
             if point == "tap":
                 wires.tap(x, y)
             else:
-                stack(cell, "Metal1", x, y, "Metal4")
+                via_stack(cell, "Metal1", x, y, "Metal4")
         right = span_right if net == "vss" else max(x for x, _ in points) + dbu(1.0)
         drawn.add_port(net, "Metal4", strap(cell, "Metal4", span_left, y, right, y, BUS))
 
@@ -326,4 +316,4 @@ class Wires:
         for x, y in self.taps:
             if not any(run_x == x and low <= y <= high for run_x, low, high in self.runs):
                 raise ValueError(f"tap at ({x}, {y}) lands on no jumper")
-            stack(self.cell, "Metal3", x, y, "Metal4")
+            via_stack(self.cell, "Metal3", x, y, "Metal4")

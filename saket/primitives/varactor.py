@@ -62,16 +62,6 @@ def columns(l, regions):
     return [region * pitch for region in regions]
 
 
-def stack(cell, bottom, x, y, top=None):
-    """A via stack as route.via draws it, with pads large enough for the metals' least area."""
-    top = top or route.METALS[route.METALS.index(bottom) + 1]
-    route.via(cell, bottom, x, y, top)
-    step = dbu(tech.GRID)
-    half = -(-dbu(rule("Mn.d") ** 0.5) // (2 * step)) * step
-    for metal in route.METALS[route.METALS.index(bottom):route.METALS.index(top) + 1]:
-        shape(cell, metal, db.Box(x - half, y - half, x + half, y + half))
-
-
 class Router:
     """Metal4 trunks in one channel; Metal3 risers come down to it from above, Metal5 risers up from below."""
 
@@ -103,9 +93,9 @@ class Router:
             for x, start, layer in found:
                 route.strap(self.cell, layer, x, start, x, y, dbu(RISER))
                 if layer == "Metal3":
-                    stack(self.cell, "Metal3", x, y)
+                    route.via_stack(self.cell, "Metal3", x, y)
                 else:
-                    stack(self.cell, "Metal4", x, y, "Metal5")
+                    route.via_stack(self.cell, "Metal4", x, y, "Metal5")
         return trunks
 
 
@@ -196,14 +186,14 @@ def varactor(layout, name, w, l, fingers, ratio=5.0, line=200e3, line_width=0.5,
         shift = block["shift"].disp.x
         bus, drain, gate = port(block, "s"), port(block, "A.d"), port(block, "A.g")
         first, middle, last = (shift + x for x in columns(l, [real[0], real[fingers // 2], real[-1]]))
-        stack(cell, "Metal1", first, bus.center().y, "Metal3")
-        stack(cell, "Metal2", first, drain.center().y)
+        route.via_stack(cell, "Metal1", first, bus.center().y, "Metal3")
+        route.via_stack(cell, "Metal2", first, drain.center().y)
         router.add(block["tune"], first, drain.center().y, "Metal3")
-        stack(cell, "Metal2", last, gate.center().y)
-        stack(cell, "Metal3", last, via_y, "Metal5")
+        route.via_stack(cell, "Metal2", last, gate.center().y)
+        route.via_stack(cell, "Metal3", last, via_y, "Metal5")
         router.add(block["gate"], last, via_y, "Metal3")
         low = ring_side(block)
-        stack(cell, "Metal1", middle, low.center().y, "Metal3")
+        route.via_stack(cell, "Metal1", middle, low.center().y, "Metal3")
         router.add(RING[block["kind"]][1], middle, low.center().y, "Metal3")
 
         # bottom plate brought down to the gate's via
@@ -218,13 +208,13 @@ def varactor(layout, name, w, l, fingers, ratio=5.0, line=200e3, line_width=0.5,
         shift = block["shift"].disp.x
         bus, drain, gate = port(block, "s"), port(block, "A.d"), port(block, "A.g")
         first, middle, last = (shift + x for x in columns(REPLICA["l"], [dummies, dummies + 1, dummies + 2]))
-        stack(cell, "Metal2", first, drain.center().y)
-        stack(cell, "Metal2", first, gate.center().y)
+        route.via_stack(cell, "Metal2", first, drain.center().y)
+        route.via_stack(cell, "Metal2", first, gate.center().y)
         router.add(block["bias"], first, gate.center().y, "Metal3")
-        stack(cell, "Metal1", last, bus.center().y, "Metal3")
+        route.via_stack(cell, "Metal1", last, bus.center().y, "Metal3")
         router.add("vmid", last, bus.center().y, "Metal3")
         low = ring_side(block)
-        stack(cell, "Metal1", middle, low.center().y, "Metal3")
+        route.via_stack(cell, "Metal1", middle, low.center().y, "Metal3")
         router.add(RING[block["kind"]][1], middle, low.center().y, "Metal3")
 
     # resistors below the channel, their tops in line
@@ -244,12 +234,12 @@ def varactor(layout, name, w, l, fingers, ratio=5.0, line=200e3, line_width=0.5,
         x += box.width() + gap
         for net, end in ((a, "a"), (b, "b")):
             pad = resistor.port(end).transformed(move)
-            stack(cell, "Metal1", pad.center().x, pad.center().y, "Metal5")
+            route.via_stack(cell, "Metal1", pad.center().x, pad.center().y, "Metal5")
             router.add(net, pad.center().x, pad.center().y, "Metal5")
         top = max((box.transformed(move) for layer, box in resistor.ports["vss"] if box.width() > box.height()),
                   key=lambda box: box.top)
         corner = top.right - dbu(1.0)
-        stack(cell, "Metal1", corner, top.center().y, "Metal5")
+        route.via_stack(cell, "Metal1", corner, top.center().y, "Metal5")
         router.add("vss", corner, top.center().y, "Metal5")
         drawn_resistors.append((tag, a, b, resistor))
 
