@@ -5,6 +5,8 @@ from functools import lru_cache
 
 from saket import tech
 
+EPSILON_0 = 8.8541878128e-12
+
 # ngspice's nominal temperature, which the kit's resistor models do not override
 TNOM = 27.0
 
@@ -113,3 +115,24 @@ def cmim_side(value, temp=37.0, corner="typ"):
         raise ValueError(f"value: {value} F is not a positive capacitance")
     area, edge = model["area"], 4 * model["edge"]
     return (-edge + (edge ** 2 + 4 * area * plain) ** 0.5) / (2 * area)
+
+
+@lru_cache(maxsize=None)
+def oxide_capacitance(kind, kit=tech.KIT):
+    """Gate oxide capacitance in F per um2 at the typical corner, from TOXO and EPSROXO of the kit's PSP card."""
+    model = {"nmos": "sg13g2_lv_nmos_psp", "pmos": "sg13g2_lv_pmos_psp"}.get(kind)
+    if model is None:
+        raise ValueError(f"kind: unknown device {kind!r}, expected nmos or pmos")
+    text, = _model_files(kit, "sg13g2_moslv_parm.lib")
+    start = re.search(rf"^\.model\s+{model}\s", text, flags=re.M)
+    if not start:
+        raise tech.KitError(f"models: no model card {model}")
+    card = text[start.end():]
+    following = re.search(r"^\.model", card, flags=re.M)
+    if following:
+        card = card[:following.start()]
+    thickness = re.search(r"\btoxo\s*=\s*'([\d.eE+-]+)\s*\*", card)
+    permittivity = re.search(r"\bepsroxo\s*=\s*([\d.eE+-]+)", card)
+    if not thickness or not permittivity:
+        raise tech.KitError(f"models: toxo or epsroxo not found in {model}")
+    return float(permittivity.group(1)) * EPSILON_0 / float(thickness.group(1)) * 1e-12

@@ -1,18 +1,15 @@
 """MOS varactor with its replica bias"""
 
-import re
-from functools import lru_cache
-
 import klayout.db as db
 
-from saket import route, tech
+from saket import route
 from saket.devices import Drawn, mim, mos, positive
+from saket.models import oxide_capacitance
 from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.guard_ring import guard_ring
 from saket.route import shape
 from saket.tech import dbu, rule, snap_up
 
-EPSILON_0 = 8.8541878128e-12
 RING = {"nmos": ("p", "vss"), "pmos": ("n", "vdd")}
 
 # replica diodes and their loads, the same for every varactor size
@@ -24,31 +21,6 @@ GAP = 3.0
 TRUNK = 0.4
 TRUNK_PITCH = 1.0
 RISER = 0.3
-
-
-@lru_cache(maxsize=None)
-def oxide_capacitance(kind, kit=tech.KIT):
-    """Gate oxide capacitance in F per um2 at the typical corner, from TOXO and EPSROXO of the kit's PSP card."""
-    model = {"nmos": "sg13g2_lv_nmos_psp", "pmos": "sg13g2_lv_pmos_psp"}.get(kind)
-    if model is None:
-        raise ValueError(f"kind: unknown device {kind!r}, expected nmos or pmos")
-    path = tech.kit_root(kit) / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise tech.KitError(f"models: {error}") from None
-    start = re.search(rf"^\.model\s+{model}\s", text, flags=re.M)
-    if not start:
-        raise tech.KitError(f"models: no model card {model}")
-    card = text[start.end():]
-    following = re.search(r"^\.model", card, flags=re.M)
-    if following:
-        card = card[:following.start()]
-    thickness = re.search(r"\btoxo\s*=\s*'([\d.eE+-]+)\s*\*", card)
-    permittivity = re.search(r"\bepsroxo\s*=\s*([\d.eE+-]+)", card)
-    if not thickness or not permittivity:
-        raise tech.KitError(f"models: toxo or epsroxo not found in {model}")
-    return float(permittivity.group(1)) * EPSILON_0 / float(thickness.group(1)) * 1e-12
 
 
 def coupling_value(kind, w, l, fingers, ratio):
