@@ -11,7 +11,8 @@ from post_runner import run_post
 from saket import models, route, sim
 from saket.devices import mim_size
 from blocks.gallery import VARACTORS
-from saket.primitives.varactor import coupling_value, oxide_capacitance, varactor
+from saket.models import oxide_capacitance
+from saket.primitives.varactor import coupling_value, varactor
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "build" / "benches" / "varactor.spice"
