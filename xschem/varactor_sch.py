@@ -8,12 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from saket.devices import mim_size
 from saket.primitives.bias_resistor import segments
-from saket.primitives.varactor import LOADS, REPLICA, coupling_value
+from saket.primitives.varactor import LINE, LINE_WIDTH, LOADS, RATIO, REPLICA, coupling_value
 from blocks.gallery import VARACTORS
 from sheet import Sheet, number
 
 HERE = Path(__file__).resolve().parent
-LINE, LINE_WIDTH = 200e3, 0.5
 
 
 def sheet(name, w, l, fingers):
@@ -29,7 +28,7 @@ def sheet(name, w, l, fingers):
         letter = kind[0].upper()
         page.mos(f"M{letter}{tag.upper()}", kind, x, -300, w * fingers, l, fingers, tune, f"gate_{tag}", tune, body)
         page.mos(f"M{letter}{tag.upper()}D", kind, x + 100, -300, 2 * w, l, 2, tune, tune, tune, body)
-        side = mim_size(coupling_value(kind, w, l, fingers, 5.0))[0]
+        side = mim_size(coupling_value(kind, w, l, fingers, RATIO))[0]
         page.capacitor(f"C{tag.upper()}", x, -450, side, side, out, f"gate_{tag}")
         x += 250
 

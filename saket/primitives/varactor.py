@@ -16,6 +16,10 @@ RING = {"nmos": ("p", "vss"), "pmos": ("n", "vdd")}
 REPLICA = dict(w=1.0, l=2.0, fingers=2)
 LOADS = {"pull_down": (150e3, 0.5), "pull_up": (170e3, 0.5), "sense": (25e3, 1.0)}
 
+# coupling over oxide capacitance, and the gate bias lines in ohm and um
+RATIO = 5.0
+LINE, LINE_WIDTH = 200e3, 0.5
+
 # placement and routing, in um
 GAP = 3.0
 TRUNK = 0.4
@@ -77,7 +81,7 @@ def check_count(name, value, least, even=False):
         raise ValueError(f"{name}: {kind} of at least {least}, got {value!r}")
 
 
-def varactor(layout, name, w, l, fingers, ratio=5.0, line=200e3, line_width=0.5, dummies=1):
+def varactor(layout, name, w, l, fingers, ratio=RATIO, line=LINE, line_width=LINE_WIDTH, dummies=1):
     """Differential MOS varactor: a PMOS and an NMOS on each tank side, coupled through cap_cmim, with replica bias.
 
     w is the finger width and l the gate length in um; each of the four varactors has fingers fingers.
