@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {VCO tail bias: rppd reference from vdd, 2:18 NMOS mirror of 15/3 um fingers} 0 -760 0 0 0.4 0.4 {}
+T {VCO tail bias: rppd reference from vdd, 4:36 NMOS mirror of 7.5/3 um fingers (ratio 9)} 0 -760 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 0 -690 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 -660 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 0 -630 0 0 {name=p3 lab=en}
@@ -63,17 +63,17 @@ C {lab_pin.sym} 1080 -270 0 1 {name=lR12m lab=r12}
 C {sg13g2_pr/rppd.sym} 1160 -300 0 0 {name=R13 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -330 0 1 {name=lR13p lab=r12}
 C {lab_pin.sym} 1160 -270 0 1 {name=lR13m lab=bias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=MNR l=3u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=MNR l=3u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -150 0 1 {name=lMNRt lab=bias}
 C {lab_pin.sym} 180 -120 0 0 {name=lMNRg lab=bias}
 C {lab_pin.sym} 220 -90 0 1 {name=lMNRs lab=vss}
 C {lab_pin.sym} 220 -120 0 1 {name=lMNRb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MNT l=3u w=270u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MNT l=3u w=270u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=lMNTt lab=tail}
 C {lab_pin.sym} 380 -120 0 0 {name=lMNTg lab=bias}
 C {lab_pin.sym} 420 -90 0 1 {name=lMNTs lab=vss}
 C {lab_pin.sym} 420 -120 0 1 {name=lMNTb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=MND l=3u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=MND l=3u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -150 0 1 {name=lMNDt lab=vss}
 C {lab_pin.sym} 580 -120 0 0 {name=lMNDg lab=vss}
 C {lab_pin.sym} 620 -90 0 1 {name=lMNDs lab=vss}
