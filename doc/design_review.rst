@@ -29,7 +29,7 @@ First review
      - Swing was budgeted at the band centre, but the lowest code at slow has a 6.2 kohm tank, where 70 uA gives 0.48 to 0.58 V against 0.6 V.
      - serious
      - Budget at the lowest code: tail 82 uA at slow and 110 uA at typical, 125 uA in all.
-     - The rppd reference and tail mirror (``vco_bias``) are sized on the schematic with the pair at its DC point: 112.6 uA at typical and 83.7 uA at slow (``python3 characterise/vco_bias.py``, doc/primitives.rst, VCO bias start), and ``tests/test_vco_bias.py`` holds the slow minimum. The swing and current rows need the VCO: ``vco:spec:swing``, ``vco:spec:core_current``.
+     - The rppd reference and tail mirror (``vco_bias``) are sized on the schematic with the pair at its DC point: 112.1 uA at typical and 82.8 uA at slow (``python3 characterise/vco_bias.py``, doc/primitives.rst, VCO bias start), and ``tests/test_vco_bias.py`` holds the slow minimum. The swing and current rows need the VCO: ``vco:spec:swing``, ``vco:spec:core_current``.
    * - 4
      - A dead code still rings at microvolt level on the start kick, and its zero crossings count toward coverage.
      - serious
@@ -54,7 +54,7 @@ First review
      - A pair sized for 0.76 V of headroom (160/480 um) adds 0.70 pF, more than the on-chip budget, and the largest pair that fits leaves the tail 0.13 V at ss -20 C.
      - moderate
      - Pair and routing capacitance counted first, pair near 40/120 um, tail mirror saturated at 0.1 V, tail voltage printed at the slow-and-cold crossing.
-     - ``cross_pair_vco`` is drawn at 40/120 um and the ``cross`` bench prints its tail voltage (0.21 V at slow with an ideal sink, ``signoff run signoff/primitives.toml``). The bias study (``python3 characterise/vco_bias.py``) finds that the tail keeps 83 % of its current at 0.1 V at typical, and that at ss 1.08 V -20 C the pair leaves the tail node 0.094 V with 68.8 uA, so the slow-and-cold case is still open: ``unbuilt:study:crossings``.
+     - ``cross_pair_vco`` is drawn at 40/120 um and the ``cross`` bench prints its tail voltage (0.21 V at slow with an ideal sink, ``signoff run signoff/primitives.toml``). The bias study (``python3 characterise/vco_bias.py``) finds that the tail keeps 83 % of its current at 0.1 V at typical, and that at ss 1.08 V -20 C the pair leaves the tail node 0.095 V with 67.8 uA, so the slow-and-cold case is still open: ``unbuilt:study:crossings``.
    * - 9
      - With outn(t) = outp(t + T/2) the differential output has no even harmonics, so the second-harmonic row passes for any symmetric core.
      - moderate

@@ -783,13 +783,13 @@ Sizes
      - size
      - reason
    * - reference resistor ``R1`` to ``R13``
-     - rppd, 13 equal segments of 1.0 um by 24 um, b = 0, body on ``vss``, 81.2 kohm at 37 C by the kit's model
+     - rppd, 13 equal segments of 1.0 um by 23.5 um, b = 0, body on ``vss``, 79.5 kohm at 37 C by the kit's model
      - sets the reference current (11.8 uA at typical) and is chosen from the slow-corner minimum
    * - reference ``MNR`` and tail ``MNT``
-     - sg13_lv_nmos, fingers of 15 um by 3 um, 2 and 18 fingers (ratio 9)
+     - sg13_lv_nmos, fingers of 7.5 um by 3 um, 4 and 36 fingers (ratio 9), drawn by the mirror generator in its ``centroid`` style with two reference pairs
      - weak inversion for headroom, long L for the slow-to-typical ratio
    * - mirror dummies ``MND``
-     - one 15 um by 3 um finger at each end of the row, gate, source and drain on ``vss``
+     - one 7.5 um by 3 um finger at each end of the row, gate, source and drain on ``vss``
      - matching of the end fingers
    * - supply switch ``MPS``
      - sg13_lv_pmos, 4 um by 0.13 um
@@ -800,7 +800,7 @@ Sizes
 
 The mirror is run deep in weak inversion so that its gate sits near 0.24 V. That helps in two ways. The tail keeps its current down to a low drain voltage, which the pair needs because it leaves the tail only about 0.22 V at the slow corner. And a low gate voltage leaves most of the supply across the resistor, so the reference current falls less when the supply drops to 1.08 V. The ratio of 9 keeps the reference near 12 uA, so the core and reference together draw about 125 uA at typical.
 
-The reference alone falls to 0.79 of its typical value at the slow corner. The supply loses 10 %, and the resistor at wcs and 85 C is about 11 % higher. The tail falls further, to 0.74 of typical, because the kit's NMOS shows a strong drain-voltage dependence even in weak inversion. At typical the tail node sits at 0.36 V, well above the reference device's 0.24 V, which lifts the tail current. At slow the two are nearly equal. Note that 110 uA at typical and 82 uA at slow therefore cannot both hold with this mirror. The resistor is set for the slow minimum with about 2 % margin, and the typical tail comes out at 112.6 uA, with a supply current of 124.4 uA.
+The reference alone falls to 0.79 of its typical value at the slow corner. The supply loses 10 %, and the resistor at wcs and 85 C is about 11 % higher. The tail falls further, to 0.74 of typical, because the kit's NMOS shows a strong drain-voltage dependence even in weak inversion. At typical the tail node sits at 0.36 V, well above the reference device's 0.24 V, which lifts the tail current. At slow the two are nearly equal. Note that 110 uA at typical and 82 uA at slow therefore cannot both hold with this mirror. The resistor is set for the slow minimum with about 1 % margin, and the typical tail comes out at 112.1 uA, with a supply current of 123.9 uA.
 
 Results
 ~~~~~~~
@@ -811,13 +811,13 @@ The table was made by ``characterise/vco_bias.py``, which runs the ``vco_bias`` 
 
 The slow corner meets the 82 uA minimum. Its supply current is a little above the 90 uA of the budget, because the tail runs 2 % above its minimum.
 
-The layout of ``vco_bias`` comes with the VCO block. Note that the mirror generator's ``centroid`` style has no symmetric row for one reference pair and nine output pairs, so the tail mirror must be drawn ``interdigitated`` or with two reference pairs and eighteen output pairs.
+The layout of ``vco_bias`` comes with the VCO block. The mirror generator's ``centroid`` style has no symmetric row for one reference pair and nine output pairs, so the mirror is drawn with two reference pairs and eighteen output pairs of 7.5 um fingers. The same total width in narrower fingers gave 81.4 uA at slow with the 24 um resistor segments, so the segments were shortened to 23.5 um.
 
 You should note three limits of this bias:
 
-- With 0.1 V across it the tail keeps 83 % of its current at typical and 87 % at slow. The drop is mostly the device's drain-voltage dependence, but the model's saturation voltage is 0.14 V at typical and 0.15 V at slow, so 0.1 V is at the edge of saturation. At the slow corner the tail would carry 73 uA at 0.1 V.
-- At the slow-and-cold crossing the pair leaves the tail node only 0.094 V, below the 0.1 V that the budget allows for, and the tail carries 68.8 uA.
-- With ``en`` low the wide tail device still leaks 0.25 uA at typical and 0.5 uA at slow, because its threshold voltage in the model is only about 0.18 V.
+- With 0.1 V across it the tail keeps 83 % of its current at typical and 87 % at slow. The drop is mostly the device's drain-voltage dependence, but the model's saturation voltage is 0.14 V at typical and 0.15 V at slow, so 0.1 V is at the edge of saturation. At the slow corner the tail would carry 72 uA at 0.1 V.
+- At the slow-and-cold crossing the pair leaves the tail node only 0.095 V, below the 0.1 V that the budget allows for, and the tail carries 67.8 uA.
+- With ``en`` low the wide tail device still leaks 0.16 uA at typical and 0.32 uA at slow, because its threshold voltage in the model is only about 0.18 V.
 
 The bias start-up time is not measured by this testbench. The reference current has to charge about 900 um2 of mirror gate, and a sizing run (below) put the time to 90 % of the tail current near 200 ns at slow. The VCO's ``osc`` testbench will show it with the oscillator.
 
@@ -845,10 +845,14 @@ The slow minimum was the binding target. Each attempt below was judged by the ra
      - 10 um by 4 um fingers, 4 and 36
      - 0.75
      - met, but its 1600 um2 of gate took about 350 ns at slow to bring the tail to 90 % of its current after ``vdd`` and ``en`` ramped up in 20 ns, against about 200 ns for the chosen size
-   * - chosen
+   * - chosen first
      - 15 um by 3 um fingers, 2 and 18
      - 0.74
-     - met with the resistor set for the slow corner; an even finger count suits the ``mos`` generator, whose drains are shared by finger pairs
+     - met with the resistor set for the slow corner, but the mirror generator cannot draw one reference pair among nine output pairs symmetrically
+   * - drawn
+     - 7.5 um by 3 um fingers, 4 and 36, resistor segments 23.5 um
+     - 0.74
+     - met (82.8 uA at slow, the table above)
 
 Varactor
 --------

@@ -24,43 +24,43 @@ C {lab_pin.sym} 420 -590 0 1 {name=lMPSt lab=vdd}
 C {lab_pin.sym} 380 -560 0 0 {name=lMPSg lab=en_b}
 C {lab_pin.sym} 420 -530 0 1 {name=lMPSs lab=rtop}
 C {lab_pin.sym} 420 -560 0 1 {name=lMPSb lab=vdd}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R1 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R1 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 1 {name=lR1p lab=rtop}
 C {lab_pin.sym} 200 -270 0 1 {name=lR1m lab=r1}
-C {sg13g2_pr/rppd.sym} 280 -300 0 0 {name=R2 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 -300 0 0 {name=R2 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 -330 0 1 {name=lR2p lab=r1}
 C {lab_pin.sym} 280 -270 0 1 {name=lR2m lab=r2}
-C {sg13g2_pr/rppd.sym} 360 -300 0 0 {name=R3 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 -300 0 0 {name=R3 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 -330 0 1 {name=lR3p lab=r2}
 C {lab_pin.sym} 360 -270 0 1 {name=lR3m lab=r3}
-C {sg13g2_pr/rppd.sym} 440 -300 0 0 {name=R4 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 -300 0 0 {name=R4 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -330 0 1 {name=lR4p lab=r3}
 C {lab_pin.sym} 440 -270 0 1 {name=lR4m lab=r4}
-C {sg13g2_pr/rppd.sym} 520 -300 0 0 {name=R5 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -300 0 0 {name=R5 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -330 0 1 {name=lR5p lab=r4}
 C {lab_pin.sym} 520 -270 0 1 {name=lR5m lab=r5}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R6 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R6 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -330 0 1 {name=lR6p lab=r5}
 C {lab_pin.sym} 600 -270 0 1 {name=lR6m lab=r6}
-C {sg13g2_pr/rppd.sym} 680 -300 0 0 {name=R7 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 -300 0 0 {name=R7 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 -330 0 1 {name=lR7p lab=r6}
 C {lab_pin.sym} 680 -270 0 1 {name=lR7m lab=r7}
-C {sg13g2_pr/rppd.sym} 760 -300 0 0 {name=R8 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -300 0 0 {name=R8 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 -330 0 1 {name=lR8p lab=r7}
 C {lab_pin.sym} 760 -270 0 1 {name=lR8m lab=r8}
-C {sg13g2_pr/rppd.sym} 840 -300 0 0 {name=R9 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 -300 0 0 {name=R9 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -330 0 1 {name=lR9p lab=r8}
 C {lab_pin.sym} 840 -270 0 1 {name=lR9m lab=r9}
-C {sg13g2_pr/rppd.sym} 920 -300 0 0 {name=R10 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 -300 0 0 {name=R10 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 -330 0 1 {name=lR10p lab=r9}
 C {lab_pin.sym} 920 -270 0 1 {name=lR10m lab=r10}
-C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=R11 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=R11 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -330 0 1 {name=lR11p lab=r10}
 C {lab_pin.sym} 1000 -270 0 1 {name=lR11m lab=r11}
-C {sg13g2_pr/rppd.sym} 1080 -300 0 0 {name=R12 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 -300 0 0 {name=R12 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -330 0 1 {name=lR12p lab=r11}
 C {lab_pin.sym} 1080 -270 0 1 {name=lR12m lab=r12}
-C {sg13g2_pr/rppd.sym} 1160 -300 0 0 {name=R13 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -300 0 0 {name=R13 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -330 0 1 {name=lR13p lab=r12}
 C {lab_pin.sym} 1160 -270 0 1 {name=lR13m lab=bias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=MNR l=3u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
