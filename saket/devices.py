@@ -180,6 +180,11 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
     drain_low = min(strip_low, min(drain_y.values()) - via_half - via_cap)
     drain_high = max(strip_high, max(drain_y.values()) + via_half + via_cap)
 
+    # a narrow finger's drain strip is stretched to the least Metal1 area
+    short = rule("M1.d") / (strip / 1000) - (drain_high - drain_low) / 1000
+    if short > 0:
+        drain_low, drain_high = drain_low - snap_up(short / 2), drain_high + snap_up(short / 2)
+
     # source bus below, gate row above
     bus_top = drain_low - dbu(rule("M1.e"))
     bus_bottom = bus_top - max(dbu(0.4), metal_width("Metal1"))
