@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""VCO start-up, swing, frequency, current and harmonics from the osc waveform"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from saket.bench import BenchError
+
+FREQUENCY = 403.5e6
+COLUMNS = ("time", "v(outp)", "v(outn)", "i(vsupply)", "v(vdd)", "top", "bottom", "gate_top", "gate_bottom")
+LAST = 100
+STARTED_VPK = 0.3
+BAND = 0.1
+LEAST_ROWS = 1000
+POINTS_PER_CYCLE = 64
+
+# Harmonics are clipped at -200 dBc, because a perfectly balanced core has no even harmonic and log10(0) is not a number.
+FLOOR_DBC = -200.0
+
+
+def wave_path(argument=None):
+    """The waveform: a file or folder given, or osc.txt in the sign-off run's folder."""
+    if argument:
+        path = Path(argument)
+        return path / "osc.txt" if path.is_dir() else path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("no waveform given and SIGNOFF_DIR is not set")
+    return Path(folder) / "osc.txt"
+
+
+def read_wave(path):
+    """Columns of a wrdata file by name; any gap, garble or backward step in time is an error."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise BenchError(f"{path} is empty")
+
+    # check the header
+    names = lines[0].split()
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+
+    # parse every row
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise BenchError(f"{path}, line {number}: {len(fields)} fields under a header of {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: '{line.strip()}' is not a row of numbers") from None
+        if not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path}, line {number}: '{line.strip()}' holds a value that is not finite")
+        rows.append(row)
+
+    # check time and length
+    table = np.array(rows).reshape(-1, len(names))
+    wave = {name: table[:, names.index(name)] for name in COLUMNS}
+    backward = np.flatnonzero(np.diff(wave["time"]) < 0)
+    if backward.size:
+        raise BenchError(f"{path}: time goes backwards after {wave['time'][backward[0]]:.6g} s")
+    if len(rows) < LEAST_ROWS:
+        raise BenchError(f"{path}: {len(rows)} time points, fewer than {LEAST_ROWS}")
+    if wave["time"][-1] - wave["time"][0] < LAST / FREQUENCY:
+        raise BenchError(f"{path}: the run lasts {wave['time'][-1] * 1e9:.4g} ns, under {LAST} cycles of {FREQUENCY / 1e6} MHz")
+    return wave
+
+
+def rising_crossings(time, signal):
+    """Times of the rising zero crossings, interpolated linearly, and the index of the sample before each."""
+    index = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
+    low, high = signal[index], signal[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * -low / (high - low), index
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean between start and stop, of the waveform joined linearly between its points."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(points, time, values), points) / (stop - start)
+
+
+def harmonic(time, values, start, frequency, order):
+    """Amplitude of the given harmonic over LAST whole cycles from start, resampled uniformly."""
+    count = LAST * POINTS_PER_CYCLE
+    phase = np.arange(count) / POINTS_PER_CYCLE
+    samples = np.interp(start + phase / frequency, time, values)
+    return 2 * abs(np.mean(samples * np.exp(-2j * np.pi * order * phase)))
+
+
+def dbc(amplitude, fundamental):
+    if amplitude <= 0:
+        return FLOOR_DBC
+    return max(20 * math.log10(amplitude / fundamental), FLOOR_DBC)
+
+
+def figures(wave):
+    """Every figure of the bench, and a line on how the oscillator ran."""
+    time = wave["time"]
+    difference = wave["v(outp)"] - wave["v(outn)"]
+    length = time[-1]
+
+    # find the cycles and their peaks
+    starts, index = rising_crossings(time, difference)
+    peaks = np.array([np.ptp(difference[first + 1:last + 1]) / 2 for first, last in zip(index, index[1:])])
+    cycles = len(peaks)
+
+    # take the final amplitude, or the last stretch of a run with too few cycles
+    if cycles >= LAST:
+        amplitude = peaks[-LAST:].mean()
+    else:
+        tail = time >= length - LAST / FREQUENCY
+        amplitude = np.ptp(difference[tail]) / 2
+    started = cycles >= LAST and amplitude >= STARTED_VPK
+
+    # take the excess over the rails for the whole run
+    result = dict(rail_excess_v=max(np.max(wave["top"] - wave["v(vdd)"]), np.max(-wave["bottom"])),
+                  gate_excess_v=max(np.max(wave["gate_top"] - wave["v(vdd)"]), np.max(-wave["gate_bottom"])))
+    if not started:
+        current = window_mean(time, -wave["i(vsupply)"], length - LAST / FREQUENCY, length)
+        note = f"* not started: {cycles} whole cycles, final amplitude {amplitude:.4g} V"
+        return note, dict(settle_ns=length * 1e9, amp_vpk=amplitude, freq_mhz=0.0, supply_ua=current * 1e6,
+                          h2_dbc=0.0, h2_single_dbc=0.0) | result
+
+    # find the first cycle from which every peak stays in the band
+    outside = np.flatnonzero(np.abs(peaks - amplitude) > BAND * amplitude)
+    settled = outside[-1] + 1 if outside.size else 0
+    settle = starts[settled] if settled < cycles else length
+
+    # measure over the last whole cycles
+    start, stop = starts[-LAST - 1], starts[-1]
+    frequency = LAST / (stop - start)
+    current = window_mean(time, -wave["i(vsupply)"], start, stop)
+    fundamental = harmonic(time, difference, start, frequency, 1)
+    second = harmonic(time, difference, start, frequency, 2)
+    single = harmonic(time, wave["v(outp)"], start, frequency, 2)
+
+    note = f"* started: {cycles} whole cycles, settled from cycle {settled}"
+    return note, dict(settle_ns=settle * 1e9, amp_vpk=amplitude, freq_mhz=frequency / 1e6, supply_ua=current * 1e6,
+                      h2_dbc=dbc(second, fundamental), h2_single_dbc=dbc(single, fundamental)) | result
+
+
+def report(wave):
+    note, found = figures(wave)
+    places = dict(settle_ns=3, amp_vpk=5, freq_mhz=4, supply_ua=3, h2_dbc=3, h2_single_dbc=3, rail_excess_v=4, gate_excess_v=4)
+    return [note] + [f"{name} = {found[name]:.{places[name]}f}" for name in places]
+
+
+def main(argv=None):
+    """Print the figures of the waveform given; 1 on any bench error."""
+    arguments = sys.argv[1:] if argv is None else argv
+    try:
+        lines = report(read_wave(wave_path(arguments[0] if arguments else None)))
+    except BenchError as error:
+        print(f"osc post: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
