@@ -19,7 +19,7 @@ from saket.tech import dbu
 NAME = "vco_bias"
 LENGTH = 0.13
 LOGIC = {"MPI": ("pmos", 1.0), "MNI": ("nmos", 0.5), "MPS": ("pmos", 4.0), "MNO": ("nmos", 1.0)}
-SEGMENT = (1.0, 24.0)
+SEGMENT = (1.0, 23.5)
 SEGMENTS = 13
 FINGER = (7.5, 3.0)
 RATIO = 9

@@ -48,7 +48,8 @@ def typical(tmp_path_factory):
 
 def test_reference_matches_resistor(typical):
     # resistor from the kit's model constants over the drawn segments
-    segments = [device for name, device in bias_cell(bias.DECK.read_text()).items() if name.startswith("xr")]
+    segments = [device for name, device in bias_cell(bias.DECK.read_text()).items()
+                if name.startswith("xr") and not name.startswith("xrd")]
     assert len(segments) >= 2
     resistance = 0.0
     for device in segments:

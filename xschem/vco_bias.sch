@@ -63,10 +63,10 @@ C {lab_pin.sym} 1080 -270 0 1 {name=lR12m lab=r12}
 C {sg13g2_pr/rppd.sym} 1160 -300 0 0 {name=R13 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -330 0 1 {name=lR13p lab=r12}
 C {lab_pin.sym} 1160 -270 0 1 {name=lR13m lab=bias}
-C {sg13g2_pr/rppd.sym} 1240 -300 0 0 {name=RD1 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 -300 0 0 {name=RD1 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 -330 0 1 {name=lRD1p lab=vss}
 C {lab_pin.sym} 1240 -270 0 1 {name=lRD1m lab=vss}
-C {sg13g2_pr/rppd.sym} 1320 -300 0 0 {name=RD2 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 -300 0 0 {name=RD2 w=1e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 -330 0 1 {name=lRD2p lab=vss}
 C {lab_pin.sym} 1320 -270 0 1 {name=lRD2m lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=MNR l=3u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
