@@ -31,8 +31,8 @@ views: $(GDS) $(NETLISTS) $(DECKS)
 $(GDS) &: blocks/gallery.py $(wildcard saket/*.py saket/primitives/*.py)
 	$(PYTHON) blocks/gallery.py --out build/gds $(GALLERY)
 
-# schematics, with the top level made a subcircuit
-build/netlists/%.spice: xschem/%.sch xschem/%.sym | build/netlists ~/.xschem
+# schematics, with the top level made a subcircuit; a block's netlist holds its subcells' schematics too
+build/netlists/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sch) | build/netlists ~/.xschem
 	$(XSCHEM) -o build/netlists -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/netlists/$*.raw.spice > $@
 	rm -f build/netlists/$*.raw.spice
