@@ -28,7 +28,7 @@ xtank outp outn 0 board_tank
 ikick outp outn pulse(0 60n 20n 0.1n 0.1n 1n 1)
 .control
 let period = 1 / 403.5e6
-let cycles = 600
+let cycles = 500
 let step = period / 40
 let stop = cycles * period
 tran $&step $&stop 0 $&step

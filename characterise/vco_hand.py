@@ -25,7 +25,7 @@ SLOW = ("slow", "ss", 1.08, 85, "wcs", 1.02, 12.0)
 FREQUENCY_TOLERANCE = 0.03
 AMPLITUDE_TOLERANCE = 0.20
 PERIOD = 1 / 403.5e6
-CYCLES = 600
+CYCLES = 500
 TAIL_SENSE = "vtail_sense"
 
 
