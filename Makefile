@@ -13,11 +13,12 @@ GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small \
 	mirror_n_small mirror_n_large mirror_p_small mirror_p_large \
 	varactor_vco varactor_small \
 	cap_bank_vco cap_bank_small
+BLOCKS := vco
 BENCHES := cross resistor mirror vco_bias varactor bank
 CONFIGS := primitives
 
-GDS := $(GALLERY:%=build/gds/%.gds)
-NETLISTS := $(GALLERY:%=build/netlists/%.spice)
+GDS := $(GALLERY:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+NETLISTS := $(GALLERY:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
 .PHONY: all views signoff test pictures clean
@@ -28,8 +29,11 @@ all: views signoff
 views: $(GDS) $(NETLISTS) $(DECKS)
 
 # layouts
-$(GDS) &: blocks/gallery.py $(wildcard saket/*.py saket/primitives/*.py)
+$(GALLERY:%=build/gds/%.gds) &: blocks/gallery.py $(wildcard saket/*.py saket/primitives/*.py)
 	$(PYTHON) blocks/gallery.py --out build/gds $(GALLERY)
+
+build/gds/%.gds: blocks/%.py $(wildcard blocks/*.py saket/*.py saket/primitives/*.py)
+	$(PYTHON) $< --out build/gds
 
 # schematics, with the top level made a subcircuit
 build/netlists/%.spice: xschem/%.sch xschem/%.sym | build/netlists ~/.xschem

@@ -40,9 +40,9 @@ def guard_ring_p():
     return layout, top
 
 
-def pair_cell(name, **sizes):
+def pair_cell(name):
     layout = new_layout()
-    pair = cross_pair(layout, f"{name}_core", **sizes)
+    pair = cross_pair(layout, f"{name}_core", **PAIRS[name])
     top = top_cell(layout, name, pair)
     for net in ("outp", "outn", "tail", "vdd", "vss"):
         layer, box = pair.ports[net][0]
@@ -50,12 +50,8 @@ def pair_cell(name, **sizes):
     return layout, top
 
 
-def cross_pair_vco():
-    return pair_cell("cross_pair_vco", n_width=40.0, p_width=120.0, length=0.13, n_finger=2.0, p_finger=6.0)
-
-
-def cross_pair_small():
-    return pair_cell("cross_pair_small", n_width=8.0, p_width=24.0, length=0.13, n_finger=1.0, p_finger=3.0)
+PAIRS = {"cross_pair_vco": dict(n_width=40.0, p_width=120.0, length=0.13, n_finger=2.0, p_finger=6.0),
+         "cross_pair_small": dict(n_width=8.0, p_width=24.0, length=0.13, n_finger=1.0, p_finger=3.0)}
 
 
 RESISTORS = {"bias_resistor_50k": dict(value=50e3, w=1.0), "bias_resistor_5k": dict(value=5e3, w=2.0)}
@@ -126,9 +122,9 @@ def bank_cell(name):
 
 
 CELLS = {"guard_ring_n": guard_ring_n, "guard_ring_p": guard_ring_p,
-         "cross_pair_vco": cross_pair_vco, "cross_pair_small": cross_pair_small,
          "mirror_n_small": mirror_n_small, "mirror_n_large": mirror_n_large,
          "mirror_p_small": mirror_p_small, "mirror_p_large": mirror_p_large}
+CELLS.update({name: (lambda name=name: pair_cell(name)) for name in PAIRS})
 CELLS.update({name: (lambda name=name: resistor_cell(name)) for name in RESISTORS})
 CELLS.update({name: (lambda name=name: varactor_cell(name)) for name in VARACTORS})
 CELLS.update({name: (lambda name=name: bank_cell(name)) for name in BANKS})
