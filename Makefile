@@ -41,6 +41,9 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym | build/netlists ~/.xschem
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/netlists/$*.raw.spice > $@
 	rm -f build/netlists/$*.raw.spice
 
+# a block's netlist holds its cells' sheets too
+$(BLOCKS:%=build/netlists/%.spice): $(wildcard xschem/*.sch xschem/*.sym)
+
 # testbenches
 build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym xschem/*.sch) | build/benches ~/.xschem
 	$(XSCHEM) -o build/benches -N $*.spice $<

@@ -9,13 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import klayout.db as db
 
 from blocks.gallery import BANKS, PAIRS, VARACTORS
+from blocks.vco_bias import tail_bias
 from saket.devices import Drawn
 from saket.primitives.cap_bank import Placed, cap_bank
 from saket.primitives.cross_pair import cross_pair
 from saket.primitives.guard_ring import guard_ring
 from saket.primitives.varactor import varactor
 from saket.route import label, new_layout, shape, strap, top_via, via_stack
-from saket.tech import dbu, snap_up
+from saket import tech
+from saket.tech import dbu, rule
 
 PORTS = ("vdd", "vss", "outp", "outn", "tune_p", "tune_n", "b0", "b1", "b2", "en")
 
@@ -27,14 +29,13 @@ SUPPLY = 0.5
 TAIL = 0.4
 TANK_VIA_PITCH = 2.6
 RING_GAP = 0.5
-
-# room kept for the tail bias, right of the bank, in um
-BIAS_ROOM = (160.0, 40.0)
+BIAS_GAP = 3.0
 
 
 def grid(value):
-    """dbu to the nearest grid point."""
-    return snap_up(value / 1000) if value >= 0 else -snap_up(-value / 1000)
+    """A length in dbu, rounded to the manufacturing grid."""
+    step = dbu(tech.GRID)
+    return int(round(value / step)) * step
 
 
 def horizontal(box):
@@ -47,15 +48,16 @@ def vco():
     pair = cross_pair(layout, "vco_pair", **PAIRS["cross_pair_vco"])
     tuning = varactor(layout, "vco_varactor", **VARACTORS["varactor_vco"])
     bank = cap_bank(layout, "vco_bank", **BANKS["cap_bank_vco"])
-    tank = {}
+    bias = tail_bias(layout, "vco_bias")
+    trunks = {}
 
-    # bank turned so that outp lies left of the axis and outn right of it
+    # turn the bank so that outp lies left of the axis and outn right of it
     outp, outn = bank.port("outp"), bank.port("outn")
     axis = (outp.center().y + outn.center().y) // 2
     bank_at = Placed(core, bank, db.Trans(db.Trans.R90, axis, 0))
     bank_box = bank.cell.bbox().transformed(bank_at.trans)
 
-    # pair above the bank, with room for the tail wire between them
+    # place the pair above the bank, with room for the tail wire between them
     outp, outn = pair.port("outp"), pair.port("outn")
     axis = (outp.center().x + outn.center().x) // 2
     box = pair.cell.bbox()
@@ -63,7 +65,7 @@ def vco():
     pair_at = Placed(core, pair, db.Trans(-axis, grid(lift)))
     pair_box = box.transformed(pair_at.trans)
 
-    # varactor above the pair, upside down so that its capacitors face the pair
+    # place the varactor above the pair, upside down so that its capacitors face the pair
     outp, outn = tuning.port("outp"), tuning.port("outn")
     axis = (outp.center().x + outn.center().x) // 2
     box = tuning.cell.bbox()
@@ -71,28 +73,33 @@ def vco():
     tuning_at = Placed(core, tuning, db.Trans(db.Trans.M0, -axis, grid(lift)))
     tuning_box = box.transformed(tuning_at.trans)
 
-    # channel below the bank: vdd and vmid bars on Metal5
+    # stand the tail bias on end right of the bank, clear of the varactor's capacitors
+    box = bias.cell.bbox().transformed(db.Trans(db.Trans.R90, 0, 0))
+    left = tuning_at.port("outn").right + dbu(BIAS_GAP)
+    bias_at = Placed(core, bias, db.Trans(db.Trans.R90, grid(left - box.left), grid(bank_box.bottom - box.bottom)))
+
+    # keep a channel below the bank for the vdd and vmid bars
     pitch = dbu(CHANNEL_PITCH)
     vdd_y = bank_box.bottom - pitch
     vmid_y = vdd_y - pitch
     bottom = vmid_y - pitch
 
-    # supply columns right of the varactor, vdd nearer
+    # keep the supply columns right of the varactor, vdd nearer
     vdd_x = tuning_box.right + pitch
     vmid_x = vdd_x + pitch
     right = vmid_x + pitch
 
-    # tank trunks on TopMetal1 from the bottom edge, over the bank's buses, into the varactor's top plates
+    # run the tank trunks on TopMetal1 from the bottom edge, over the bank's buses, into the varactor's top plates
     reach = tuning_box.bottom + dbu(3.0)
     for net in ("outp", "outn"):
         bus = bank_at.port(net)
         trunk = shape(core, "TopMetal1", db.Box(bus.left, bottom, bus.right, reach))
-        tank[net] = [trunk]
+        trunks[net] = trunk
 
-        # pair strap taken up to a plate that joins the trunk
+        # take the pair's strap up to a plate that joins the trunk
         strap_box = pair_at.port(net)
         x = strap_box.center().x
-        count = max(1, (strap_box.height() - dbu(1.64)) // dbu(TANK_VIA_PITCH) + 1)
+        count = max(1, (strap_box.height() - dbu(rule("TM1.a"))) // dbu(TANK_VIA_PITCH) + 1)
         first = strap_box.center().y - (count - 1) * dbu(TANK_VIA_PITCH) // 2
         pads = []
         for step in range(count):
@@ -104,16 +111,16 @@ def vco():
             plate = db.Box(trunk.left, low, max(p.right for p in pads), high)
         else:
             plate = db.Box(min(p.left for p in pads), low, trunk.right, high)
-        tank[net].append(shape(core, "TopMetal1", plate))
+        shape(core, "TopMetal1", plate)
 
-    # bank lines down into the channel
+    # extend the bank's lines down into the channel
     lines = {net: bank_at.port(net) for net in ("b0", "b1", "b2", "vdd", "vmid")}
     lines["vss"] = bank_at.ports("vss")[0][1]
     ends = {"vmid": vmid_y - dbu(SUPPLY) // 2}
     for net, line in lines.items():
         shape(core, "Metal4", db.Box(line.left, ends.get(net, bottom), line.right, line.bottom))
 
-    # vdd bar and column
+    # join the bank's and the varactor's vdd through the bar and column
     x = lines["vdd"].center().x
     via_stack(core, "Metal4", x, vdd_y, "Metal5")
     strap(core, "Metal5", x, vdd_y, vdd_x, vdd_y, dbu(SUPPLY))
@@ -123,7 +130,7 @@ def vco():
     via_stack(core, "Metal4", vdd_x, y, "Metal5")
     strap(core, "Metal5", vdd_x, vdd_y, vdd_x, y, dbu(SUPPLY))
 
-    # vmid bar and column
+    # join vmid the same way
     x = lines["vmid"].center().x
     via_stack(core, "Metal4", x, vmid_y, "Metal5")
     strap(core, "Metal5", x, vmid_y, vmid_x, vmid_y, dbu(SUPPLY))
@@ -133,31 +140,50 @@ def vco():
     via_stack(core, "Metal4", vmid_x, y, "Metal5")
     strap(core, "Metal5", vmid_x, vmid_y, vmid_x, y, dbu(SUPPLY))
 
-    # tuning inputs and varactor vss out to the right edge
+    # take the tuning inputs and the varactor's vss out to the right
     for net in ("tune_p", "tune_n", "vss"):
         trunk = tuning_at.port(net)
         shape(core, "Metal4", db.Box(trunk.right, trunk.bottom, right, trunk.top))
 
-    # pair vdd: its ring's top side along Metal2 to the vdd column
+    # bring the bias's vdd rail down to its bar and its vss rail towards the outer ring
+    rail = bias_at.port("vdd")
+    shape(core, "Metal1", db.Box(rail.left, vdd_y - dbu(SUPPLY) // 2, rail.right, rail.bottom))
+    via_stack(core, "Metal1", rail.center().x, vdd_y, "Metal5")
+    vss_rail = bias_at.port("vss")
+    shape(core, "Metal1", db.Box(vss_rail.left, bottom, vss_rail.right, vss_rail.bottom))
+
+    # join the top of the pair's n ring to the bias's vdd rail on Metal2
     ring = max((b for layer, b in pair_at.ports("vdd") if horizontal(b)), key=lambda b: b.top)
     y = ring.center().y
     x = ring.right - dbu(1.0)
     via_stack(core, "Metal1", x, y, "Metal2")
-    strap(core, "Metal2", x, y, vdd_x, y, dbu(SUPPLY))
-    via_stack(core, "Metal2", vdd_x, y, "Metal5")
+    strap(core, "Metal2", x, y, rail.center().x, y, dbu(SUPPLY))
+    via_stack(core, "Metal1", rail.center().x, y, "Metal2")
 
-    # pair vss: its ring's bottom side down to the bank's vss line
+    # join the bottom of the pair's p ring to the bank's vss line
     ring = min((b for layer, b in pair_at.ports("vss") if horizontal(b)), key=lambda b: b.bottom)
     x = lines["vss"].center().x
     via_stack(core, "Metal1", x, ring.center().y, "Metal4")
     shape(core, "Metal4", db.Box(lines["vss"].left, lines["vss"].top, lines["vss"].right, ring.center().y))
 
-    # tail: a Metal2 wire under the pair towards the bias
+    # route the tail under the pair on Metal2, then down the gap beside the bias on Metal3
     stem = pair_at.port("tail")
-    tail = db.Box(stem.left, stem.top - dbu(TAIL), bank_box.right + dbu(3.0), stem.top)
-    shape(core, "Metal2", tail)
+    port = bias_at.port("tail")
+    x = left - dbu(BIAS_GAP) // 2
+    y = stem.center().y
+    shape(core, "Metal2", db.Box(stem.left, stem.bottom, x + dbu(TAIL) // 2, stem.top))
+    via_stack(core, "Metal2", x, y, "Metal3")
+    strap(core, "Metal3", x, y, x, port.center().y, dbu(TAIL))
+    shape(core, "Metal3", db.Box(x, port.bottom, port.right, port.top))
 
-    # outer substrate ring, and the ports taken across it to the block's edge
+    # bring en out of the bias's side and down to the bottom edge
+    port = bias_at.port("en")
+    en_x = x - dbu(1.0)
+    en = db.Box(en_x - port.height() // 2, bottom, en_x + port.height() // 2, port.top)
+    shape(core, "Metal3", en)
+    shape(core, "Metal3", db.Box(en.left, port.bottom, port.right, port.top))
+
+    # wrap the block in a substrate ring and take the ports across it to the edge
     block = guard_ring(layout, "vco", Drawn(core), "p", gap=RING_GAP)
     top = block.cell
     edge = top.bbox()
@@ -166,20 +192,21 @@ def vco():
     ring_right = max((b for b in rings if not horizontal(b)), key=lambda b: b.right)
 
     for net in ("outp", "outn"):
-        trunk = tank[net][0]
-        stub = shape(top, "TopMetal1", db.Box(trunk.left, edge.bottom, trunk.right, trunk.bottom))
-        tank[net].append(stub)
+        trunk = trunks[net]
+        shape(top, "TopMetal1", db.Box(trunk.left, edge.bottom, trunk.right, trunk.bottom))
         label(top, "TopMetal1", net, db.Box(trunk.left, edge.bottom, trunk.right, edge.bottom + trunk.width()))
     for net in ("b0", "b1", "b2", "vdd"):
         line = lines[net]
         shape(top, "Metal4", db.Box(line.left, edge.bottom, line.right, bottom))
         label(top, "Metal4", net, db.Box(line.left, edge.bottom, line.right, edge.bottom + line.width()))
+    shape(top, "Metal3", db.Box(en.left, edge.bottom, en.right, bottom))
+    label(top, "Metal3", "en", db.Box(en.left, edge.bottom, en.right, edge.bottom + en.width()))
     for net in ("tune_p", "tune_n"):
         trunk = tuning_at.port(net)
         shape(top, "Metal4", db.Box(right, trunk.bottom, edge.right, trunk.top))
         label(top, "Metal4", net, db.Box(edge.right - trunk.height(), trunk.bottom, edge.right, trunk.top))
 
-    # vss: bank line and varactor trunk onto the ring
+    # tie the bank's vss line, the varactor's vss trunk and the bias's vss rail to the ring
     line = lines["vss"]
     y = ring_bottom.center().y
     shape(top, "Metal4", db.Box(line.left, y, line.right, bottom))
@@ -188,10 +215,10 @@ def vco():
     x = ring_right.center().x
     shape(top, "Metal4", db.Box(right, trunk.bottom, x, trunk.top))
     via_stack(top, "Metal1", x, trunk.center().y, "Metal4")
+    shape(top, "Metal1", db.Box(vss_rail.left, ring_bottom.bottom, vss_rail.right, bottom))
     width = dbu(2.0)
     label(top, "Metal1", "vss", db.Box(line.right + width, ring_bottom.bottom, line.right + 2 * width, ring_bottom.top))
 
-    label(top, "Metal2", "tail", db.Box(tail.right - tail.height(), tail.bottom, tail.right, tail.top))
     return layout, top
 
 

@@ -6,11 +6,12 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# give the long, low rows a wide frame
+# frames that follow each cell's shape, long rows wide
 FRAMES = {"mirror_n_small": (1400, 300), "mirror_n_large": (1800, 240),
           "mirror_p_small": (1400, 420), "mirror_p_large": (1800, 300),
           "varactor_vco": (1800, 620), "varactor_small": (1800, 720),
-          "cap_bank_vco": (1600, 1000), "cap_bank_small": (1600, 1000)}
+          "cap_bank_vco": (1600, 1000), "cap_bank_small": (1600, 1000),
+          "vco": (1000, 1070)}
 
 
 def picture(gds, png, width=900, height=700):
