@@ -13,11 +13,12 @@ GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small \
 	mirror_n_small mirror_n_large mirror_p_small mirror_p_large \
 	varactor_vco varactor_small \
 	cap_bank_vco cap_bank_small
+BLOCKS := vco
 BENCHES := cross resistor mirror vco_bias varactor bank
 CONFIGS := primitives
 
-GDS := $(GALLERY:%=build/gds/%.gds)
-NETLISTS := $(GALLERY:%=build/netlists/%.spice)
+GDS := $(GALLERY:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+NETLISTS := $(GALLERY:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
 .PHONY: all views signoff test pictures clean
@@ -28,14 +29,20 @@ all: views signoff
 views: $(GDS) $(NETLISTS) $(DECKS)
 
 # layouts
-$(GDS) &: blocks/gallery.py $(wildcard saket/*.py saket/primitives/*.py)
+$(GALLERY:%=build/gds/%.gds) &: blocks/gallery.py $(wildcard saket/*.py saket/primitives/*.py)
 	$(PYTHON) blocks/gallery.py --out build/gds $(GALLERY)
 
-# schematics, with the top level made a subcircuit; a block's netlist holds its subcells' schematics too
-build/netlists/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sch) | build/netlists ~/.xschem
+build/gds/%.gds: blocks/%.py $(wildcard blocks/*.py saket/*.py saket/primitives/*.py)
+	$(PYTHON) $< --out build/gds
+
+# schematics, with the top level made a subcircuit
+build/netlists/%.spice: xschem/%.sch xschem/%.sym | build/netlists ~/.xschem
 	$(XSCHEM) -o build/netlists -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/netlists/$*.raw.spice > $@
 	rm -f build/netlists/$*.raw.spice
+
+# a block's netlist holds its cells' sheets too
+$(BLOCKS:%=build/netlists/%.spice): $(wildcard xschem/*.sch xschem/*.sym)
 
 # testbenches
 build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym xschem/*.sch) | build/benches ~/.xschem
