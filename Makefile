@@ -14,8 +14,8 @@ GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small \
 	varactor_vco varactor_small \
 	cap_bank_vco cap_bank_small
 BLOCKS := vco
-BENCHES := cross resistor mirror vco_bias varactor bank
-CONFIGS := primitives
+BENCHES := cross resistor mirror vco_bias varactor bank osc
+CONFIGS := primitives vco
 
 GDS := $(GALLERY:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(GALLERY:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)

@@ -28,8 +28,10 @@ xtank outp outn 0 board_tank
 ikick outp outn pulse(0 60n 20n 0.1n 0.1n 1n 1)
 .control
 let period = 1 / 403.5e6
-let cycles = 500
-let step = period / 40
+* 440 cycles (1.09 us) keep a dead oscillator's settle_ns above the 1000 ns limit
+let cycles = 440
+* 20 points a cycle: against 32 the frequency reads 0.4 % low and the run takes two thirds of the time
+let step = period / 20
 let stop = cycles * period
 tran $&step $&stop 0 $&step
 * greatest and least voltage at each time over the transistor terminals that are not varactor gates

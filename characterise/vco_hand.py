@@ -25,7 +25,7 @@ SLOW = ("slow", "ss", 1.08, 85, "wcs", 1.02, 12.0)
 FREQUENCY_TOLERANCE = 0.03
 AMPLITUDE_TOLERANCE = 0.20
 PERIOD = 1 / 403.5e6
-CYCLES = 500
+CYCLES = 440
 TAIL_SENSE = "vtail_sense"
 
 
@@ -66,7 +66,7 @@ vsense_n outn chip_n 0
 .control
 let period = {PERIOD!r}
 let stop = {CYCLES} * period
-let step = period / 40
+let step = period / 20
 tran $&step $&stop 0 $&step
 let top = v(vdd) * 0
 let bottom = top

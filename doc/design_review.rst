@@ -136,3 +136,11 @@ These cases were found while the parts were built and measured. Each one is carr
      - The kit's PSP cards give an inversion capacitance of 0.67 (PMOS) to 0.83 (NMOS) times 3.9 e0 / TOXO at the varactor's biases, so a Cox times W times L estimate is 21 % above the simulated varactor.
      - The hand check stays in and fails, listed in ``tests/misses``.
      - Nothing in the design depends on it, because the varactor is sized from simulation.
+   * - B3
+     - The tank capacitance under the oscillation's own swing is far above the small-signal one. At typical, code 4 and zero tuning, the chip presents 766 fF at the fundamental of a 1.12 V differential swing, against 570 fF from an AC run at the same bias and common mode (``python3 characterise/vco_hand.py``, on the schematic). The plan's budget counts small-signal values, so the band sits lower than planned: the extracted block runs at 365.2 MHz at typical and 388.1 MHz at slow at code 4 (``signoff run signoff/vco.toml``).
+     - ``characterise/vco_hand.py`` measures both capacitances, and the frequency from the one at the fundamental agrees with the bench within 0.3 %. The check against the small-signal one stays in and fails, listed in ``tests/misses``.
+     - The bank and varactor must be re-centred from large-signal figures in the tuning issue: ``vco:spec:band_coverage`` names it.
+   * - B4
+     - The varactor gates swing with the tank about their replica biases, near 0.1 V (PMOS) and 1.0 V (NMOS), because the coupling MIM is five times the varactor. They go 0.24 to 0.57 V beyond the rails on the extracted block (0.57 V at fast), although no junction sits on a gate. The oxide sees the gate against ``tune_p`` or ``tune_n``, so with ``tune_p`` at 0.9 V a PMOS gate at -0.57 V would stand 1.47 V from its channel, above the 1.32 V of the fast supply. That swing was measured at zero tuning only.
+     - The osc bench prints the gates apart as ``gate_excess_v``, under a stretch row at 0.1 V, and ``rail_excess_v`` covers every other transistor terminal under a binding row at 0.1 V (0.078 V at worst, at fast).
+     - The oxide voltage over the tuning range is not measured yet. It belongs to the tuning bench, and a smaller coupling ratio or a gate bias nearer mid-supply would trade tuning span for it.

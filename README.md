@@ -35,11 +35,12 @@ A configuration is signed off only where the last line of `signoff run signoff/N
 | `saket/primitives/` | guard ring, cross-coupled complementary pair, rppd bias resistor, current mirror, MOS varactor with its replica bias, switched-capacitor bank |
 | `saket/checks/guard.py` | the guard-ring layout check |
 | `blocks/gallery.py` | the gallery cells, each primitive drawn alone with its ports |
+| `blocks/vco.py`, `blocks/vco_bias.py` | the VCO block and its tail bias, laid out whole from the primitives |
 | `xschem/` | schematics and symbols of every signed-off cell |
 | `benches/` | testbenches, their post scripts (`benches/post/`) and the board model (`board.spice`) |
 | `characterise/` | studies run outside CI, which write tables under `doc/` |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `doc/` | user guide (`primitives.rst`), the inductor study (`inductor.rst`) and the design review |
-| `tests/` | pytest; `tests/cases/` inputs written here, `tests/misses` known failing cases |
+| `doc/` | the VCO's datasheet (`vco.rst`), user guide (`primitives.rst`), the inductor study (`inductor.rst`) and the design review |
+| `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` deliberate test-bug patches for the sign-off's faults, `tests/misses` known failing cases |
 
-See `doc/primitives.rst` for the generators and their gallery cells, and `doc/inductor.rst` for the tank inductor.
+See `doc/vco.rst` for the VCO, `doc/primitives.rst` for the generators and their gallery cells, and `doc/inductor.rst` for the tank inductor.
