@@ -114,6 +114,18 @@ def test_devices_are_counted():
     assert set(drawn.ports) == {"s", "A.d", "A.g", "B.d", "B.g"}
 
 
+@pytest.mark.parametrize("width", [0.3, 0.5, 0.64, 1.0])
+def test_narrow_fingers_meet_the_least_metal1_area(width):
+    # every piece of Metal1 of a narrow device, drain strips included, holds at least M1.d
+    made = layout()
+    drawn = mos(made, "device", "nmos", width, 0.13, 1, 0)
+    metal = db.Region(drawn.cell.begin_shapes_rec(made.layer(*tech.layer("Metal1")))).merged()
+    least = tech.rule("M1.d") / tech.DBU ** 2
+    areas = sorted(polygon.area() for polygon in metal.each())
+    print(f"{width} um finger, Metal1 areas in um2:", [round(area * tech.DBU ** 2, 4) for area in areas])
+    assert areas and areas[0] >= least - 1e-6
+
+
 # taps
 def test_tap_arguments():
     made = layout()
