@@ -120,25 +120,16 @@ def vco():
     for net, line in lines.items():
         shape(core, "Metal4", db.Box(line.left, ends.get(net, bottom), line.right, line.bottom))
 
-    # join the bank's and the varactor's vdd through the bar and column
-    x = lines["vdd"].center().x
-    via_stack(core, "Metal4", x, vdd_y, "Metal5")
-    strap(core, "Metal5", x, vdd_y, vdd_x, vdd_y, dbu(SUPPLY))
-    trunk = tuning_at.port("vdd")
-    y = trunk.center().y
-    shape(core, "Metal4", db.Box(trunk.right, trunk.bottom, vdd_x + dbu(SUPPLY) // 2, trunk.top))
-    via_stack(core, "Metal4", vdd_x, y, "Metal5")
-    strap(core, "Metal5", vdd_x, vdd_y, vdd_x, y, dbu(SUPPLY))
-
-    # join vmid the same way
-    x = lines["vmid"].center().x
-    via_stack(core, "Metal4", x, vmid_y, "Metal5")
-    strap(core, "Metal5", x, vmid_y, vmid_x, vmid_y, dbu(SUPPLY))
-    trunk = tuning_at.port("vmid")
-    y = trunk.center().y
-    shape(core, "Metal4", db.Box(trunk.right, trunk.bottom, vmid_x + dbu(SUPPLY) // 2, trunk.top))
-    via_stack(core, "Metal4", vmid_x, y, "Metal5")
-    strap(core, "Metal5", vmid_x, vmid_y, vmid_x, y, dbu(SUPPLY))
+    # join the bank's and the varactor's vdd, then vmid, each through its bar and column
+    for net, bar_y, column_x in (("vdd", vdd_y, vdd_x), ("vmid", vmid_y, vmid_x)):
+        x = lines[net].center().x
+        via_stack(core, "Metal4", x, bar_y, "Metal5")
+        strap(core, "Metal5", x, bar_y, column_x, bar_y, dbu(SUPPLY))
+        trunk = tuning_at.port(net)
+        y = trunk.center().y
+        shape(core, "Metal4", db.Box(trunk.right, trunk.bottom, column_x + dbu(SUPPLY) // 2, trunk.top))
+        via_stack(core, "Metal4", column_x, y, "Metal5")
+        strap(core, "Metal5", column_x, bar_y, column_x, y, dbu(SUPPLY))
 
     # take the tuning inputs and the varactor's vss out to the right
     for net in ("tune_p", "tune_n", "vss"):
