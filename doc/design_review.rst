@@ -29,7 +29,7 @@ First review
      - Swing was budgeted at the band centre, but the lowest code at slow has a 6.2 kohm tank, where 70 uA gives 0.48 to 0.58 V against 0.6 V.
      - serious
      - Budget at the lowest code: tail 82 uA at slow and 110 uA at typical, 125 uA in all.
-     - The rppd reference and tail mirror (``vco_bias``) are sized on the schematic with the pair at its DC point: 112.1 uA at typical and 82.8 uA at slow (``python3 characterise/vco_bias.py``, doc/primitives.rst, VCO bias start), and ``tests/test_vco_bias.py`` holds the slow minimum. The swing and current rows need the VCO: ``vco:spec:swing``, ``vco:spec:core_current``.
+     - The rppd reference and tail mirror (``vco_bias``) are sized on the schematic with the pair at its DC point: 112.1 uA at typical and 82.8 uA at slow (``python3 characterise/vco_bias.py``, doc/primitives.rst, VCO bias start), and ``tests/test_vco_bias.py`` holds the slow minimum. On the extracted VCO at code 4 the supply current is 123.5 uA at typical (row ``core_current``, met) and the swing 0.777 V at slow (``signoff run signoff/vco.toml``, doc/vco.rst). The swing over every code needs the tuning bench: ``vco:spec:swing``.
    * - 4
      - A dead code still rings at microvolt level on the start kick, and its zero crossings count toward coverage.
      - serious
@@ -39,7 +39,7 @@ First review
      - A guard-ring check that finds no gates passes trivially, and an outer substrate ring hides a missing inner ring.
      - moderate
      - The check fails on no gates, a gate count that differs from the schematic, an ambiguous top cell and a floating ring, and the ring that owns a gate must hold gates of one type only.
-     - ``saket/checks/guard.py`` with the cases of ``tests/test_guard.py``, among them an outer ring with the inner NMOS ring removed. The VCO's fault is not built yet: ``vco:faults:missing_guard_ring``, ``unbuilt:fault:missing_guard_ring``.
+     - ``saket/checks/guard.py`` with the cases of ``tests/test_guard.py``, among them an outer ring with the inner NMOS ring removed. On the VCO block the fault ``missing_guard_ring`` leaves out the ring around the NMOS half of the pair while the outer ring stays, and the check run on the block reports the outer ring's hole holding gates of both types (``signoff run signoff/vco.toml``, faults).
    * - 6
      - A plain 3 pF Miller capacitor puts a right-half-plane zero at 8 MHz (27 degrees left), and gm1 is 225 uS, not 100 uS, which takes the margin below zero.
      - serious
@@ -49,7 +49,7 @@ First review
      - A trnoise kick forces a 10 ps step for the whole run, 60 s of CPU a tuning point.
      - serious
      - Pulse kick in the tuning and osc benches, trnoise only in the phase-noise bench, 30 cycles for the frequency, each bench timed at slow.
-     - Not built yet: ``unbuilt:block:vco``.
+     - The ``osc`` bench starts from a 1 ns current pulse and takes 72 s of CPU at slow on the extracted block, and the whole ``signoff run signoff/vco.toml`` took 18 min 34 s on two cores (doc/vco.rst, Run time). The tuning bench is not built: ``vco:spec:band_coverage``.
    * - 8
      - A pair sized for 0.76 V of headroom (160/480 um) adds 0.70 pF, more than the on-chip budget, and the largest pair that fits leaves the tail 0.13 V at ss -20 C.
      - moderate
@@ -59,12 +59,12 @@ First review
      - With outn(t) = outp(t + T/2) the differential output has no even harmonics, so the second-harmonic row passes for any symmetric core.
      - moderate
      - The row stays as specified. Only extraction and mismatch give it weight, and ``h2_single_dbc`` is printed beside it.
-     - Not built yet: ``unbuilt:bench:second_harmonic``.
+     - The ``osc`` bench prints both. On the extracted block ``h2_dbc`` is -85.9 dBc at worst over the corners and -68.2 dBc at worst over 10 mismatch samples, while ``h2_single_dbc`` is about -20 dBc (``signoff run signoff/vco.toml``, doc/vco.rst).
    * - 10
      - The slow corner moves the frequency up (386, 408 and 422 MHz lowest frequency at typical, slow and ss with bcs on a stand-in), so a 375 MHz bottom misses 402 MHz at a crossing.
      - serious
      - Range centred from simulated shifts, bottom near 362 MHz at typical, ss with bcs run as a crossing, the corner that catches the shorted switch recorded with its fault.
-     - Not built yet: ``vco:spec:band_coverage``, ``unbuilt:fault:shorted_bank_switch``, ``unbuilt:study:crossings``.
+     - The extracted VCO shows the same shift at code 4: 365.2 MHz at typical and 388.1 MHz at slow (``signoff run signoff/vco.toml``). The range is not centred yet: ``vco:spec:band_coverage``, ``unbuilt:fault:shorted_bank_switch``, ``unbuilt:study:crossings``, and case B3 below.
    * - 11
      - A 5 us trnoise transient took 150 to 615 s of CPU, past the 2-minute limit of one run.
      - serious
@@ -79,7 +79,7 @@ First review
      - The tuning grid (8 codes, 5 points, 3 corners) is about 80 CPU-minutes before extraction, and the shorted-switch fault repeats it.
      - serious
      - Tuning runs start near the final amplitude, the fault runs only the codes it touches, and the full grid moves to ``characterise/`` if the timed run shows it does not fit.
-     - Not built yet: ``unbuilt:block:vco``, ``unbuilt:fault:shorted_bank_switch``.
+     - Not built yet: ``vco:spec:band_coverage``, ``unbuilt:fault:shorted_bank_switch``.
 
 Second review
 -------------
@@ -105,7 +105,7 @@ The second review read the plan and the specification without simulating. Each c
    * - 3
      - An off bank switch with its drain and source biased to vdd sees the tank swing through the series capacitor, about 1.32 + 0.4 V on a 1.2 V device at the fast corner, and no row looks at device voltages.
      - Off switches are biased near mid-supply, and the peak terminal voltages of every transistor are checked at the fast corner.
-     - Covered by the rows ``bank_rail_excess`` and ``bank_rail_excess_small``, at most 0.1 V at every corner: 0.0009 V at worst (``signoff run signoff/primitives.toml``). ``python3 characterise/bank_old_bias.py`` runs the old bias (off nodes to ``vdd``) beside the product's at the fast corner: +0.369 V, drains at about 1.69 V, against 0.000 V (doc/primitives.rst, The old bias).
+     - Covered by the rows ``bank_rail_excess`` and ``bank_rail_excess_small``, at most 0.1 V at every corner: 0.0009 V at worst (``signoff run signoff/primitives.toml``). In the VCO the row ``rail_excess`` holds every transistor terminal other than the varactor gates to 0.1 V: 0.078 V at worst, at fast (``signoff run signoff/vco.toml``). The varactor gates are case B4 below. ``python3 characterise/bank_old_bias.py`` runs the old bias (off nodes to ``vdd``) beside the product's at the fast corner: +0.369 V, drains at about 1.69 V, against 0.000 V (doc/primitives.rst, The old bias).
    * - 4
      - Tail and mirror noise is common mode at the balanced operating point, so ``.noise`` does not rank it, and flicker is left out. With about 0.8 MHz/uA of frequency sensitivity, the 14 pA/rtHz of a tail and its mirror can break the -93 dBc/Hz limit at 150 kHz by several dB.
      - Tail, reference and varactor-bias noise with flicker is always included, from the simulated frequency sensitivity times the ``.noise`` density.
