@@ -216,7 +216,7 @@ Run time
 
 The ``osc`` testbench at the slow corner on the extracted block took 72 s of CPU (68.8 s user and 3.6 s system) in one ngspice thread, measured with ``/usr/bin/time`` on the deck that ``signoff run signoff/vco.toml`` wrote. The extracted block has 361 MOS fingers and 189 rppd segments. The configuration sets ngspice's KLU solver, which factors this matrix about 60 times faster than the default one (36 s against 6 s of wall time for 40 cycles in a trial run).
 
-The whole ``signoff run signoff/vco.toml``, pinned to two cores with ``taskset -c 0,1``, took 18 min 34 s of wall time (2,063 s of user time): 82 s of DRC, 981 s of specification runs (26 runs of ``osc``, among them 10 mismatch samples at slow and 10 at typical) and 131 s for the two faults. The budget is 20 minutes, so the margin is small. Two choices keep it: the run is 440 cycles long, which keeps a dead oscillator's ``settle_ns`` above the 1000 ns limit, and it takes 20 points a cycle, which reads the frequency 0.4 % low against 32 points and saves a third of the time.
+The whole ``signoff run signoff/vco.toml``, pinned to two cores with ``taskset -c 0,1``, took 18 min 34 s of wall time (2,063 s of user time): 82 s of DRC, 981 s of specification runs (26 runs of ``osc``, among them 10 mismatch samples at slow and 10 at typical) and 131 s for the two faults. In ``.ci/run`` on a clean clone, pinned the same way, the same parts took 76 s, 899 s and 112 s, and the whole of ``.ci/run`` took 20 min 46 s. The budget for the VCO is 20 minutes, so the margin is small. Two choices keep it: the run is 440 cycles long, which keeps a dead oscillator's ``settle_ns`` above the 1000 ns limit, and it takes 20 points a cycle, which reads the frequency 0.4 % low against 32 points and saves a third of the time.
 
 Open items
 ----------
