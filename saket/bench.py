@@ -50,15 +50,19 @@ def read_values(path, names, kind="value"):
     return found
 
 
-def post(label, names, compute, argv=None, kind="value"):
-    """Read the run's values, print what compute returns; 1 on any bench error."""
-    arguments = sys.argv[1:] if argv is None else argv
+def emit(label, produce):
+    """Print the lines that produce returns; 1 with a message on any bench error."""
     try:
-        values = read_values(log_path(arguments[0] if arguments else None), names, kind)
-        lines = compute(values)
+        lines = produce()
     except BenchError as error:
         print(f"{label} post: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
     return 0
+
+
+def post(label, names, compute, argv=None, kind="value"):
+    """Read the run's values, print what compute returns; 1 on any bench error."""
+    arguments = sys.argv[1:] if argv is None else argv
+    return emit(label, lambda: compute(read_values(log_path(arguments[0] if arguments else None), names, kind)))

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from saket.bench import BenchError
+from saket.bench import BenchError, emit
 
 FREQUENCY = 403.5e6
 COLUMNS = ("time", "v(outp)", "v(outn)", "i(vsupply)", "v(vdd)", "top", "bottom", "gate_top", "gate_bottom")
@@ -162,14 +162,7 @@ def report(wave):
 def main(argv=None):
     """Print the figures of the waveform given; 1 on any bench error."""
     arguments = sys.argv[1:] if argv is None else argv
-    try:
-        lines = report(read_wave(wave_path(arguments[0] if arguments else None)))
-    except BenchError as error:
-        print(f"osc post: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return emit("osc", lambda: report(read_wave(wave_path(arguments[0] if arguments else None))))
 
 
 if __name__ == "__main__":
