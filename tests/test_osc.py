@@ -24,13 +24,20 @@ RUN = 600 / REFERENCE
 STEP = 1 / REFERENCE / 40
 CYCLE = 2.5e-9
 
-# the project's own row on terminal excess, which no limits file holds yet
-RAIL_LIMIT = 0.1
-
-
 def limit(row):
-    rows = tomllib.loads((ROOT / "signoff" / "vco.limits.toml").read_text())["spec"]
+    """A row's max, from the locked limits or the project's own rows in the configuration."""
+    rows = []
+    for name in ("vco.limits.toml", "vco.toml"):
+        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
     return next(spec["max"] for spec in rows if spec["name"] == row)
+
+
+def test_bench_outlasts_the_startup_limit():
+    # a dead oscillator reports the run's length, which must stay above the start-up limit to fail it
+    text = (ROOT / "benches" / "osc.sch").read_text()
+    cycles = [int(line.split("=")[1]) for line in text.splitlines() if line.startswith("let cycles =")]
+    assert len(cycles) == 1
+    assert cycles[0] / REFERENCE * 1e9 > limit("startup")
 
 
 def time_grid(length=RUN, step=STEP):
@@ -199,7 +206,7 @@ def test_rail_excess_limit(excess, inside, tmp_path):
     code, found, _ = post(tmp_path, settled_sine(rails=(excess, -0.2)))
     assert code == 0
     assert found["rail_excess_v"] == pytest.approx(excess, abs=1e-6)
-    assert (found["rail_excess_v"] <= RAIL_LIMIT) == inside
+    assert (found["rail_excess_v"] <= limit("rail_excess")) == inside
 
 
 @pytest.mark.parametrize("rails, gates", [
