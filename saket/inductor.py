@@ -1,7 +1,6 @@
 """Off-chip tank inductor by hand and by ngspice AC"""
 
 import math
-import tomllib
 from pathlib import Path
 
 from saket import sim
@@ -37,13 +36,11 @@ FIGURES = ("coil_zre", "coil_zim", "coil_q", "tank_zre", "tank_zim", "tank_rp")
 def corners(limits=LIMITS):
     """ind_scale and ind_rloss of each sign-off corner, by name."""
     found = {}
-    for corner in tomllib.loads(Path(limits).read_text()).get("corner", []):
+    for name, corner in sim.corners(limits).items():
         params = corner.get("params", {})
         if "ind_scale" not in params or "ind_rloss" not in params:
-            raise ValueError(f"{limits}: corner {corner.get('name')!r} lacks ind_scale or ind_rloss")
-        found[corner["name"]] = (float(params["ind_scale"]), float(params["ind_rloss"]))
-    if not found:
-        raise ValueError(f"{limits}: no corners")
+            raise ValueError(f"{limits}: corner {name!r} lacks ind_scale or ind_rloss")
+        found[name] = (float(params["ind_scale"]), float(params["ind_rloss"]))
     return found
 
 

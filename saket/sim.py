@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from saket import tech
@@ -33,11 +34,51 @@ def header(process="tt", vdd=1.2, temp=37, res="typ", cap="typ"):
     ]) + "\n"
 
 
+def corners(path):
+    """The [[corner]] tables of a limits file, by name."""
+    try:
+        tables = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read the corners of {path}: {error}") from None
+    if not tables:
+        raise SimulationError(f"{path} has no [[corner]]")
+    return {table["name"]: table for table in tables}
+
+
+def corner_header(corner, includes=()):
+    """The lines that signoff puts before a deck at a corner: models, solver, conditions and parameters."""
+    lines = [f"* {corner['name']}", header(corner["process"], corner["vdd"], corner["temp"],
+                                           corner.get("res", "typ"), corner.get("cap", "typ")).rstrip("\n"),
+             ".option klu"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    lines += [f'.include "{Path(path).resolve()}"' for path in includes]
+    return "\n".join(lines) + "\n"
+
+
+def extract(root, config, cell):
+    """Magic's netlist of a cell, as signoff simulates it (signoff extract); its path."""
+    if not shutil.which("signoff"):
+        raise SimulationError("signoff is not on PATH")
+    done = subprocess.run(["signoff", "extract", config, cell], cwd=root, capture_output=True, text=True)
+    path = Path(root) / "build" / "extracted" / f"{cell}.spice"
+    if done.returncode or not path.is_file():
+        raise SimulationError(f"signoff extract {config} {cell} failed: {done.stdout}{done.stderr}")
+    return path
+
+
+def spiceinit(folder):
+    """The kit's .spiceinit in folder, with ngspice held to one thread."""
+    kit = (tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+
+    # ngspice's OpenMP device loading takes two threads unless num_threads says otherwise
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n" + kit)
+
+
 def run(deck, folder, name="deck", timeout=600):
     """Run a deck in batch mode in its own folder, one thread, and return what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, PDK=tech.KIT, PDK_ROOT=str(tech.kit_root().parent), OMP_NUM_THREADS="1")
