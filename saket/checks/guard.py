@@ -1,7 +1,6 @@
 """Guard-ring check"""
 
 import argparse
-import re
 import sys
 import traceback
 from dataclasses import dataclass, field
@@ -9,26 +8,17 @@ from pathlib import Path
 
 import klayout.db as db
 
-from saket import tech
+from saket import netlist, tech
+from saket.netlist import MOS_MODELS
 
-MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_pmos": "pmos"}
 RING_FOR = {"nmos": "p", "pmos": "n"}
 TYPE_NAME = {"nmos": "NMOS", "pmos": "PMOS"}
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
-TOKEN = re.compile(r"""[^\s=]+=(?:\{[^}]*\}|'[^']*'|"[^"]*"|\S+)|\{[^}]*\}|'[^']*'|"[^"]*"|\S+""")
 
 
 class GuardError(Exception):
     """Input that the check cannot use."""
-
-
-@dataclass
-class Instance:
-    name: str
-    model: str
-    params: dict
-    line: int
 
 
 @dataclass
@@ -49,55 +39,11 @@ class Result:
 
 # schematic
 
-def read_cards(path):
-    """Logical lines of a SPICE netlist with their first line numbers, comments dropped and continuations joined."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise GuardError(f"schematic: no file {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise GuardError(f"schematic: cannot read {path} ({error})") from None
-    cards = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r";|\s\$\s", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not cards:
-                raise GuardError(f"schematic: {path} line {number} continues nothing")
-            cards[-1][1] += " " + line[1:]
-        else:
-            cards.append([number, line])
-    return cards
-
-
 def read_netlist(path):
-    """Instances by subcircuit name, lower case; the key None holds instances outside any subcircuit."""
-    circuits = {None: []}
-    current = None
-    for number, card in read_cards(path):
-        words = TOKEN.findall(re.sub(r"\s*=\s*", "=", card.lower()))
-        head = words[0]
-        if head == ".subckt":
-            if current is not None:
-                raise GuardError(f"schematic: {path} line {number} opens a subcircuit inside {current}")
-            if len(words) < 2 or words[1] in circuits:
-                raise GuardError(f"schematic: {path} line {number} has a .subckt without a new name")
-            current = words[1]
-            circuits[current] = []
-        elif head == ".ends":
-            if current is None:
-                raise GuardError(f"schematic: {path} line {number} has .ends outside a subcircuit")
-            current = None
-        elif head[0] in "xm":
-            positional = [word for word in words[1:] if "=" not in word and word != "params:"]
-            if not positional:
-                raise GuardError(f"schematic: {path} line {number} has instance {head} without a model")
-            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            circuits[current].append(Instance(head, positional[-1], params, number))
-    if current is not None:
-        raise GuardError(f"schematic: {path} ends inside subcircuit {current}")
-    return circuits
+    try:
+        return netlist.read_netlist(path)
+    except netlist.NetlistError as error:
+        raise GuardError(f"schematic: {error}") from None
 
 
 def whole(path, instance, key):
