@@ -34,55 +34,58 @@ let cycles = 440
 let step = period / 20
 let stop = cycles * period
 tran $&step $&stop 0 $&step
-* greatest and least voltage at each time over the transistor terminals that are not varactor gates
-let top = v(outp)
-let bottom = v(outp)
-let top = (top + v(outn) + abs(top - v(outn))) / 2
-let bottom = (bottom + v(outn) - abs(bottom - v(outn))) / 2
+* greatest and least voltage at each time over every net on a transistor terminal, the varactor gates included
+let top = v(outn)
+let bottom = v(outn)
+let top = (top + v(outp) + abs(top - v(outp))) / 2
+let bottom = (bottom + v(outp) - abs(bottom - v(outp))) / 2
+let top = (top + v(tune_n) + abs(top - v(tune_n))) / 2
+let bottom = (bottom + v(tune_n) - abs(bottom - v(tune_n))) / 2
+let top = (top + v(tune_p) + abs(top - v(tune_p))) / 2
+let bottom = (bottom + v(tune_p) - abs(bottom - v(tune_p))) / 2
 let top = (top + v(xvco.tail) + abs(top - v(xvco.tail))) / 2
 let bottom = (bottom + v(xvco.tail) - abs(bottom - v(xvco.tail))) / 2
 let top = (top + v(xvco.vmid) + abs(top - v(xvco.vmid))) / 2
 let bottom = (bottom + v(xvco.vmid) - abs(bottom - v(xvco.vmid))) / 2
+let top = (top + v(xvco.x2.bias) + abs(top - v(xvco.x2.bias))) / 2
+let bottom = (bottom + v(xvco.x2.bias) - abs(bottom - v(xvco.x2.bias))) / 2
 let top = (top + v(xvco.x2.en_b) + abs(top - v(xvco.x2.en_b))) / 2
 let bottom = (bottom + v(xvco.x2.en_b) - abs(bottom - v(xvco.x2.en_b))) / 2
 let top = (top + v(xvco.x2.rtop) + abs(top - v(xvco.x2.rtop))) / 2
 let bottom = (bottom + v(xvco.x2.rtop) - abs(bottom - v(xvco.x2.rtop))) / 2
-let top = (top + v(xvco.x2.bias) + abs(top - v(xvco.x2.bias))) / 2
-let bottom = (bottom + v(xvco.x2.bias) - abs(bottom - v(xvco.x2.bias))) / 2
-let top = (top + v(xvco.x3.bias_p) + abs(top - v(xvco.x3.bias_p))) / 2
-let bottom = (bottom + v(xvco.x3.bias_p) - abs(bottom - v(xvco.x3.bias_p))) / 2
 let top = (top + v(xvco.x3.bias_n) + abs(top - v(xvco.x3.bias_n))) / 2
 let bottom = (bottom + v(xvco.x3.bias_n) - abs(bottom - v(xvco.x3.bias_n))) / 2
-let top = (top + v(xvco.x4.dp0) + abs(top - v(xvco.x4.dp0))) / 2
-let bottom = (bottom + v(xvco.x4.dp0) - abs(bottom - v(xvco.x4.dp0))) / 2
-let top = (top + v(xvco.x4.dp1) + abs(top - v(xvco.x4.dp1))) / 2
-let bottom = (bottom + v(xvco.x4.dp1) - abs(bottom - v(xvco.x4.dp1))) / 2
-let top = (top + v(xvco.x4.dp2) + abs(top - v(xvco.x4.dp2))) / 2
-let bottom = (bottom + v(xvco.x4.dp2) - abs(bottom - v(xvco.x4.dp2))) / 2
-let top = (top + v(xvco.x4.dn0) + abs(top - v(xvco.x4.dn0))) / 2
-let bottom = (bottom + v(xvco.x4.dn0) - abs(bottom - v(xvco.x4.dn0))) / 2
-let top = (top + v(xvco.x4.dn1) + abs(top - v(xvco.x4.dn1))) / 2
-let bottom = (bottom + v(xvco.x4.dn1) - abs(bottom - v(xvco.x4.dn1))) / 2
-let top = (top + v(xvco.x4.dn2) + abs(top - v(xvco.x4.dn2))) / 2
-let bottom = (bottom + v(xvco.x4.dn2) - abs(bottom - v(xvco.x4.dn2))) / 2
+let top = (top + v(xvco.x3.bias_p) + abs(top - v(xvco.x3.bias_p))) / 2
+let bottom = (bottom + v(xvco.x3.bias_p) - abs(bottom - v(xvco.x3.bias_p))) / 2
+let top = (top + v(xvco.x3.gate_nn) + abs(top - v(xvco.x3.gate_nn))) / 2
+let bottom = (bottom + v(xvco.x3.gate_nn) - abs(bottom - v(xvco.x3.gate_nn))) / 2
+let top = (top + v(xvco.x3.gate_np) + abs(top - v(xvco.x3.gate_np))) / 2
+let bottom = (bottom + v(xvco.x3.gate_np) - abs(bottom - v(xvco.x3.gate_np))) / 2
+let top = (top + v(xvco.x3.gate_pn) + abs(top - v(xvco.x3.gate_pn))) / 2
+let bottom = (bottom + v(xvco.x3.gate_pn) - abs(bottom - v(xvco.x3.gate_pn))) / 2
+let top = (top + v(xvco.x3.gate_pp) + abs(top - v(xvco.x3.gate_pp))) / 2
+let bottom = (bottom + v(xvco.x3.gate_pp) - abs(bottom - v(xvco.x3.gate_pp))) / 2
 let top = (top + v(xvco.x4.bias0) + abs(top - v(xvco.x4.bias0))) / 2
 let bottom = (bottom + v(xvco.x4.bias0) - abs(bottom - v(xvco.x4.bias0))) / 2
 let top = (top + v(xvco.x4.bias1) + abs(top - v(xvco.x4.bias1))) / 2
 let bottom = (bottom + v(xvco.x4.bias1) - abs(bottom - v(xvco.x4.bias1))) / 2
 let top = (top + v(xvco.x4.bias2) + abs(top - v(xvco.x4.bias2))) / 2
 let bottom = (bottom + v(xvco.x4.bias2) - abs(bottom - v(xvco.x4.bias2))) / 2
-* the same over the four varactor gates, which the MIM capacitors couple to the tank
-let gate_top = v(xvco.x3.gate_pp)
-let gate_bottom = v(xvco.x3.gate_pp)
-let gate_top = (gate_top + v(xvco.x3.gate_pn) + abs(gate_top - v(xvco.x3.gate_pn))) / 2
-let gate_bottom = (gate_bottom + v(xvco.x3.gate_pn) - abs(gate_bottom - v(xvco.x3.gate_pn))) / 2
-let gate_top = (gate_top + v(xvco.x3.gate_np) + abs(gate_top - v(xvco.x3.gate_np))) / 2
-let gate_bottom = (gate_bottom + v(xvco.x3.gate_np) - abs(gate_bottom - v(xvco.x3.gate_np))) / 2
-let gate_top = (gate_top + v(xvco.x3.gate_nn) + abs(gate_top - v(xvco.x3.gate_nn))) / 2
-let gate_bottom = (gate_bottom + v(xvco.x3.gate_nn) - abs(gate_bottom - v(xvco.x3.gate_nn))) / 2
+let top = (top + v(xvco.x4.dn0) + abs(top - v(xvco.x4.dn0))) / 2
+let bottom = (bottom + v(xvco.x4.dn0) - abs(bottom - v(xvco.x4.dn0))) / 2
+let top = (top + v(xvco.x4.dn1) + abs(top - v(xvco.x4.dn1))) / 2
+let bottom = (bottom + v(xvco.x4.dn1) - abs(bottom - v(xvco.x4.dn1))) / 2
+let top = (top + v(xvco.x4.dn2) + abs(top - v(xvco.x4.dn2))) / 2
+let bottom = (bottom + v(xvco.x4.dn2) - abs(bottom - v(xvco.x4.dn2))) / 2
+let top = (top + v(xvco.x4.dp0) + abs(top - v(xvco.x4.dp0))) / 2
+let bottom = (bottom + v(xvco.x4.dp0) - abs(bottom - v(xvco.x4.dp0))) / 2
+let top = (top + v(xvco.x4.dp1) + abs(top - v(xvco.x4.dp1))) / 2
+let bottom = (bottom + v(xvco.x4.dp1) - abs(bottom - v(xvco.x4.dp1))) / 2
+let top = (top + v(xvco.x4.dp2) + abs(top - v(xvco.x4.dp2))) / 2
+let bottom = (bottom + v(xvco.x4.dp2) - abs(bottom - v(xvco.x4.dp2))) / 2
 set wr_singlescale
 set wr_vecnames
 option numdgt = 7
-wrdata osc.txt v(outp) v(outn) i(vsupply) v(vdd) top bottom gate_top gate_bottom
+wrdata osc.txt v(outp) v(outn) i(vsupply) v(vdd) top bottom
 .endc
 "}

@@ -70,12 +70,10 @@ let step = period / 20
 tran $&step $&stop 0 $&step
 let top = v(vdd) * 0
 let bottom = top
-let gate_top = top
-let gate_bottom = top
 set wr_singlescale
 set wr_vecnames
 option numdgt = 7
-wrdata osc.txt v(outp) v(outn) i(vsupply) v(vdd) top bottom gate_top gate_bottom
+wrdata osc.txt v(outp) v(outn) i(vsupply) v(vdd) top bottom
 let voltage = v(outp) - v(outn)
 let current = (i(vsense_p) - i(vsense_n)) / 2
 wrdata chip.txt voltage current

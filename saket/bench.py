@@ -2,9 +2,11 @@
 
 import math
 import os
-import sys
 import re
+import sys
 from pathlib import Path
+
+import numpy as np
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -48,6 +50,60 @@ def read_values(path, names, kind="value"):
     if missing:
         raise BenchError(f"{path}: no {kind} printed for {', '.join(missing)}")
     return found
+
+
+def read_wave(path, columns, least_rows):
+    """Columns of a wrdata file by name; any gap, garble or backward step in time is an error."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise BenchError(f"{path} is empty")
+
+    # check the header
+    names = lines[0].split()
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+
+    # parse every row
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise BenchError(f"{path}, line {number}: {len(fields)} fields under a header of {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: '{line.strip()}' is not a row of numbers") from None
+        if not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path}, line {number}: '{line.strip()}' holds a value that is not finite")
+        rows.append(row)
+
+    # check time and length
+    table = np.array(rows).reshape(-1, len(names))
+    wave = {name: table[:, names.index(name)] for name in columns}
+    backward = np.flatnonzero(np.diff(wave["time"]) < 0)
+    if backward.size:
+        raise BenchError(f"{path}: time goes backwards after {wave['time'][backward[0]]:.6g} s")
+    if len(rows) < least_rows:
+        raise BenchError(f"{path}: {len(rows)} time points, fewer than {least_rows}")
+    return wave
+
+
+def rising_crossings(time, signal):
+    """Times of the rising zero crossings, interpolated linearly, and the index of the sample before each."""
+    index = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
+    low, high = signal[index], signal[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * -low / (high - low), index
+
+
+def cycle_peaks(signal, index):
+    """Half the peak-to-peak of the samples in each whole cycle between the crossings that index gives."""
+    return np.array([np.ptp(signal[first + 1:last + 1]) / 2 for first, last in zip(index, index[1:])])
 
 
 def emit(label, produce):

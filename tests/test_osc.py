@@ -12,12 +12,12 @@ import numpy as np
 import pytest
 
 from post_runner import run_post
-from saket import sim
+from saket import netlist, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "post" / "osc.py"
 CASES = ROOT / "tests" / "cases" / "osc"
-COLUMNS = ("time", "v(outp)", "v(outn)", "i(vsupply)", "v(vdd)", "top", "bottom", "gate_top", "gate_bottom")
+COLUMNS = ("time", "v(outp)", "v(outn)", "i(vsupply)", "v(vdd)", "top", "bottom")
 
 REFERENCE = 403.5e6
 RUN = 600 / REFERENCE
@@ -40,6 +40,24 @@ def test_bench_outlasts_the_startup_limit():
     assert cycles[0] / REFERENCE * 1e9 > limit("startup")
 
 
+def test_rails_cover_every_transistor_terminal():
+    # every net on a MOS terminal in the VCO's schematic, seen through the bench's instance line, is in the
+    # top and bottom expressions; vdd is the reference and ground needs no probe
+    schematic = ROOT / "build" / "netlists" / "vco.spice"
+    text = (ROOT / "benches" / "osc.sch").read_text()
+    instance = next(line.split()[1:-1] for line in (ROOT / "build" / "benches" / "osc.spice").read_text().splitlines()
+                    if line.startswith("xvco "))
+    ports = dict(zip(netlist.read_netlist(schematic).ports["vco"], instance))
+    wanted = {ports.get(net, f"xvco.{net}") for net in netlist.terminal_nets(schematic, "vco")} - {"0", "vdd"}
+    probed = set()
+    for line in text.splitlines():
+        if line.startswith(("let top", "let bottom")):
+            probed.update(part.split(")")[0] for part in line.split("v(")[1:])
+    print(f"{len(wanted)} nets on transistor terminals, {len(probed)} probed")
+    assert "xvco.x3.gate_pp" in wanted and len(wanted) > 20
+    assert wanted - probed == set()
+
+
 def time_grid(length=RUN, step=STEP):
     """Steps of a half to a whole step, as uneven as ngspice's, ending exactly at length."""
     steps = step * (0.5 + 0.5 * np.random.default_rng(7).random(int(2 * length / step) + 10))
@@ -57,9 +75,9 @@ def growing(amplitude, start, tau):
 
 
 def oscillation(envelope, frequency=400e6, second=0.0, phase=0.0, common=0.0, supply=120e-6,
-                ripple_frequency=None, rails=(-0.2, -0.2), gates=(-0.25, -0.25), length=RUN, step=STEP):
+                ripple_frequency=None, rails=(-0.2, -0.2), length=RUN, step=STEP):
     """Columns of a run: a sine under an envelope about half the supply, a supply current with ripple,
-    and terminal extremes whose excess over the rails is rails (top, bottom) and gates (top, bottom)."""
+    and terminal extremes whose excess over the rails is rails (top, bottom)."""
     time = time_grid(length, step)
     vdd = 1.2 * np.minimum(time / 20e-9, 1)
     angle = 2 * np.pi * frequency * time
@@ -69,9 +87,7 @@ def oscillation(envelope, frequency=400e6, second=0.0, phase=0.0, common=0.0, su
     return {"time": time, "v(outp)": middle + difference / 2, "v(outn)": middle - difference / 2,
             "i(vsupply)": -supply * (1 + 0.5 * ripple), "v(vdd)": vdd,
             "top": vdd - 0.3 + (0.3 + rails[0]) * plateau(time, 700e-9),
-            "bottom": 0.3 - (0.3 + rails[1]) * plateau(time, 900e-9),
-            "gate_top": vdd - 0.3 + (0.3 + gates[0]) * plateau(time, 800e-9),
-            "gate_bottom": 0.3 - (0.3 + gates[1]) * plateau(time, 1000e-9)}
+            "bottom": 0.3 - (0.3 + rails[1]) * plateau(time, 900e-9)}
 
 
 def write_wave(folder, columns):
@@ -109,7 +125,6 @@ def test_growing_sine(tmp_path):
     assert found["supply_ua"] == pytest.approx(120.0, abs=0.01)
     assert found["h2_dbc"] < -80 and found["h2_single_dbc"] < -80
     assert found["rail_excess_v"] == -0.2
-    assert found["gate_excess_v"] == -0.25
 
 
 def test_dip_after_settling(tmp_path):
@@ -209,16 +224,12 @@ def test_rail_excess_limit(excess, inside, tmp_path):
     assert (found["rail_excess_v"] <= limit("rail_excess")) == inside
 
 
-@pytest.mark.parametrize("rails, gates", [
-    ((0.07, 0.03), (0.06, 0.02)),
-    ((0.03, 0.07), (0.02, 0.06)),
-])
-def test_greatest_excess_in_either_order(rails, gates, tmp_path):
-    # top above vdd against bottom below ground, each the larger in turn: 0.07 V for the terminals, 0.06 V for the gates
-    code, found, _ = post(tmp_path, settled_sine(rails=rails, gates=gates))
+@pytest.mark.parametrize("rails", [(0.07, 0.03), (0.03, 0.07)])
+def test_greatest_excess_in_either_order(rails, tmp_path):
+    # top above vdd against bottom below ground, each the larger in turn: 0.07 V
+    code, found, _ = post(tmp_path, settled_sine(rails=rails))
     assert code == 0
     assert found["rail_excess_v"] == pytest.approx(0.07, abs=1e-6)
-    assert found["gate_excess_v"] == pytest.approx(0.06, abs=1e-6)
 
 
 # an oscillator that does not start
@@ -234,7 +245,7 @@ def test_dead_ringing(tmp_path):
     assert found["amp_vpk"] < 1e-3
     assert found["supply_ua"] == pytest.approx(80.0, abs=0.01)
     assert found["h2_dbc"] == 0 and found["h2_single_dbc"] == 0
-    assert found["rail_excess_v"] == -0.2 and found["gate_excess_v"] == -0.25
+    assert found["rail_excess_v"] == -0.2
     assert found["settle_ns"] > limit("startup") and found["h2_dbc"] > limit("second_harmonic")
 
 
@@ -280,9 +291,9 @@ def test_file_or_folder_argument(tmp_path):
 @pytest.mark.parametrize("case, message", [
     (None, "cannot read"),
     ("empty.txt", "is empty"),
-    ("missing_column.txt", "no column gate_bottom"),
+    ("missing_column.txt", "no column bottom"),
     ("garbled_row.txt", "line 4: '1.2000000e-10  3.6O00000e-03"),
-    ("short_row.txt", "line 3: 8 fields under a header of 9"),
+    ("short_row.txt", "line 3: 6 fields under a header of 7"),
     ("nan_row.txt", "line 5: '1.8000000e-10  nan"),
     ("backwards.txt", "time goes backwards after 1.8e-10 s"),
     ("few_rows.txt", "6 time points, fewer than 1000"),

@@ -10,10 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from saket import bench
 from saket.bench import BenchError, emit
 
 FREQUENCY = 403.5e6
-COLUMNS = ("time", "v(outp)", "v(outn)", "i(vsupply)", "v(vdd)", "top", "bottom", "gate_top", "gate_bottom")
+COLUMNS = ("time", "v(outp)", "v(outn)", "i(vsupply)", "v(vdd)", "top", "bottom")
 LAST = 100
 STARTED_VPK = 0.3
 BAND = 0.1
@@ -36,54 +37,11 @@ def wave_path(argument=None):
 
 
 def read_wave(path):
-    """Columns of a wrdata file by name; any gap, garble or backward step in time is an error."""
-    try:
-        lines = Path(path).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise BenchError(f"{path} is empty")
-
-    # check the header
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
-
-    # parse every row
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise BenchError(f"{path}, line {number}: {len(fields)} fields under a header of {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}, line {number}: '{line.strip()}' is not a row of numbers") from None
-        if not all(math.isfinite(value) for value in row):
-            raise BenchError(f"{path}, line {number}: '{line.strip()}' holds a value that is not finite")
-        rows.append(row)
-
-    # check time and length
-    table = np.array(rows).reshape(-1, len(names))
-    wave = {name: table[:, names.index(name)] for name in COLUMNS}
-    backward = np.flatnonzero(np.diff(wave["time"]) < 0)
-    if backward.size:
-        raise BenchError(f"{path}: time goes backwards after {wave['time'][backward[0]]:.6g} s")
-    if len(rows) < LEAST_ROWS:
-        raise BenchError(f"{path}: {len(rows)} time points, fewer than {LEAST_ROWS}")
+    """The run's columns; a run shorter than the measured cycles is an error too."""
+    wave = bench.read_wave(path, COLUMNS, LEAST_ROWS)
     if wave["time"][-1] - wave["time"][0] < LAST / FREQUENCY:
         raise BenchError(f"{path}: the run lasts {wave['time'][-1] * 1e9:.4g} ns, under {LAST} cycles of {FREQUENCY / 1e6} MHz")
     return wave
-
-
-def rising_crossings(time, signal):
-    """Times of the rising zero crossings, interpolated linearly, and the index of the sample before each."""
-    index = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
-    low, high = signal[index], signal[index + 1]
-    return time[index] + (time[index + 1] - time[index]) * -low / (high - low), index
 
 
 def window_mean(time, values, start, stop):
@@ -114,8 +72,8 @@ def figures(wave):
     length = time[-1]
 
     # find the cycles and their peaks
-    starts, index = rising_crossings(time, difference)
-    peaks = np.array([np.ptp(difference[first + 1:last + 1]) / 2 for first, last in zip(index, index[1:])])
+    starts, index = bench.rising_crossings(time, difference)
+    peaks = bench.cycle_peaks(difference, index)
     cycles = len(peaks)
 
     # take the final amplitude, or the last stretch of a run with too few cycles
@@ -127,8 +85,7 @@ def figures(wave):
     started = cycles >= LAST and amplitude >= STARTED_VPK
 
     # take the excess over the rails for the whole run
-    result = dict(rail_excess_v=max(np.max(wave["top"] - wave["v(vdd)"]), np.max(-wave["bottom"])),
-                  gate_excess_v=max(np.max(wave["gate_top"] - wave["v(vdd)"]), np.max(-wave["gate_bottom"])))
+    result = dict(rail_excess_v=max(np.max(wave["top"] - wave["v(vdd)"]), np.max(-wave["bottom"])))
     if not started:
         current = window_mean(time, -wave["i(vsupply)"], length - LAST / FREQUENCY, length)
         note = f"* not started: {cycles} whole cycles, final amplitude {amplitude:.4g} V"
@@ -155,7 +112,7 @@ def figures(wave):
 
 def report(wave):
     note, found = figures(wave)
-    places = dict(settle_ns=3, amp_vpk=5, freq_mhz=4, supply_ua=3, h2_dbc=3, h2_single_dbc=3, rail_excess_v=4, gate_excess_v=4)
+    places = dict(settle_ns=3, amp_vpk=5, freq_mhz=4, supply_ua=3, h2_dbc=3, h2_single_dbc=3, rail_excess_v=4)
     return [note] + [f"{name} = {found[name]:.{places[name]}f}" for name in places]
 
 
