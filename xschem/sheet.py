@@ -1,6 +1,7 @@
 """xschem sheets written from Python"""
 
-HEADER = "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+VERSION = "xschem version=3.4.6 file_version=1.2"
+GLOBALS = "G {}\nK {}\nV {}\nS {}\nE {}\n"
 
 
 def number(value):
@@ -10,7 +11,8 @@ def number(value):
 class Sheet:
     """Kit devices wired by net labels, the way the hand-drawn gallery schematics are."""
 
-    def __init__(self):
+    def __init__(self, origin):
+        self.origin = origin
         self.lines = []
         self.labels = 0
 
@@ -57,4 +59,5 @@ class Sheet:
             self.resistor(f"R{name.upper()}D{index + 1}", 100 + 100 * (count + index), y, w, l, "vss", "vss")
 
     def text_of(self):
-        return HEADER + "\n".join(self.lines) + "\n"
+        """The sheet, its first lines naming what generated it, in the comment block of the version line."""
+        return f"v {{{VERSION}\n* {self.origin}\n}}\n" + GLOBALS + "\n".join(self.lines) + "\n"
