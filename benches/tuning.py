@@ -28,7 +28,7 @@ GRID_V = (-0.6, -0.3, 0.0, 0.3, 0.6)
 
 # Length and step. After the kick the varactor gates and their replica take up to 142 cycles to settle
 # at fast. 30 points a cycle with the post script's trapezoidal correction read within 0.03 % of a run at
-# four times the points, where 20 read 0.10 % high.
+# four times the points, where 20 read 0.074 % high.
 CYCLES = 160
 PER_CYCLE = 30
 
@@ -41,11 +41,9 @@ KICK_DELAY = 1e-9
 
 def probes(netlist_path):
     """ngspice names, seen from the bench, of every net on a transistor terminal but the supply and ground."""
+    nets = netlist.terminal_nets(netlist_path, CELL)
     ports = dict(zip(netlist.read_netlist(netlist_path).ports[CELL], PORTS.split()))
-    names = set()
-    for net in netlist.terminal_nets(netlist_path, CELL):
-        names.add(ports.get(net, f"xvco.{net}"))
-    return sorted(names - {"0", "vdd"})
+    return sorted({ports.get(net, f"xvco.{net}") for net in nets} - {"0", "vdd"})
 
 
 def rail_lines(names):
