@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding of the design review of the release 1 plan, and every case of the second review of the plan that held, into the project. For each it gives the failing case, its severity, the fix, and what covers it now. A finding on a part that is not built yet names the row of ``signoff/pending`` that keeps it open.
+This table carries every finding of the design review of the release 1 plan, every case of the second review of the plan that held, and every case of the review of the first VCO into the project. For each it gives the failing case, its severity, the fix, and what covers it now. A finding on a part that is not built yet names the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -19,22 +19,22 @@ First review
      - With the varactor gates on the tank, whose common mode runs from 0.61 V (ss, -20 C) to 0.95 V (ff, 1.32 V), the PMOS varactor never inverts over the 0.3 to 0.9 V tuning range and the sense reverses at ss.
      - serious
      - Gates coupled through cap_cmim and biased from a replica that tracks the tuning common mode and the threshold voltage.
-     - The row ``varactor_sense`` on ``varactor_vco``, whose gates are coupled through cap_cmim and biased from the replica: the large-signal capacitance rises at every step from -0.6 to +0.6 V, by at least 7.4, 9.1 and 5.6 fF at typical, slow and fast (``signoff run signoff/primitives.toml``, doc/primitives.rst, Varactor). The VCO's own sense row needs the VCO: ``vco:spec:tuning_sense``.
+     - The row ``varactor_sense`` on ``varactor_vco``, whose gates are coupled through cap_cmim and biased from the replica: the large-signal capacitance rises at every step from -0.6 to +0.6 V, by at least 7.4, 9.1 and 5.6 fF at typical, slow and fast (``signoff run signoff/primitives.toml``, Saket primitives, Varactor). The VCO's own sense row needs the VCO: ``vco:spec:tuning_sense``.
    * - 2
      - A 12 MHz code span covers the band at wcs (9.4 MHz code step) only where the band happens to fall, so the three corners pass or fail by chance.
      - serious
      - Each code spans the largest step plus 5 MHz (about 15 MHz) at every corner and crossing, and the stretch row ``code_overlap`` reports the shared range.
-     - The bank and the varactor are drawn at the budget's sizes. On the extracted cells the code step is 36.0, 40.9 and 31.2 fF at typical, slow and fast, and the varactor's span 66.4, 63.3 and 68.9 fF, so the span is at least 1.5 code steps at each corner (``signoff run signoff/primitives.toml``). The frequency margins need the VCO and the tuning bench, and the span at ss -20 C, where it is smallest, needs the crossing: ``vco:spec:band_coverage``, ``unbuilt:study:crossings``.
+     - The bank and the varactor are drawn at the budget's sizes. On the extracted cells the code step is 36.0, 40.9 and 31.2 fF at typical, slow and fast, and the varactor's span 66.4, 63.3 and 68.9 fF, so the span is at least 1.5 code steps at each corner (``signoff run signoff/primitives.toml``). On the extracted VCO the tuning bench prints ``overlap_margin_mhz`` under the stretch row ``code_overlap``: -1.44, -0.29 and -0.51 MHz at typical, slow and fast, so neighbouring codes share 1.6 to 2.7 MHz and the row is missed (``signoff run signoff/vco.toml``, Saket VCO, Tuning). The span grows with the re-centring under ``vco:spec:band_coverage``, and the span at ss -20 C, where it is smallest, needs the crossing: ``unbuilt:study:crossings``.
    * - 3
      - Swing was budgeted at the band centre, but the lowest code at slow has a 6.2 kohm tank, where 70 uA gives 0.48 to 0.58 V against 0.6 V.
      - serious
      - Budget at the lowest code: tail 82 uA at slow and 110 uA at typical, 125 uA in all.
-     - The rppd reference and tail mirror (``vco_bias``) are sized on the schematic with the pair at its DC point: 112.1 uA at typical and 82.8 uA at slow (``python3 characterise/vco_bias.py``, doc/primitives.rst, VCO bias start), and ``tests/test_vco_bias.py`` holds the slow minimum. On the extracted VCO at code 4 the supply current is 123.5 uA at typical (row ``core_current``, met) and the swing 0.777 V at slow (``signoff run signoff/vco.toml``, doc/vco.rst). The swing over every code needs the tuning bench: ``vco:spec:swing``.
+     - The rppd reference and tail mirror (``vco_bias``) are sized on the schematic with the pair at its DC point: 112.1 uA at typical and 82.8 uA at slow (``python3 characterise/vco_bias.py``, Saket primitives, VCO bias start), and ``tests/test_vco_bias.py`` holds the slow minimum. On the extracted VCO at code 4 the supply current is 123.5 uA at typical (row ``core_current``, met) and the swing 0.777 V at slow (``signoff run signoff/vco.toml``, Saket VCO). The swing over every code needs the tuning bench: ``vco:spec:swing``.
    * - 4
      - A dead code still rings at microvolt level on the start kick, and its zero crossings count toward coverage.
      - serious
      - A point oscillates only at 0.3 V or more with a settled envelope, a code with any dead point is left out, and -100 is printed when no code qualifies.
-     - Not built yet: the tuning bench, ``vco:spec:band_coverage``.
+     - ``benches/post/tuning.py`` counts a point only when its last 30 cycles agree with the 30 before within 5 % in amplitude and 0.05 % in frequency and its amplitude is 0.3 V or more. ``tests/test_tuning_post.py`` holds a point ringing down from the kick, a flat dead point, an unsettled growing point, each limit just inside and just past, and a grid where no code qualifies, which prints -100.
    * - 5
      - A guard-ring check that finds no gates passes trivially, and an outer substrate ring hides a missing inner ring.
      - moderate
@@ -49,7 +49,7 @@ First review
      - A trnoise kick forces a 10 ps step for the whole run, 60 s of CPU a tuning point.
      - serious
      - Pulse kick in the tuning and osc benches, trnoise only in the phase-noise bench, 30 cycles for the frequency, each bench timed at slow.
-     - The ``osc`` bench starts from a 1 ns current pulse and takes 72 s of CPU at slow on the extracted block, and the whole ``signoff run signoff/vco.toml`` took 18 min 34 s on two cores (doc/vco.rst, Run time). The tuning bench is not built: ``vco:spec:band_coverage``.
+     - The ``osc`` bench starts from a 1 ns current pulse and takes 72 s of CPU at slow on the extracted block, and the whole ``signoff run signoff/vco.toml`` took 18 min 34 s on two cores (Saket VCO, Run time). The tuning bench starts each point with a 0.1 ns pulse and no trnoise source; one point at slow takes about 30 s of CPU (Saket VCO, Run time).
    * - 8
      - A pair sized for 0.76 V of headroom (160/480 um) adds 0.70 pF, more than the on-chip budget, and the largest pair that fits leaves the tail 0.13 V at ss -20 C.
      - moderate
@@ -59,7 +59,7 @@ First review
      - With outn(t) = outp(t + T/2) the differential output has no even harmonics, so the second-harmonic row passes for any symmetric core.
      - moderate
      - The row stays as specified. Only extraction and mismatch give it weight, and ``h2_single_dbc`` is printed beside it.
-     - The ``osc`` bench prints both. On the extracted block ``h2_dbc`` is -85.9 dBc at worst over the corners and -68.2 dBc at worst over 10 mismatch samples, while ``h2_single_dbc`` is about -20 dBc (``signoff run signoff/vco.toml``, doc/vco.rst).
+     - The ``osc`` bench prints both. On the extracted block ``h2_dbc`` is -85.9 dBc at worst over the corners and -68.2 dBc at worst over 10 mismatch samples, while ``h2_single_dbc`` is about -20 dBc (``signoff run signoff/vco.toml``, Saket VCO).
    * - 10
      - The slow corner moves the frequency up (386, 408 and 422 MHz lowest frequency at typical, slow and ss with bcs on a stand-in), so a 375 MHz bottom misses 402 MHz at a crossing.
      - serious
@@ -79,7 +79,7 @@ First review
      - The tuning grid (8 codes, 5 points, 3 corners) is about 80 CPU-minutes before extraction, and the shorted-switch fault repeats it.
      - serious
      - Tuning runs start near the final amplitude, the fault runs only the codes it touches, and the full grid moves to ``characterise/`` if the timed run shows it does not fit.
-     - Not built yet: ``vco:spec:band_coverage``, ``unbuilt:fault:shorted_bank_switch``.
+     - The timed run showed that the grid does not fit: after the kick the varactor gates and their replica take up to 142 cycles to settle at fast, so a point needs 160 cycles and about 30 s of CPU. Sign-off runs the eight codes at -0.6 and +0.6 V only, and ``python3 characterise/tuning_curves.py`` runs the five points at the three corners (Saket VCO, Tuning and Run time). The shorted-switch fault is not built: ``unbuilt:fault:shorted_bank_switch``.
 
 Second review
 -------------
@@ -105,7 +105,7 @@ The second review read the plan and the specification without simulating. Each c
    * - 3
      - An off bank switch with its drain and source biased to vdd sees the tank swing through the series capacitor, about 1.32 + 0.4 V on a 1.2 V device at the fast corner, and no row looks at device voltages.
      - Off switches are biased near mid-supply, and the peak terminal voltages of every transistor are checked at the fast corner.
-     - Covered by the rows ``bank_rail_excess`` and ``bank_rail_excess_small``, at most 0.1 V at every corner: 0.0009 V at worst (``signoff run signoff/primitives.toml``). In the VCO the row ``rail_excess`` holds every transistor terminal other than the varactor gates to 0.1 V: 0.078 V at worst, at fast (``signoff run signoff/vco.toml``). The varactor gates are case B4 below. ``python3 characterise/bank_old_bias.py`` runs the old bias (off nodes to ``vdd``) beside the product's at the fast corner: +0.369 V, drains at about 1.69 V, against 0.000 V (doc/primitives.rst, The old bias).
+     - Covered by the rows ``bank_rail_excess`` and ``bank_rail_excess_small``, at most 0.1 V at every corner: 0.0009 V at worst (``signoff run signoff/primitives.toml``). In the VCO the rows ``rail_excess`` (``osc``) and ``rail_excess_tuning`` (``tuning``) hold every transistor terminal, the varactor gates included, to 0.1 V. Both are missed because of the varactor gates (case B4 below), and the bank's switch nodes stay inside the rails. ``python3 characterise/bank_old_bias.py`` runs the old bias (off nodes to ``vdd``) beside the product's at the fast corner: +0.369 V, drains at about 1.69 V, against 0.000 V (Saket primitives, The old bias).
    * - 4
      - Tail and mirror noise is common mode at the balanced operating point, so ``.noise`` does not rank it, and flicker is left out. With about 0.8 MHz/uA of frequency sensitivity, the 14 pA/rtHz of a tail and its mirror can break the -93 dBc/Hz limit at 150 kHz by several dB.
      - Tail, reference and varactor-bias noise with flicker is always included, from the simulated frequency sensitivity times the ``.noise`` density.
@@ -130,8 +130,8 @@ These cases were found while the parts were built and measured. Each one is carr
      - what stays open
    * - B1
      - An rppd line 0.5 um wide has about 508 ohm/um and 95 aF/um, a characteristic impedance near 46 kohm at 403.5 MHz. A bias line of many short segments therefore looks from its node like about 65 kohm in parallel with its own capacitance, whatever its DC value. The kit's model lumps each segment's capacitance at its two ends, so one long straight segment would hide this.
-     - The varactor and the bank draw their bias lines as segments of at most 25 um, so the extracted netlists see the lines as they are. The bank reaches a code-0 Q of 56.3 to 58.4 (row ``bank_q``) with a 79.5 um switch, whose node capacitance lifts the off units' Q, at the cost of 178 fF at code 0. The varactor's small-signal Q is 9.8 to 25.8 at typical over the tuning range, about 69 to 83 kohm of differential parallel loss (doc/primitives.rst, Varactor).
-     - The VCO's tank budget must carry both loads: the reasons of ``vco:spec:startup`` and ``vco:spec:swing`` name them.
+     - The varactor and the bank draw their bias lines as segments of at most 25 um, so the extracted netlists see the lines as they are. The bank reaches a code-0 Q of 56.3 to 58.4 (row ``bank_q``) with a 79.5 um switch, whose node capacitance lifts the off units' Q, at the cost of 178 fF at code 0. The varactor's small-signal Q is 9.8 to 25.8 at typical over the tuning range, about 69 to 83 kohm of differential parallel loss (Saket primitives, Varactor).
+     - The VCO carries both loads. On the extracted block the rows ``startup`` and ``swing`` are met, the least swing over every code and tuning point being 0.763 V at slow (``signoff run signoff/vco.toml``, Saket VCO).
    * - B2
      - The kit's PSP cards give an inversion capacitance of 0.67 (PMOS) to 0.83 (NMOS) times 3.9 e0 / TOXO at the varactor's biases, so a Cox times W times L estimate is 21 % above the simulated varactor.
      - The hand check stays in and fails, listed in ``tests/misses``.
@@ -139,8 +139,62 @@ These cases were found while the parts were built and measured. Each one is carr
    * - B3
      - The tank capacitance under the oscillation's own swing is far above the small-signal one. At typical, code 4 and zero tuning, the chip presents 766 fF at the fundamental of a 1.12 V differential swing, against 570 fF from an AC run at the same bias and common mode (``python3 characterise/vco_hand.py``, on the schematic). The plan's budget counts small-signal values, so the band sits lower than planned: the extracted block runs at 365.2 MHz at typical and 388.1 MHz at slow at code 4 (``signoff run signoff/vco.toml``).
      - ``characterise/vco_hand.py`` measures both capacitances, and the frequency from the one at the fundamental agrees with the bench within 0.3 %. The check against the small-signal one stays in and fails, listed in ``tests/misses``.
-     - The bank and varactor must be re-centred from large-signal figures in the tuning issue: ``vco:spec:band_coverage`` names it.
+     - The tuning bench measures the same shift over all codes: the extracted block spans 344.5 to 402.3 MHz at typical, 361.9 to 435.8 MHz at slow and 341.8 to 389.9 MHz at fast (Saket VCO, Tuning). The bank and varactor must be re-centred from large-signal figures: ``vco:spec:band_coverage``.
    * - B4
      - The varactor gates swing with the tank about their replica biases, near 0.1 V (PMOS) and 1.0 V (NMOS), because the coupling MIM is five times the varactor. They go 0.24 to 0.57 V beyond the rails on the extracted block (0.57 V at fast), although no junction sits on a gate. The oxide sees the gate against ``tune_p`` or ``tune_n``, so with ``tune_p`` at 0.9 V a PMOS gate at -0.57 V would stand 1.47 V from its channel, above the 1.32 V of the fast supply. That swing was measured at zero tuning only.
-     - The osc bench prints the gates apart as ``gate_excess_v``, under a stretch row at 0.1 V, and ``rail_excess_v`` covers every other transistor terminal under a binding row at 0.1 V (0.078 V at worst, at fast).
-     - The oxide voltage over the tuning range is not measured yet. It belongs to the tuning bench, and a smaller coupling ratio or a gate bias nearer mid-supply would trade tuning span for it.
+     - For a while the osc bench printed the gates apart as ``gate_excess_v`` under a stretch row, and ``rail_excess`` covered every other terminal. That narrowed the project's own row, and it is whole again: ``osc`` and ``tuning`` both print ``rail_excess_v`` over every net on a transistor terminal, the gates included, and a test holds the osc bench's list to the schematic's nets. The rows ``rail_excess`` and ``rail_excess_tuning`` are missed, at 0.571 V and 0.687 V at fast (``signoff run signoff/vco.toml``).
+     - The gates stay outside the rails until the gate bias and coupling are chosen again: ``vco:spec:rail_excess``, ``vco:spec:rail_excess_tuning``. The oxide voltage is not printed as a figure of its own.
+
+Review of the first VCO
+-----------------------
+
+The first VCO was measured on a clean clone: its decks were rerun on the extracted block at every corner and at the slow-and-cold crossing, and the guard-ring check was given a random draw of ring defects cut into the block. A fresh reading of the revised plan, the requirements and the first VCO's files added cases 23 to 27, and a rerun at 40 points a cycle case 28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by, or pending row
+   * - 19
+     - ``rail_excess`` was split so that the varactor gates fell under a stretch row, and CI stayed green while the gates went 0.57 V beyond the rails at fast.
+     - The row counts every transistor terminal again and stands in the pending list until the gates stay inside the rails.
+     - ``osc`` and ``tuning`` print ``rail_excess_v`` over every net on a transistor terminal, the gates included; ``tests/test_osc.py`` and ``tests/test_tuning_bench.py`` hold the lists to the schematic's nets. Missed at 0.571 V (``osc``) and 0.687 V (``tuning``) at fast (``signoff run signoff/vco.toml``): ``vco:spec:rail_excess``, ``vco:spec:rail_excess_tuning``.
+   * - 20
+     - The extracted block spans about 343 to 400 MHz at typical and 340 to 388 MHz at fast, so no code reaches 405 MHz there.
+     - The tank is re-centred from the large-signal capacitance of each part at each corner.
+     - Measured by the tuning bench: ``coverage_margin_mhz`` is -2.69, 1.40 and -15.05 MHz at typical, slow and fast (``signoff run signoff/vco.toml``): ``vco:spec:band_coverage``.
+   * - 21
+     - At 20 points a cycle the bench reads about 0.4 % low, half the band.
+     - The tuning bench's frequency is compared at one point with a run at four times the points a cycle, within 0.05 %.
+     - The post script corrects each window for the trapezoidal rule's phase error, step by step. At typical, code 4 and zero tuning the bench reads 366.983 MHz at 30 points a cycle against 366.878 MHz at 120, +0.029 %; without the correction the two readings differ by -0.25 % (``python3 characterise/tuning_accuracy.py``, Saket VCO, Frequency accuracy).
+   * - 22
+     - The guard check passed 7 of 24 ring defects drawn on the block, all in rings that own no gate.
+     - Every rppd body inside a closed, tied p ring, and the block's outermost ring closed, tied and around every device.
+     - ``unbuilt:check:guard_rings_without_gates``
+   * - 23
+     - The replica senses the tuning common mode through 50 kohm across the OTA's outputs, and the VCO's biases follow the tuning inputs while the OTA starts from 0 V.
+     - Every VCO bias comes from its own supply, the tuning inputs load the OTA with at least 1 Mohm, and ``osc`` runs once with the tuning inputs at 0 V.
+     - Not built yet: ``vco:spec:rail_excess``, whose bench does not run with the tuning inputs at 0 V yet.
+   * - 24
+     - The least top and the greatest bottom can come from any of the seven conditions, not only from the fast corner.
+     - The range is centred on the least top and the greatest bottom over the three corners and the four crossings.
+     - ``vco:spec:band_coverage``, ``unbuilt:study:crossings``
+   * - 25
+     - At slow the lowest codes carry only about 0.25 V of swing to a gate, so a mid-supply gate bias leaves the PMOS varactor hardly inverting in the lower half of the range.
+     - Bias and coupling chosen from large-signal curves at both extremes of swing, and each code's span printed.
+     - The tuning bench prints each code's span (``codeN_span_mhz``); at slow the spans are 9.8 to 15.4 MHz and every code falls monotonically over the five points (``python3 characterise/tuning_curves.py``). The bias is not chosen again yet: ``vco:spec:band_coverage``.
+   * - 26
+     - An ``.ic`` on the tank without ``uic`` drives the inductor's DC path with the held difference, and with ``uic`` every bias node starts at 0 V.
+     - Each point starts from the solved operating point with a 0.1 ns pulse of about 0.4 pC, and counts as settled only when its last 30 cycles agree with the 30 before.
+     - ``benches/tuning.py`` writes no ``.ic`` and no ``uic`` and kicks the tank with 4 mA for 0.1 ns (``tests/test_tuning_bench.py``); ``benches/post/tuning.py`` applies the settling test (``tests/test_tuning_post.py``). Every point of the grid settled at every corner within the 160 cycles (``signoff run signoff/vco.toml``).
+   * - 27
+     - Once centred, a stuck b2 is caught at fast and typical, not at slow, and a short of one of b2's four slices may not be caught.
+     - The patch shorts every slice, the whole tuning bench runs under it, and a single-slice short is a second case.
+     - ``unbuilt:fault:shorted_bank_switch``
+   * - 28
+     - Neighbouring codes share only 3.1 to 4.7 MHz at slow and cold and 3.5 to 4.0 MHz at fast.
+     - Every neighbouring pair shares at least 5 MHz at every corner and crossing.
+     - The stretch row ``code_overlap`` is measured and missed: -1.44, -0.29 and -0.51 MHz at typical, slow and fast (``signoff run signoff/vco.toml``). ``vco:spec:band_coverage``, ``unbuilt:study:crossings``.

@@ -97,7 +97,7 @@ Why the model gives 53 and the paper 23
 
 The reference paper (section II.A) states a Q of 23 at 400 MHz for the 0603CS-R18, but its own model values give 52.7. The paper's second inductor, the 0603CS-R12, shows a gap of the same kind. Its stated values give 52.1 at 400 MHz against the 32 that the paper quotes. The paper prints its k as 2.70 * 10^4, and 2.70e-4 is used here, because a positive exponent would give megohms of series resistance.
 
-At ``ind_scale`` 1.02 the L branch needs 10.59 ohm added to the model's own 7.79 ohm to reach Q 23, which is 2.4 times the model's series loss. Losses that the model leaves out (for example the board, the solder joints or the measurement fixture) could account for the gap, but nothing in the paper shows which. The project therefore holds the design to both values. The typical and fast corners use the model as it stands, and the slow corner adds a series loss meant to bring Q down to 23.
+At ``ind_scale`` 1.02 the L branch needs 10.59 ohm added to the model's own 7.79 ohm to reach Q 23, which is 2.4 times the model's series loss. Losses that the model leaves out (for example the board, the solder joints or the measurement fixture) could account for the gap, but nothing in the paper shows which. The project therefore holds the design to both values. The typical and fast corners use the model as it stands, and the slow corner adds a 12 ohm series loss, which brings Q down to 21.4, a little below the paper's 23 (see below).
 
 Corners
 -------
@@ -122,7 +122,7 @@ Corners
      - 0 ohm
      - 51.77
 
-The locked slow corner does not give Q 23. With ``ind_scale`` at 1.02, ``saket.inductor.rloss_for_quality`` finds that 10.59 ohm gives Q 23.00, whereas the locked 12.0 ohm gives 21.38, about 7 % lower. The series formula without the C1 branch gives 23.19 at 12.0 ohm, so 12.0 ohm is what that formula suggests. The slow corner is therefore somewhat harsher than Q 23, which errs to the safe side for start-up and swing. The test ``test_slow_corner_quality_near_23``, which holds the slow corner's Q within 1 of 23, fails for this reason and is listed in ``tests/misses``. Bringing it to 23 would take a change of ``ind_rloss`` to 10.6 ohm in the locked limits.
+The locked slow corner does not give Q 23. With ``ind_scale`` at 1.02, ``saket.inductor.rloss_for_quality`` finds that 10.59 ohm gives Q 23.00, whereas the locked 12.0 ohm gives 21.38, about 7 % lower. The series formula without the C1 branch gives 23.19 at 12.0 ohm, so 12.0 ohm is what that formula suggests. The slow corner is therefore somewhat harsher than Q 23, which errs to the safe side for start-up and swing. The test ``test_slow_corner_quality_near_23``, which holds the slow corner's Q within 1 of 23, fails for this reason and is listed in ``tests/misses``. The locked limits describe the slow corner's loss the same way, as lowering Q to about 21, below the paper's 23. Bringing it to 23 would take ``ind_rloss`` of 10.6 ohm there.
 
 Tank parallel resistance
 ------------------------

@@ -19,7 +19,7 @@ On a fresh machine, from the root of a clone:
 | ngspice | simulation |
 | Magic and Netgen | extraction and LVS, called by `signoff` |
 | the IHP SG13G2 PDK under `$PDK_ROOT` | layer map, rule values, models, symbols |
-| Python 3.10 or later with numpy and pytest | generators and tests |
+| Python 3.11 or later with numpy and pytest, and matplotlib for the plots of `characterise/` | generators, tests and studies |
 
 `.ci/run` installs the Python packages and the few system packages that it needs, checks that the tools above are on the path, and calls `make test`.
 
@@ -32,13 +32,14 @@ A configuration is signed off only where the last line of `signoff run signoff/N
 | `saket/tech.py` | layer numbers and rule values read from the kit at import |
 | `saket/devices.py`, `saket/route.py` | MOS fingers, rppd segments, cap_cmim capacitors, taps, contacts, vias, straps and port labels |
 | `saket/models.py`, `saket/inductor.py` | rppd and cap_cmim model constants read from the kit, the off-chip inductor's impedance by hand |
+| `saket/netlist.py`, `saket/sim.py`, `saket/bench.py` | SPICE netlist reading, ngspice runs outside sign-off, and the reading of bench output |
 | `saket/primitives/` | guard ring, cross-coupled complementary pair, rppd bias resistor, current mirror, MOS varactor with its replica bias, switched-capacitor bank |
 | `saket/checks/guard.py` | the guard-ring layout check |
 | `blocks/gallery.py` | the gallery cells, each primitive drawn alone with its ports |
 | `blocks/vco.py`, `blocks/vco_bias.py` | the VCO block and its tail bias, laid out whole from the primitives |
 | `xschem/` | schematics and symbols of every signed-off cell |
-| `benches/` | testbenches, their post scripts (`benches/post/`) and the board model (`board.spice`) |
-| `characterise/` | studies run outside CI, which write tables under `doc/` |
+| `benches/` | testbenches, their post scripts (`benches/post/`), the tuning grid's runner (`tuning.py`) and the board model (`board.spice`) |
+| `characterise/` | studies run outside CI, which write tables and plots under `doc/` |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `doc/` | the VCO's datasheet (`vco.rst`), user guide (`primitives.rst`), the inductor study (`inductor.rst`) and the design review |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` deliberate test-bug patches for the sign-off's faults, `tests/misses` known failing cases |
