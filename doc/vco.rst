@@ -259,7 +259,7 @@ The rows as ``signoff run signoff/vco.toml`` judged them on the two-point grid:
 Frequency accuracy
 ------------------
 
-The trapezoidal rule advances a sine of angular frequency w by 2 atan(w h / 2) in a step h, less than w h, so a simulated oscillator runs slow by about (w h)^2 / 12, 0.2 % at 30 points a cycle. The post script solves, window by window, for the frequency whose trapezoidal phase over the window's own time steps makes up the 30 cycles. ngspice shortens some steps, and the correction follows them. What the correction leaves is smaller and of another kind: at 30 points a cycle the amplitude also reads about 0.5 % low, and the large-signal capacitance falls with it (Design review, case B3).
+The trapezoidal rule advances a sine of angular frequency w by 2 atan(w h / 2) in a step h, less than w h, so a simulated oscillator runs slow by about (w h)^2 / 12, 0.37 % at 30 points a cycle of 403.5 MHz. The post script solves, window by window, for the frequency whose trapezoidal phase over the window's own time steps makes up the 30 cycles. ngspice shortens some steps, and the correction follows them. What the correction leaves is smaller and of another kind: at 30 points a cycle the amplitude also reads about 0.5 % low, and the large-signal capacitance falls with it (Design review, case B3).
 
 ``python3 characterise/tuning_accuracy.py`` runs the bench's deck at typical, code 4 and zero tuning at 30 and at 120 points a cycle on the extracted block, and compares the two readings:
 
