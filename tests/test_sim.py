@@ -48,3 +48,17 @@ def test_one_thread(tmp_path):
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
     assert lines[0] == "set num_threads=1"
     assert any(line.startswith("osdi") for line in lines[1:])
+
+
+def test_extract_gives_magic_netlist():
+    path = sim.extract(ROOT, "signoff/vco.toml", "vco")
+    text = path.read_text()
+    assert ".subckt vco vdd vss outp outn tune_p tune_n b0 b1 b2 en" in text
+    assert "sg13_lv_nmos" in text
+
+
+def test_extract_of_an_unknown_cell_fails():
+    with pytest.raises(sim.SimulationError) as raised:
+        sim.extract(ROOT, "signoff/vco.toml", "nocell")
+    print(raised.value)
+    assert "signoff extract signoff/vco.toml nocell failed" in str(raised.value)
