@@ -166,7 +166,7 @@ The figures below come from ``signoff run signoff/vco.toml`` on the extracted bl
 
 The supply current at fast, 154.4 uA, is above 150 uA, but the specification sets the core current at the typical corner only. A symmetric core has no even harmonic in its differential output, so ``h2_dbc`` is small without mismatch, and only the layout and the mismatch samples give it weight. The single-ended second harmonic is about -20 dBc.
 
-Every terminal but the varactor gates stays within 0.078 V of the rails, the figure that the row gave while it left the gates out. The gates swing about their replica biases, near 0.1 V (PMOS) and 1.0 V (NMOS), with most of the tank swing, because each is coupled to the tank through a MIM of five times its capacitance, so the row is missed at every corner (Design review, case B4).
+While the row left the varactor gates out, it gave 0.078 V at fast for every other terminal (``signoff run signoff/vco.toml`` on the same block, before the gates were counted). The gates swing about their replica biases, near 0.1 V (PMOS) and 1.0 V (NMOS), with most of the tank swing, because each is coupled to the tank through a MIM of five times its capacitance, so the row is missed at every corner (Design review, case B4).
 
 Tuning
 ------
