@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from saket import netlist, sim  # noqa: E402
 
 POST = ROOT / "benches" / "post" / "tuning.py"
+WAVE = "tuning.txt"
 CELL = "vco"
 PORTS = "vdd 0 outp outn tune_p tune_n b0 b1 b2 vdd"
 CODES = tuple(range(8))
@@ -83,7 +84,7 @@ tran $&step $&stop 0 $&step
 set wr_singlescale
 set wr_vecnames
 option numdgt = 7
-wrdata tuning.txt v(outp) v(outn) v(vdd) top bottom
+wrdata {WAVE} v(outp) v(outn) v(vdd) top bottom
 .endc
 .end
 """
@@ -91,6 +92,13 @@ wrdata tuning.txt v(outp) v(outn) v(vdd) top bottom
 
 def folder_name(code, tune):
     return f"code{code}_{tune:+.2f}"
+
+
+def run_point(deck, folder):
+    """One point in its own folder. A waveform left by an earlier run is removed first, because a deck
+    that ends without writing one would otherwise be measured on the old one."""
+    (Path(folder) / WAVE).unlink(missing_ok=True)
+    sim.run(deck, folder, "point", timeout=3600)
 
 
 def run_grid(folder, header, netlist_path, codes=CODES, tunes=TUNE_V, cycles=CYCLES, per_cycle=PER_CYCLE, workers=None):
@@ -105,8 +113,7 @@ def run_grid(folder, header, netlist_path, codes=CODES, tunes=TUNE_V, cycles=CYC
 
     def one(point):
         code, tune = point
-        deck = point_deck(header, netlist_path, code, tune, names, cycles, per_cycle)
-        sim.run(deck, folder / folder_name(code, tune), "point", timeout=3600)
+        run_point(point_deck(header, netlist_path, code, tune, names, cycles, per_cycle), folder / folder_name(code, tune))
         print(f"tuning: code {code} at {tune:+.2f} V done", file=sys.stderr, flush=True)
 
     workers = workers or len(os.sched_getaffinity(0))

@@ -56,7 +56,7 @@ def main(argv=None):
 
     def one(label):
         deck = tuning.point_deck(header, cells, CODE, TUNE, names, tuning.CYCLES, steps[label])
-        sim.run(deck, runs / label, "point", timeout=3600)
+        tuning.run_point(deck, runs / label)
         print(f"tuning accuracy: {label} run at {steps[label]} points a cycle done", flush=True)
         wave = bench.read_wave(runs / label / post.WAVE, post.COLUMNS, post.LEAST_ROWS)
         return post.measure(wave, CODE, TUNE), uncorrected(post, wave)

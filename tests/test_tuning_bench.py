@@ -95,3 +95,13 @@ def test_main_fails_without_signoff_settings(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert tuning.main([]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_old_waveform_is_not_measured(tmp_path, monkeypatch):
+    # a run that ends without writing its waveform must leave no waveform from an earlier run behind
+    old = tmp_path / "code4_+0.60" / tuning.WAVE
+    old.parent.mkdir()
+    old.write_text("time v(outp)\n")
+    monkeypatch.setattr(tuning.sim, "run", lambda text, folder, name, timeout: None)
+    tuning.run_grid(tmp_path, "header.spice", SCHEMATIC, workers=2)
+    assert not old.exists()
