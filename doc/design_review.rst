@@ -19,7 +19,7 @@ First review
      - With the varactor gates on the tank, whose common mode runs from 0.61 V (ss, -20 C) to 0.95 V (ff, 1.32 V), the PMOS varactor never inverts over the 0.3 to 0.9 V tuning range and the sense reverses at ss.
      - serious
      - Gates coupled through cap_cmim and biased from a replica that tracks the tuning common mode and the threshold voltage.
-     - The row ``varactor_sense`` on ``varactor_vco``, whose gates are coupled through cap_cmim and biased from the replica: the large-signal capacitance rises at every step from -0.6 to +0.6 V, by at least 7.4, 9.1 and 5.6 fF at typical, slow and fast (``signoff run signoff/primitives.toml``, Saket primitives, Varactor). The VCO's own sense row needs the VCO: ``vco:spec:tuning_sense``.
+     - The row ``varactor_sense`` on ``varactor_vco``, whose gates are coupled through cap_cmim and biased from the replica: the large-signal capacitance rises at every step from -0.6 to +0.6 V, by at least 7.4, 9.1 and 5.6 fF at typical, slow and fast (``signoff run signoff/primitives.toml``, Saket primitives, Varactor). On the extracted VCO the row ``tuning_sense`` is met at the three corners (``signoff run signoff/vco.toml``). Sign-off compares the two ends of each code's tuning range, and the five-point run shows every code falling at each step (``python3 characterise/tuning_curves.py``, Saket VCO, Tuning).
    * - 2
      - A 12 MHz code span covers the band at wcs (9.4 MHz code step) only where the band happens to fall, so the three corners pass or fail by chance.
      - serious
@@ -161,7 +161,7 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 19
      - ``rail_excess`` was split so that the varactor gates fell under a stretch row, and CI stayed green while the gates went 0.57 V beyond the rails at fast.
      - The row counts every transistor terminal again and stands in the pending list until the gates stay inside the rails.
-     - ``osc`` and ``tuning`` print ``rail_excess_v`` over every net on a transistor terminal, the gates included; ``tests/test_osc.py`` and ``tests/test_tuning_bench.py`` hold the lists to the schematic's nets. Missed at 0.571 V (``osc``) and 0.687 V (``tuning``) at fast (``signoff run signoff/vco.toml``): ``vco:spec:rail_excess``, ``vco:spec:rail_excess_tuning``.
+     - ``osc`` and ``tuning`` print ``rail_excess_v`` over every net on a transistor terminal, the gates included. ``tests/test_osc.py`` holds the osc bench's list to the schematic's nets, and the tuning runner reads its list from the netlist that it simulates. Missed at 0.571 V (``osc``) and 0.687 V (``tuning``) at fast (``signoff run signoff/vco.toml``): ``vco:spec:rail_excess``, ``vco:spec:rail_excess_tuning``.
    * - 20
      - The extracted block spans about 343 to 400 MHz at typical and 340 to 388 MHz at fast, so no code reaches 405 MHz there.
      - The tank is re-centred from the large-signal capacitance of each part at each corner.
