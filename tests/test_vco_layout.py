@@ -134,7 +134,7 @@ def test_guard_rings(built, tmp_path):
     layout, top = built
     gds = tmp_path / "vco.gds"
     top.write(str(gds))
-    assert guard.check(gds, SCHEMATIC, log=print) == []
+    assert guard.check(gds, SCHEMATIC, log=print, block=True) == []
 
 
 def test_outer_ring_hides_no_missing_ring(monkeypatch, tmp_path):

@@ -21,7 +21,13 @@ class GuardError(Exception):
     """Input that the check cannot use."""
 
 
-@dataclass
+DEVICE_MODELS = dict(MOS_MODELS, rppd="rppd", cap_cmim="mim")
+NOUNS = {"nmos": ("NMOS gate", "NMOS gates"), "pmos": ("PMOS gate", "PMOS gates"),
+         "neither": ("gate of neither type", "gates of neither type"), "rppd": ("rppd body", "rppd bodies"),
+         "mim": ("MIM plate", "MIM plates")}
+
+
+@dataclass(eq=False)
 class Ring:
     kind: str
     polygon: db.Polygon
@@ -29,6 +35,8 @@ class Ring:
     labels: set = field(default_factory=set)
     holds: list = field(default_factory=list)
     owns: list = field(default_factory=list)
+    bodies: list = field(default_factory=list)
+    owns_bodies: list = field(default_factory=list)
 
 
 @dataclass
@@ -58,8 +66,11 @@ def whole(path, instance, key):
     return int(number)
 
 
-def schematic_gates(path, top_name=None):
-    """The top subcircuit and its gate count by type, ng * m summed through the hierarchy."""
+def schematic_devices(path, top_name=None):
+    """The top subcircuit and its device counts through the hierarchy.
+
+    MOS gates count ng * m by type (nmos, pmos), rppd bodies and cap_cmim plates count m.
+    """
     circuits = read_netlist(path)
     named = {name for name in circuits if name}
     used = {instance.model for name in named for instance in circuits[name] if instance.name.startswith("x")}
@@ -76,14 +87,16 @@ def schematic_gates(path, top_name=None):
                              f"{len(roots)} top subcircuits ({', '.join(roots) or 'none'})")
         top = roots[0]
 
-    # count ng * m down the hierarchy
-    counts = {"nmos": 0, "pmos": 0}
+    # count down the hierarchy
+    counts = {"nmos": 0, "pmos": 0, "rppd": 0, "mim": 0}
 
     def walk(name, scale, stack):
         for instance in circuits[name]:
-            kind = MOS_MODELS.get(instance.model)
-            if kind:
+            kind = DEVICE_MODELS.get(instance.model)
+            if kind in ("nmos", "pmos"):
                 counts[kind] += scale * whole(path, instance, "ng") * whole(path, instance, "m")
+            elif kind:
+                counts[kind] += scale * whole(path, instance, "m")
             elif instance.name.startswith("x") and instance.model in named:
                 if instance.model in stack:
                     raise GuardError(f"schematic: {path} subcircuit {instance.model} instantiates itself")
@@ -94,8 +107,8 @@ def schematic_gates(path, top_name=None):
                 walk(instance.model, scale, stack + (instance.model,))
 
     walk(top, 1, (top,))
-    if not sum(counts.values()):
-        raise GuardError(f"schematic: {path} holds no MOS device under {top or 'the top level'}")
+    if not counts["nmos"] + counts["pmos"] + counts["rppd"]:
+        raise GuardError(f"schematic: {path} holds no MOS or rppd device under {top or 'the top level'}")
     return top, counts
 
 
@@ -137,6 +150,8 @@ def flat(layout, cell, name):
 
 
 def counted(number, noun):
+    if noun in NOUNS:
+        return f"{number} {NOUNS[noun][number != 1]}"
     return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
 
@@ -223,15 +238,36 @@ def tie_labels(layout, cell, rings):
         ring.labels = labels.get(net, set()) if net is not None else set()
 
 
-def evaluate(gds, schematic, top=None, grounds=("vss",), supplies=("vdd",), log=None):
-    """Findings and a summary line for one GDS file against its schematic."""
+def ring_name(ring, layout):
+    return f"{ring.kind} ring {extent([ring.polygon.bbox()], layout)}"
+
+
+def tie_findings(ring, names, layout):
+    """Findings on a ring's labels: none, or one that is not a ground (p ring) or supply (n ring) name."""
+    where = ring_name(ring, layout)
+    role = "ground" if ring.kind == "p" else "supply"
+    allowed = ", ".join(sorted(names[ring.kind]))
+    findings = []
+    if not ring.labels:
+        findings.append(f"{where} is floating, as its net carries no label")
+    for label in sorted(ring.labels - names[ring.kind]):
+        findings.append(f"{where} is tied to {label}, which is not a {role} name ({allowed})")
+    return findings
+
+
+def evaluate(gds, schematic, top=None, grounds=("vss",), supplies=("vdd",), log=None, block=False):
+    """Findings and a summary line for one GDS file against its schematic.
+
+    With block set, the outermost closed ring must also be tied and hold every MOS gate, rppd body and MIM plate.
+    """
     say = log or (lambda line: None)
     layout, cell = load(gds, top)
     say(f"layout {gds}, top cell {cell.name}")
-    circuit, wanted = schematic_gates(schematic, cell.name)
-    expected = sum(wanted.values())
+    circuit, wanted = schematic_devices(schematic, cell.name)
+    expected = wanted["nmos"] + wanted["pmos"]
     say(f"schematic {schematic}, subcircuit {circuit or 'top level'}: {expected} gates "
-        f"({wanted['nmos']} NMOS, {wanted['pmos']} PMOS)")
+        f"({wanted['nmos']} NMOS, {wanted['pmos']} PMOS), {counted(wanted['rppd'], 'rppd')}, "
+        f"{counted(wanted['mim'], 'mim')}")
     names = {"p": {name.lower() for name in grounds if name}, "n": {name.lower() for name in supplies if name}}
     if not names["p"] or not names["n"]:
         raise GuardError("options: at least one ground and one supply name are needed")
@@ -263,6 +299,12 @@ def evaluate(gds, schematic, top=None, grounds=("vss",), supplies=("vdd",), log=
         findings.append(f"gate of neither type ({reason}): {counted(len(group), 'gate')} within "
                         f"{extent((g.bbox() for g in group), layout)}")
 
+    # resistor bodies and MIM plates
+    resistors = flat(layout, cell, "PolyRes")
+    bodies = sorted(resistors.each(), key=lambda body: (body.bbox().left, body.bbox().bottom))
+    plates = list(flat(layout, cell, "MIM").each())
+    say(f"rppd bodies: {len(bodies)}, MIM plates: {len(plates)}")
+
     # find the closed rings
     taps = {"p": ((activ & psd) - poly - nwell).merged(), "n": ((activ - psd - poly) & nwell).merged()}
     rings = []
@@ -279,18 +321,27 @@ def evaluate(gds, schematic, top=None, grounds=("vss",), supplies=("vdd",), log=
         findings.append(f"gate meeting tap diffusion, so outside every ring's hole: {counted(len(touching), 'gate')} "
                         f"within {extent((g.bbox() for g in touching), layout)}")
 
-    # give each gate to the innermost ring around it
+    # give each gate and each rppd body to the innermost ring around it
     for ring in rings:
-        ring.holds = list(gates.inside(db.Region(ring.hole)).each())
-    owner = {}
+        hole = db.Region(ring.hole)
+        ring.holds = list(gates.inside(hole).each())
+        ring.bodies = list(resistors.inside(hole).each())
+    owner, body_owner = {}, {}
     for ring in sorted(rings, key=lambda r: r.hole.area(), reverse=True):
         for gate in ring.holds:
             owner[gate] = ring
+        for body in ring.bodies:
+            body_owner[body] = ring
     for gate, ring in owner.items():
         ring.owns.append(gate)
+    for body, ring in body_owner.items():
+        ring.owns_bodies.append(body)
     owners = [ring for ring in rings if ring.owns]
-    if owners:
-        tie_labels(layout, cell, owners)
+    body_owners = [ring for ring in rings if ring.owns_bodies]
+    outer = max(rings, key=lambda r: r.hole.area()) if block and rings else None
+    tied = list(dict.fromkeys(owners + body_owners + ([outer] if outer else [])))
+    if tied:
+        tie_labels(layout, cell, tied)
 
     # report gates in no ring
     for kind in ("nmos", "pmos", None):
@@ -300,42 +351,91 @@ def evaluate(gds, schematic, top=None, grounds=("vss",), supplies=("vdd",), log=
             findings.append(f"{what} in no closed tap ring, so the ring around it is missing or has a gap: "
                             f"{counted(len(loose), 'gate')} within {extent((g.bbox() for g in loose), layout)}")
 
+    # report rppd bodies in no ring
+    loose = [body for body in bodies if body not in body_owner]
+    if loose:
+        findings.append(f"rppd body in no closed tap ring, so the p ring around it is missing or has a gap, "
+                        f"or the body crosses it: {counted(len(loose), 'rppd')} within "
+                        f"{extent((b.bbox() for b in loose), layout)}")
+
     # check each owning ring
     for ring in owners:
-        where = f"{ring.kind} ring {extent([ring.polygon.bbox()], layout)}"
+        where = ring_name(ring, layout)
         owned = [kinds[gate] for gate in ring.owns]
         held = [kinds[gate] for gate in ring.holds]
         say(f"{where} owns {counted(len(ring.owns), 'gate')}, labels {', '.join(sorted(ring.labels)) or 'none'}")
         for kind in ("nmos", "pmos"):
             if RING_FOR[kind] != ring.kind and kind in owned:
-                gates_here = counted(owned.count(kind), f"{TYPE_NAME[kind]} gate")
+                gates_here = counted(owned.count(kind), kind)
                 needed = "a p" if RING_FOR[kind] == "p" else "an n"
                 findings.append(f"{where} is the wrong tap type for its {gates_here}, which need {needed} tap ring")
         if "nmos" in held and "pmos" in held:
             findings.append(f"{where} holds both NMOS ({held.count('nmos')}) and PMOS ({held.count('pmos')}) gates "
                             "in its hole, and each type needs its own inner ring")
-        role = "ground" if ring.kind == "p" else "supply"
-        allowed = ", ".join(sorted(names[ring.kind]))
-        if not ring.labels:
-            findings.append(f"{where} is floating, as its net carries no label")
-        for label in sorted(ring.labels - names[ring.kind]):
-            findings.append(f"{where} is tied to {label}, which is not a {role} name ({allowed})")
 
-    # compare the gate count
-    if not polygons:
-        findings.append(f"no MOS gate in {cell.name}")
-    elif len(polygons) != expected:
-        findings.append(f"{cell.name} has {len(polygons)} gates ({count['nmos']} NMOS, {count['pmos']} PMOS) "
-                        f"but the schematic has {expected} ({wanted['nmos']} NMOS, {wanted['pmos']} PMOS)")
+    # check each ring that owns rppd bodies: a p ring of the resistors' own, with no gate in its hole
+    for ring in body_owners:
+        where = ring_name(ring, layout)
+        mine = counted(len(ring.owns_bodies), "rppd")
+        within = extent((b.bbox() for b in ring.owns_bodies), layout)
+        say(f"{where} owns {mine}, labels {', '.join(sorted(ring.labels)) or 'none'}")
+        if ring.kind != "p":
+            findings.append(f"{where} is the wrong tap type for its {mine} within {within}, which need a p tap ring")
+        if ring.holds:
+            findings.append(f"{where} owns {mine} within {within} but also holds {counted(len(ring.holds), 'gate')} "
+                            "in its hole, and rppd bodies need a p ring of their own, so the ring around them is "
+                            "missing or has a gap")
 
-    summary = (f"{cell.name}: {len(polygons)} gates ({count['nmos']} NMOS, {count['pmos']} PMOS) "
-               f"in {counted(len(owners), 'tied ring')}, as in the schematic")
+    # the block's outer ring
+    if block:
+        devices = [(kinds[gate] or "neither", gate) for gate in polygons]
+        devices += [("rppd", body) for body in bodies] + [("mim", plate) for plate in plates]
+        if outer is None:
+            findings.append(f"block outer ring: {cell.name} has no closed tap ring, so its outer ring is missing "
+                            "or has a gap")
+        else:
+            hole = db.Region(outer.hole)
+            left_out = [(kind, item) for kind, item in devices if db.Region(item).inside(hole).is_empty()]
+            say(f"outermost ring {ring_name(outer, layout)} holds {len(devices) - len(left_out)} of "
+                f"{len(devices)} devices")
+            if left_out:
+                kinds_out = {}
+                for kind, item in left_out:
+                    kinds_out[kind] = kinds_out.get(kind, 0) + 1
+                parts = ", ".join(counted(number, kind) for kind, number in kinds_out.items())
+                findings.append(f"block outer ring: the outermost closed ring, {ring_name(outer, layout)}, leaves out "
+                                f"{len(left_out)} of {len(devices)} devices ({parts}) within "
+                                f"{extent((item.bbox() for kind, item in left_out), layout)}, so the block's outer "
+                                "ring is missing or has a gap, or a device lies outside it")
+
+    # one tie check for every ring that owns a device, and for the block's outer ring
+    for ring in tied:
+        findings.extend(tie_findings(ring, names, layout))
+
+    # compare the device counts with the schematic
+    if not polygons and not bodies:
+        findings.append(f"no MOS gate or rppd body in {cell.name}")
+    else:
+        if len(polygons) != expected:
+            findings.append(f"{cell.name} has {len(polygons)} gates ({count['nmos']} NMOS, {count['pmos']} PMOS) "
+                            f"but the schematic has {expected} ({wanted['nmos']} NMOS, {wanted['pmos']} PMOS)")
+        if len(bodies) != wanted["rppd"]:
+            findings.append(f"{cell.name} has {counted(len(bodies), 'rppd')} but the schematic has "
+                            f"{counted(wanted['rppd'], 'rppd')}")
+    if len(plates) != wanted["mim"]:
+        findings.append(f"{cell.name} has {counted(len(plates), 'mim')} but the schematic has "
+                        f"{counted(wanted['mim'], 'mim')} (cap_cmim)")
+
+    summary = (f"{cell.name}: {len(polygons)} gates ({count['nmos']} NMOS, {count['pmos']} PMOS) and "
+               f"{counted(len(bodies), 'rppd')} in {counted(len(tied), 'tied ring')}, as in the schematic")
+    if outer is not None:
+        summary += f"; the outer {ring_name(outer, layout)} holds every device"
     return Result(findings, summary)
 
 
-def check(gds, schematic, top=None, grounds=("vss",), supplies=("vdd",), log=None):
+def check(gds, schematic, top=None, grounds=("vss",), supplies=("vdd",), log=None, block=False):
     """Findings for one GDS file, empty when it passes; GuardError for input that cannot be used."""
-    return evaluate(gds, schematic, top, grounds, supplies, log).findings
+    return evaluate(gds, schematic, top, grounds, supplies, log, block).findings
 
 
 # command line
@@ -349,16 +449,20 @@ class Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = Parser(prog="python3 -m saket.checks.guard",
-                    description="Check that every MOS gate sits in a tied tap ring of the opposite type.")
+                    description="Check that every MOS gate sits in a tied tap ring of the opposite type and every "
+                                "rppd body in a tied p ring of its own.")
     parser.add_argument("gds", help="layout to check")
     parser.add_argument("--schematic", required=True, help="SPICE netlist of the same cell")
     parser.add_argument("--top", help="top cell, needed when the file has several")
     parser.add_argument("--ground", action="append", help="net name a p tap ring may carry (vss)")
     parser.add_argument("--supply", action="append", help="net name an n tap ring may carry (vdd)")
+    parser.add_argument("--block", action="store_true",
+                        help="also hold the outermost ring closed, tied and around every device, as block sign-off does")
     args = parser.parse_args(argv)
     try:
         result = evaluate(args.gds, args.schematic, args.top, tuple(args.ground or ("vss",)),
-                         tuple(args.supply or ("vdd",)), log=lambda line: print(line, flush=True))
+                         tuple(args.supply or ("vdd",)), log=lambda line: print(line, flush=True),
+                          block=args.block)
     except GuardError as error:
         print(f"GUARD ERROR {error}")
         return 2

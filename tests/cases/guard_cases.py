@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from saket import tech
-from saket.devices import mos, tap
+from saket.devices import Drawn, mos, tap
+from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.cross_pair import cross_pair
 from saket.primitives.guard_ring import guard_ring
 from saket.route import label, new_layout, shape, top_cell, via
@@ -32,11 +33,19 @@ class Case:
 
 
 def deck(cell, *devices):
-    """An xschem-style netlist of one subcircuit from (kind, ng) pairs."""
+    """An xschem-style netlist of one subcircuit from (kind, count) pairs.
+
+    For nmos and pmos the count is one device's ng; rppd and mim give that many resistors or cap_cmim.
+    """
     lines = [f"** sch_path: {cell}.sch", f".subckt {cell} d g s vdd vss"]
-    for index, (kind, fingers) in enumerate(devices, 1):
-        bulk = "vss" if kind == "nmos" else "vdd"
-        lines.append(f"XM{index} d g s {bulk} sg13_lv_{kind} w=1u l=0.13u ng={fingers} m=1")
+    for index, (kind, count) in enumerate(devices, 1):
+        if kind == "rppd":
+            lines += [f"XR{index}_{n} d s vss rppd w=2e-6 l=19.045e-6 m=1 b=0" for n in range(count)]
+        elif kind == "mim":
+            lines += [f"XC{index}_{n} d s cap_cmim w=10e-6 l=10e-6 m=1" for n in range(count)]
+        else:
+            bulk = "vss" if kind == "nmos" else "vdd"
+            lines.append(f"XM{index} d g s {bulk} sg13_lv_{kind} w=1u l=0.13u ng={count} m=1")
     return "\n".join(lines + [".ends", ".end", ""])
 
 
@@ -260,6 +269,205 @@ def gate_at_psd_edge(offset):
     return Case(name, layout, top.name, deck(name, ("nmos", 4), ("nmos", 2), ("nmos", 1)))
 
 
+# resistor rings
+
+RESISTOR = dict(value=5e3, w=2.0)  # as bias_resistor_5k: two bodies and two dummies
+BODIES = 4
+
+
+def resistor_in_ring(name, net="vss"):
+    """The 5 kohm bias resistor in its p ring, its ring labelled net (none when net is None)."""
+    layout = new_layout()
+    resistor = bias_resistor(layout, f"{name}_res", **RESISTOR)
+    top = top_cell(layout, name, resistor)
+    label(top, "Metal1", "d", resistor.port("a"))
+    label(top, "Metal1", "s", resistor.port("b"))
+    if net:
+        label(top, "Metal1", net, resistor.port("vss"))
+    return layout, top, resistor
+
+
+def good_resistor():
+    layout, top, ring = resistor_in_ring("good_resistor")
+    return Case("good_resistor", layout, top.name, deck(top.name, ("rppd", BODIES)))
+
+
+def resistor_ring_gap(layer, width):
+    """The resistor's ring with a cut of width dbu across the middle of its left side, in Activ or pSD."""
+    name = f"resistor_{layer.lower()}_gap_{width}"
+    layout, top, ring = resistor_in_ring(name)
+    outer, hole = ring_boxes(ring)
+    reach = dbu(rule("pSD.c1")) if layer == "pSD" else 0
+    middle = hole.center().y
+    cut = db.Box(outer.left - reach, middle - width // 2, hole.left + reach, middle - width // 2 + width)
+    replace_layer(ring.cell, layer, layer_region(ring.cell, layer) - db.Region(cut))
+    return Case(name, layout, top.name, deck(top.name, ("rppd", BODIES)))
+
+
+def resistor_body_across_ring():
+    """The resistor's ring with one more rppd body, 2 um wide, whose left half lies in the hole and right half
+    over and past the ring's right side."""
+    name = "resistor_body_across"
+    layout, top, ring = resistor_in_ring(name)
+    outer, hole = ring_boxes(ring)
+    middle = hole.center().y
+    shape(top, "PolyRes", db.Box(hole.right - dbu(1.0), middle - dbu(5.0), hole.right + dbu(1.0), middle + dbu(5.0)))
+    return Case(name, layout, top.name, deck(top.name, ("rppd", BODIES + 1)))
+
+
+def labelled_resistor(net):
+    """The resistor's ring labelled net, or floating when net is None."""
+    name = f"resistor_ring_{net or 'floating'}"
+    layout, top, ring = resistor_in_ring(name, net)
+    return Case(name, layout, top.name, deck(top.name, ("rppd", BODIES)))
+
+
+def resistor_in_nmos_ring():
+    """An NMOS in a p ring drawn 3 um clear of it, with one rppd body in that gap, so the resistor shares the
+    transistor's ring instead of having its own."""
+    name = "resistor_in_nmos_ring"
+    layout = new_layout()
+    device = mos(layout, f"{name}_mos", "nmos", 1.0, 0.13, 4)
+    ring = guard_ring(layout, f"{name}_ring", device, "p", gap=3.0)
+    top = top_cell(layout, name, ring)
+    label(top, "Metal1", "vss", ring.port("ring"))
+    outer, hole = ring_boxes(ring)
+    middle = hole.center().y
+    shape(top, "PolyRes", db.Box(hole.left + dbu(1.0), middle - dbu(1.0), hole.left + dbu(2.0), middle + dbu(1.0)))
+    return Case(name, layout, top.name, deck(top.name, ("nmos", 4), ("nmos", 2), ("rppd", 1)))
+
+
+# blocks with an outer ring
+
+def block(name="block", outside=None, side="right", outer_net="vss"):
+    """An NMOS in its p ring and the 5 kohm resistor in its p ring, side by side inside an outer p ring.
+
+    outside puts one more device beyond the outer ring, on the given side: "mos" (an NMOS in its own tied p
+    ring), "mim" (a 10 um MIM plate) or "ring" (an NMOS in a larger tied p ring, so the larger of two
+    top-level rings is not the block's).
+    """
+    layout = new_layout()
+    core = layout.create_cell(f"{name}_core")
+    device = mos(layout, f"{name}_mos", "nmos", 1.0, 0.13, 4)
+    nring = guard_ring(layout, f"{name}_nring", device, "p")
+    resistor = bias_resistor(layout, f"{name}_res", **RESISTOR)
+    shift = db.Vector(nring.cell.bbox().right + dbu(2.0) - resistor.cell.bbox().left, 0)
+    core.insert(db.CellInstArray(nring.cell.cell_index(), db.Trans()))
+    core.insert(db.CellInstArray(resistor.cell.cell_index(), db.Trans(shift)))
+    outer = guard_ring(layout, f"{name}_outer", Drawn(core), "p")
+    top = top_cell(layout, name, outer)
+    label(top, "Metal2", "d", nring.port("A.d"))
+    label(top, "Metal2", "g", nring.port("A.g"))
+    label(top, "Metal1", "s", nring.port("s"))
+    label(top, "Metal1", "vss", nring.port("ring"))
+    label(top, "Metal1", "vss", resistor.port("vss").moved(shift))
+    if outer_net:
+        label(top, "Metal1", outer_net, outer.port("ring"))
+    devices = [("nmos", 4), ("nmos", 2), ("rppd", BODIES)]
+
+    # one more device beyond the outer ring
+    edge = top.bbox()
+    if outside in ("mos", "ring"):
+        extra = mos(layout, f"{name}_extra_mos", "nmos", 1.0, 0.13, 4)
+        gap = 0.5 if outside == "mos" else 60.0
+        extra_ring = guard_ring(layout, f"{name}_extra_ring", extra, "p", gap=gap)
+        box = extra_ring.cell.bbox()
+        x = edge.right + dbu(3.0) - box.left if side == "right" else edge.left - dbu(3.0) - box.right
+        at = db.Vector(x, edge.center().y - box.center().y)
+        top.insert(db.CellInstArray(extra_ring.cell.cell_index(), db.Trans(at)))
+        label(top, "Metal1", "vss", extra_ring.port("ring").moved(at))
+        devices += [("nmos", 4), ("nmos", 2)]
+    elif outside == "mim":
+        size = dbu(10.0)
+        x = edge.right + dbu(3.0) if side == "right" else edge.left - dbu(3.0) - size
+        shape(top, "MIM", db.Box(x, edge.center().y - size // 2, x + size, edge.center().y + size // 2))
+        devices += [("mim", 1)]
+    elif outside is not None:
+        raise ValueError(f"outside: {outside!r}")
+    case_name = name if outside is None else f"{name}_{outside}_{side}"
+    return Case(case_name, layout, top.name, deck(top.name, *devices))
+
+
+# defects cut into a copy of the built VCO block
+
+# The seven ring defects of the review's draw that the check passed before it held resistor rings and the
+# outer ring. Each ring is found by the cell that draws it, so the case follows the ring if the floorplan
+# moves; the box is where the first VCO had it, in um of the block's top cell.
+VCO_CUTS = [
+    ("sense_n_activ_left", "vco_varactor_r_sense_n", (150.7, 143.2, 165.2, 170.7), ("Activ", "left", 0.19)),
+    ("pull_down_removed", "vco_varactor_r_pull_down", (76.8, 143.2, 100.4, 171.0), ("removed",)),
+    ("gate_pn_removed", "vco_varactor_r_gate_pn", (-21.0, 143.2, 8.5, 171.0), ("removed",)),
+    ("gate_pp_activ_right", "vco_varactor_r_gate_pp", (-53.7, 143.2, -24.1, 171.0), ("Activ", "right", 0.65)),
+    ("outer_psd_top", "vco", (-54.5, -67.1, 169.1, 171.8), ("pSD", "top", 0.36)),
+    ("bias_activ_right", "vco_bias_resistor", (57.4, -63.3, 84.3, -30.7), ("Activ", "right", 0.50)),
+    ("sense_p_psd_left", "vco_varactor_r_sense_p", (133.1, 143.2, 147.6, 170.7), ("pSD", "left", 0.13)),
+]
+
+
+def drawn_ring_box(layout, top, name):
+    """The extent, in the top cell, of the Activ that one cell draws itself (a ring cell draws only its ring)."""
+    target = layout.cell(name)
+    if target is None:
+        raise LookupError(f"the block has no cell {name}")
+    box = db.Box()
+    shapes = top.begin_shapes_rec(layout.layer(*tech.layer("Activ")))
+    while not shapes.at_end():
+        if shapes.cell_index() == target.cell_index():
+            box += shapes.shape().bbox().transformed(shapes.trans())
+        shapes.next()
+    if box.empty():
+        raise LookupError(f"cell {name} draws no Activ of its own")
+    return box
+
+
+def snap(value):
+    return int(round(value / STEP)) * STEP
+
+
+def cut_vco(gds, cut, out):
+    """Write a copy of the block's GDS with one defect cut into one ring; return the ring's outer and hole boxes."""
+    name, cell_name, first_box, defect = cut
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cells()[0]
+    wanted = drawn_ring_box(layout, top, cell_name)
+    layout.flatten(top.cell_index(), -1, True)
+
+    # the closed tap ring whose extent is that of the cell's own Activ
+    activ, psd, poly, nwell = (layer_region(top, layer) for layer in ("Activ", "pSD", "GatPoly", "NWell"))
+    rings = [polygon for polygon in ((activ & psd) - poly - nwell).merged().each()
+             if polygon.holes() and polygon.bbox() == wanted]
+    if len(rings) != 1:
+        raise LookupError(f"{len(rings)} closed p rings match the Activ of {cell_name} at {wanted}")
+    ring = rings[0]
+    outer = ring.bbox()
+    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+
+    if defect[0] == "removed":
+        # take out the ring's diffusion, contacts, Metal1 and implant
+        band = db.Region(ring)
+        for layer in ("Activ", "Cont", "Metal1"):
+            replace_layer(top, layer, layer_region(top, layer) - band)
+        reach = dbu(rule("pSD.c1"))
+        replace_layer(top, "pSD", layer_region(top, "pSD") - band.sized(reach))
+    else:
+        layer, side, fraction = defect
+        reach = dbu(rule("pSD.c1")) if layer == "pSD" else 0
+        if side in ("left", "right"):
+            length = snap(outer.height() * fraction)
+            low = snap(outer.center().y - length / 2)
+            x1, x2 = (outer.left, hole.left) if side == "left" else (hole.right, outer.right)
+            box = db.Box(x1 - reach, low, x2 + reach, low + length)
+        else:
+            length = snap(outer.width() * fraction)
+            low = snap(outer.center().x - length / 2)
+            y1, y2 = (hole.top, outer.top) if side == "top" else (outer.bottom, hole.bottom)
+            box = db.Box(low, y1 - reach, low + length, y2 + reach)
+        replace_layer(top, layer, layer_region(top, layer) - db.Region(box))
+    layout.write(str(out))
+    return outer, hole
+
+
 # files that cannot be used
 
 def garbled_gds(path, seed=1):
@@ -307,6 +515,13 @@ XM1 a a a vdd sg13_lv_pmos w=1u l=0.13u ng=3
 NO_MOS = """** sch_path: passive.sch
 .subckt passive a b
 XR1 a b rppd w=0.5u l=2u m=1
+XC1 a b cap_cmim w=5u l=5u m=1
+.ends
+.end
+"""
+
+ONLY_MIM = """** sch_path: plate.sch
+.subckt plate a b
 XC1 a b cap_cmim w=5u l=5u m=1
 .ends
 .end
