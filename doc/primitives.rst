@@ -740,15 +740,25 @@ The mismatch does not move with the corner, because every finger is extracted wi
 Guard-ring check
 ----------------
 
-``python3 -m saket.checks.guard GDS --schematic NETLIST [--top CELL]`` reads a layout and the SPICE netlist of the same cell. A gate is GatPoly over Activ. It is an NMOS gate outside NWell and pSD, and a PMOS gate inside both. A closed ring is a merged tap polygon with a hole (p taps are Activ with pSD outside NWell, n taps Activ without pSD inside NWell), and each gate belongs to the innermost ring whose hole contains it. The check reports:
+``python3 -m saket.checks.guard GDS --schematic NETLIST [--top CELL] [--block]`` reads a layout and the SPICE netlist of the same cell. A gate is GatPoly over Activ. It is an NMOS gate outside NWell and pSD, and a PMOS gate inside both. An rppd body is a merged PolyRes polygon, and a MIM plate a merged MIM polygon. A closed ring is a merged tap polygon with a hole (p taps are Activ with pSD outside NWell, n taps Activ without pSD inside NWell), so a cut in a ring's Activ or pSD of any width, one grid step included, opens it. Each gate and each rppd body belongs to the innermost ring whose hole contains it whole. The check reports:
 
 * a gate in no closed ring, which is what a ring with a gap gives, and a gate that meets tap diffusion;
 * a gate of neither type, or in a ring of the wrong tap type;
-* a ring whose net carries no label (floating), or a label that is not a supply name (``--ground``, default ``vss``, for p rings and ``--supply``, default ``vdd``, for n rings);
 * a ring that owns a gate and holds gates of both types anywhere in its hole, so an outer substrate ring does not hide a missing inner ring;
-* no gate at all, or a gate count that differs from the schematic's, where each finger is one gate and the schematic's count is ng times m summed through its subcircuits (list dummy fingers as devices).
+* an rppd body in no closed ring, which is what a gap in its ring or a body that crosses the ring gives;
+* an rppd body whose ring is an n ring or also holds a gate in its hole. Resistors need a p ring of their own, because a transistor's ring or the block's outer ring would otherwise hide a missing or open resistor ring;
+* a ring that owns a gate or an rppd body, or the block's outer ring, whose net carries no label (floating), or a label that is not a ground name (``--ground``, default ``vss``) for a p ring or a supply name (``--supply``, default ``vdd``) for an n ring;
+* with ``--block``: no closed ring at all, or an outermost closed ring (the one with the largest hole) that leaves out a MOS gate, an rppd body or a MIM plate of the block. Block sign-off uses it: the VCO's ``missing_guard_ring`` fault and ``tests/test_vco_layout.py`` run the check on the block with it. A gallery cell has no outer ring and is checked without it;
+* no gate and no rppd body at all, or a count of gates, rppd bodies or MIM plates that differs from the schematic's. Each finger is one gate, and the schematic's count is ng times m summed through its subcircuits (list dummy fingers as devices); each rppd and cap_cmim counts m (list dummy resistors as devices).
 
-A missing or unreadable file, a schematic without MOS devices and a layout with several top cells and no ``--top`` end the check with ``GUARD ERROR`` (exit 2). Findings end it with ``GUARD FAIL`` (exit 1), and a clean layout with ``GUARD PASS`` (exit 0). ``tests/test_guard.py`` runs the check over every gallery cell against its xschem netlist, and over drawn cases for each finding.
+The check does not hold:
+
+* the ties beyond their labels: a ring counts as tied when a label of a ground or supply name sits on the metal of its net, through Cont and the stack up to Metal5, whatever that net meets elsewhere. LVS sees the rest;
+* any device other than MOS gates, rppd bodies and MIM plates, or any other resistor (rsil, rhigh): such a device is neither ringed nor counted, and the outer-ring rule does not look for it;
+* a ring's width, its contact density or its distance from the devices, which the kit's DRC judges;
+* a ring that owns nothing: only the innermost ring around each device, and with ``--block`` the outermost ring, are judged, so an open or floating ring around no device passes.
+
+A missing or unreadable file, a schematic without MOS or rppd devices and a layout with several top cells and no ``--top`` end the check with ``GUARD ERROR`` (exit 2). Findings end it with ``GUARD FAIL`` (exit 1), and a clean layout with ``GUARD PASS`` (exit 0). ``tests/test_guard.py`` runs the check over every gallery cell, the bias resistors included, against its xschem netlist, over drawn cases for each finding, and over the built VCO block with seven ring defects cut into copies of it: the survivors of the review's draw of ring defects on the block (Saket design review, finding 22), each reported with the ring that now owns its devices.
 
 VCO bias start
 --------------
