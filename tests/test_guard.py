@@ -405,3 +405,12 @@ def test_cli_repeated_names_and_top(tmp_path):
     assert code == 2 and "2 top cells" in lines[-1]
     code, lines = cli(gds, "--schematic", netlist, "--top", "two_tops")
     assert code == 0 and lines[-1].startswith("GUARD PASS")
+
+
+def test_cli_block_option(tmp_path):
+    gds, netlist = cases.block("block_floating", outer_net=None).write(tmp_path)
+    code, lines = cli(gds, "--schematic", netlist)
+    assert code == 0 and lines[-1].startswith("GUARD PASS block_floating")
+    code, lines = cli(gds, "--schematic", netlist, "--block")
+    assert code == 1 and lines[-1] == "GUARD FAIL 1 findings"
+    assert any(line.startswith("finding: p ring") and "is floating" in line for line in lines), lines

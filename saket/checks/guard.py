@@ -462,7 +462,7 @@ def main(argv=None):
     try:
         result = evaluate(args.gds, args.schematic, args.top, tuple(args.ground or ("vss",)),
                          tuple(args.supply or ("vdd",)), log=lambda line: print(line, flush=True),
-                          block=args.block)
+                         block=args.block)
     except GuardError as error:
         print(f"GUARD ERROR {error}")
         return 2
