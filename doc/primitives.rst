@@ -748,7 +748,7 @@ Guard-ring check
 * an rppd body in no closed ring, which is what a gap in its ring or a body that crosses the ring gives;
 * an rppd body whose ring is an n ring or also holds a gate in its hole. Resistors need a p ring of their own, because a transistor's ring or the block's outer ring would otherwise hide a missing or open resistor ring;
 * a ring that owns a gate or an rppd body, or the block's outer ring, whose net carries no label (floating), or a label that is not a ground name (``--ground``, default ``vss``) for a p ring or a supply name (``--supply``, default ``vdd``) for an n ring;
-* with ``--block``: no closed ring at all, or an outermost closed ring (the one with the largest hole) that leaves out a MOS gate, an rppd body or a MIM plate of the block. Block sign-off uses it: the VCO's ``missing_guard_ring`` fault and ``tests/test_vco_layout.py`` run the check on the block with it. A gallery cell has no outer ring and is checked without it;
+* with ``--block``: no closed ring at all, an outermost closed ring (the one with the largest hole) that leaves out a MOS gate, an rppd body or a MIM plate of the block, or an outer ring that is the innermost ring of any gate or rppd body, because every device of a block needs its own ring inside the outer ring. Block sign-off uses the option: the VCO's ``missing_guard_ring`` fault and ``tests/test_vco_layout.py`` run the check on the block with it. A gallery cell has no outer ring and is checked without it;
 * no gate and no rppd body at all, or a count of gates, rppd bodies or MIM plates that differs from the schematic's. Each finger is one gate, and the schematic's count is ng times m summed through its subcircuits (list dummy fingers as devices); each rppd and cap_cmim counts m (list dummy resistors as devices).
 
 The check does not hold:
@@ -757,6 +757,7 @@ The check does not hold:
 * any device other than MOS gates, rppd bodies and MIM plates, or any other resistor (rsil, rhigh): such a device is neither ringed nor counted, and the outer-ring rule does not look for it;
 * a ring's width, its contact density or its distance from the devices, which the kit's DRC judges;
 * a ring that owns nothing: only the innermost ring around each device, and with ``--block`` the outermost ring, are judged, so an open or floating ring around no device passes.
+* without ``--block``, an inner ring that is missing while an outer p ring holds only NMOS gates and the resistors' own rings, or an outer n ring only PMOS gates: the outer ring then stands in for the missing one. Run the check on a block with ``--block``.
 
 A missing or unreadable file, a schematic without MOS or rppd devices and a layout with several top cells and no ``--top`` end the check with ``GUARD ERROR`` (exit 2). Findings end it with ``GUARD FAIL`` (exit 1), and a clean layout with ``GUARD PASS`` (exit 0). ``tests/test_guard.py`` runs the check over every gallery cell, the bias resistors included, against its xschem netlist, over drawn cases for each finding, and over the built VCO block with seven ring defects cut into copies of it: the survivors of the review's draw of ring defects on the block (Saket design review, finding 22), each reported with the ring that now owns its devices.
 

@@ -197,6 +197,20 @@ def test_block_outermost_ring_is_the_largest(side, tmp_path):
     assert (low > 0) == (side == "right"), findings[0]
 
 
+def test_block_inner_nmos_ring_missing_fails_only_as_a_block(tmp_path):
+    """The outer ring then holds NMOS gates only, which the gate rule accepts."""
+    case = cases.block(bare="nmos")
+    assert run(case, tmp_path) == []
+    only(run(case, tmp_path, block=True), "is the innermost ring of 6 NMOS gates")
+
+
+def test_block_inner_resistor_ring_missing_fails(tmp_path):
+    case = cases.block(bare="resistor")
+    only(run(case, tmp_path), "owns 4 rppd bodies within")
+    findings = run(case, tmp_path, block=True)
+    assert len(findings) == 2 and "is the innermost ring of 4 rppd bodies" in findings[1], findings
+
+
 def test_block_outer_ring_floating_fails_only_as_a_block(tmp_path):
     case = cases.block("block_floating", outer_net=None)
     assert run(case, tmp_path) == []
@@ -215,7 +229,7 @@ def test_block_without_a_closed_ring_fails(tmp_path):
 # ring defects cut into the built VCO block
 
 VCO_GDS, VCO_NETLIST = ROOT / "build" / "gds" / "vco.gds", ROOT / "build" / "netlists" / "vco.spice"
-WITHIN = re.compile(r"owns \d+ rppd bod(?:y|ies) within \((-?[\d.]+), (-?[\d.]+); (-?[\d.]+), (-?[\d.]+)\) um")
+WITHIN = re.compile(r"\d+ rppd bod(?:y|ies) within \((-?[\d.]+), (-?[\d.]+); (-?[\d.]+), (-?[\d.]+)\) um")
 
 
 def need_vco():
@@ -243,13 +257,17 @@ def test_vco_ring_defect_is_caught(cut, tmp_path):
     findings = guard.check(out, VCO_NETLIST, log=print, block=True)
     for finding in findings:
         print(f"  finding: {finding}")
-    assert len(findings) == 1, findings
     if cell == "vco":
-        assert findings[0].startswith("block outer ring: the outermost closed ring"), findings[0]
+        only(findings, "block outer ring: the outermost closed ring")
         return
+
+    # the bodies fall to the outer ring, which both the resistor rule and the block rule report
+    assert len(findings) == 2, findings
     assert "rppd bodies need a p ring of their own" in findings[0], findings[0]
-    x1, y1, x2, y2 = (round(float(value) * 1000) for value in WITHIN.search(findings[0]).groups())
-    assert hole.contains(cases.db.Point(x1, y1)) and hole.contains(cases.db.Point(x2, y2)), findings[0]
+    assert findings[1].startswith("block outer ring: p ring") and "is the innermost ring of" in findings[1]
+    for finding in findings:
+        x1, y1, x2, y2 = (round(float(value) * 1000) for value in WITHIN.search(finding).groups())
+        assert hole.contains(cases.db.Point(x1, y1)) and hole.contains(cases.db.Point(x2, y2)), finding
 
 
 # top cell

@@ -238,6 +238,14 @@ def tie_labels(layout, cell, rings):
         ring.labels = labels.get(net, set()) if net is not None else set()
 
 
+def tally(devices):
+    """Counts by kind of (kind, shape) pairs, as text."""
+    numbers = {}
+    for kind, item in devices:
+        numbers[kind] = numbers.get(kind, 0) + 1
+    return ", ".join(counted(number, kind) for kind, number in numbers.items())
+
+
 def ring_name(ring, layout):
     return f"{ring.kind} ring {extent([ring.polygon.bbox()], layout)}"
 
@@ -399,14 +407,20 @@ def evaluate(gds, schematic, top=None, grounds=("vss",), supplies=("vdd",), log=
             say(f"outermost ring {ring_name(outer, layout)} holds {len(devices) - len(left_out)} of "
                 f"{len(devices)} devices")
             if left_out:
-                kinds_out = {}
-                for kind, item in left_out:
-                    kinds_out[kind] = kinds_out.get(kind, 0) + 1
-                parts = ", ".join(counted(number, kind) for kind, number in kinds_out.items())
                 findings.append(f"block outer ring: the outermost closed ring, {ring_name(outer, layout)}, leaves out "
-                                f"{len(left_out)} of {len(devices)} devices ({parts}) within "
+                                f"{len(left_out)} of {len(devices)} devices ({tally(left_out)}) within "
                                 f"{extent((item.bbox() for kind, item in left_out), layout)}, so the block's outer "
                                 "ring is missing or has a gap, or a device lies outside it")
+
+            # An inner ring that is missing or open leaves its devices to the outer ring, which may hold
+            # only one gate type and no gate at all around a resistor, so the other rules would pass.
+            # A ring that leaves devices out is not the block's outer ring, so it may own its devices.
+            owned = [(kinds[gate] or "neither", gate) for gate in outer.owns] + [("rppd", b) for b in outer.owns_bodies]
+            if owned and not left_out:
+                findings.append(f"block outer ring: {ring_name(outer, layout)} is the innermost ring of {tally(owned)} "
+                                f"within {extent((item.bbox() for kind, item in owned), layout)}, and every device of "
+                                "a block needs its own ring inside the outer ring, so the ring around them is "
+                                "missing or has a gap")
 
     # one tie check for every ring that owns a device, and for the block's outer ring
     for ring in tied:

@@ -339,12 +339,12 @@ def resistor_in_nmos_ring():
 
 # blocks with an outer ring
 
-def block(name="block", outside=None, side="right", outer_net="vss"):
+def block(name="block", outside=None, side="right", outer_net="vss", bare=None):
     """An NMOS in its p ring and the 5 kohm resistor in its p ring, side by side inside an outer p ring.
 
     outside puts one more device beyond the outer ring, on the given side: "mos" (an NMOS in its own tied p
-    ring), "mim" (a 10 um MIM plate) or "ring" (an NMOS in a larger tied p ring, so the larger of two
-    top-level rings is not the block's).
+    ring), "mim" (a 10 um MIM plate) or "ring" (an NMOS in its own ring inside a larger
+    tied p ring, so the larger of two top-level rings is not the block's).
     """
     layout = new_layout()
     core = layout.create_cell(f"{name}_core")
@@ -369,13 +369,16 @@ def block(name="block", outside=None, side="right", outer_net="vss"):
     edge = top.bbox()
     if outside in ("mos", "ring"):
         extra = mos(layout, f"{name}_extra_mos", "nmos", 1.0, 0.13, 4)
-        gap = 0.5 if outside == "mos" else 60.0
-        extra_ring = guard_ring(layout, f"{name}_extra_ring", extra, "p", gap=gap)
-        box = extra_ring.cell.bbox()
+        extra_ring = guard_ring(layout, f"{name}_extra_ring", extra, "p")
+        rings = [extra_ring]
+        if outside == "ring":
+            rings.append(guard_ring(layout, f"{name}_extra_outer", extra_ring, "p", gap=60.0))
+        box = rings[-1].cell.bbox()
         x = edge.right + dbu(3.0) - box.left if side == "right" else edge.left - dbu(3.0) - box.right
         at = db.Vector(x, edge.center().y - box.center().y)
-        top.insert(db.CellInstArray(extra_ring.cell.cell_index(), db.Trans(at)))
-        label(top, "Metal1", "vss", extra_ring.port("ring").moved(at))
+        top.insert(db.CellInstArray(rings[-1].cell.cell_index(), db.Trans(at)))
+        for ring in rings:
+            label(top, "Metal1", "vss", ring.port("ring").moved(at))
         devices += [("nmos", 4), ("nmos", 2)]
     elif outside == "mim":
         size = dbu(10.0)
@@ -384,6 +387,12 @@ def block(name="block", outside=None, side="right", outer_net="vss"):
         devices += [("mim", 1)]
     elif outside is not None:
         raise ValueError(f"outside: {outside!r}")
+    # leave out one inner ring, keeping what it holds
+    if bare:
+        ring_cell = layout.cell(f"{name}_nring" if bare == "nmos" else f"{name}_res")
+        for layer in ("Activ", "pSD", "Cont", "Metal1"):
+            ring_cell.shapes(layout.layer(*tech.layer(layer))).clear()
+        name = f"{name}_no_{bare}_ring"
     case_name = name if outside is None else f"{name}_{outside}_{side}"
     return Case(case_name, layout, top.name, deck(top.name, *devices))
 
