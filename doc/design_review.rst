@@ -173,7 +173,7 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 22
      - The guard check passed 7 of 24 ring defects drawn on the block, all in rings that own no gate.
      - Every rppd body inside a closed, tied p ring, and the block's outermost ring closed, tied and around every device.
-     - ``saket/checks/guard.py`` holds each rppd body to a p ring of its own, tied to a ground name with no gate in its hole, and with ``--block`` holds the outermost ring closed, tied and around every MOS gate, rppd body and MIM plate. ``tests/test_guard.py::test_vco_ring_defect_is_caught`` cuts the seven survivors into a copy of the built block, and the check reports each. The check as it stood at commit 197f082 passed all seven on the same copies. The VCO's fault ``missing_guard_ring`` and ``tests/test_vco_layout.py`` run the check on the block with ``--block``.
+     - ``saket/checks/guard.py`` holds each rppd body to a p ring of its own, tied to a ground name with no gate in its hole, and with ``--block`` holds the outermost ring closed, tied, around every MOS gate, rppd body and MIM plate, and the innermost ring of none. ``tests/test_guard.py::test_vco_ring_defect_is_caught`` cuts the seven survivors into a copy of the built block, and the check reports each. The check as it stood at commit 197f082 passed all seven on the same copies. The VCO's fault ``missing_guard_ring`` and ``tests/test_vco_layout.py`` run the check on the block with ``--block``.
    * - 23
      - The replica senses the tuning common mode through 50 kohm across the OTA's outputs, and the VCO's biases follow the tuning inputs while the OTA starts from 0 V.
      - Every VCO bias comes from its own supply, the tuning inputs load the OTA with at least 1 Mohm, and ``osc`` runs once with the tuning inputs at 0 V.
