@@ -59,7 +59,7 @@ The schematic is ``xschem/vco.sch``. It holds four cells, each signed off alone 
 Layout
 ------
 
-``blocks/vco.py`` draws the block, and ``make`` writes ``build/gds/vco.gds``. The tank is mirror-symmetric about a vertical axis, with ``outp`` on its left and ``outn`` on its right. The bank lies on the axis, turned so that its ``outp`` and ``outn`` buses face the two sides. The pair sits above it, and the varactor above the pair with its capacitors facing it. Two TopMetal1 trunks, 2 um wide, carry ``outp`` and ``outn`` from the bottom edge over the bank into the varactor's capacitor plates, and meet the pair through five via stacks a side. The tail bias stands on end right of the bank. A p-tap ring on ``vss`` surrounds the block, and every MOS also sits in its own guard ring. The block measures 223.6 um by 239.0 um (53,443 um2, against the 70,000 um2 of the reference paper's core).
+``blocks/vco.py`` draws the block, and ``make`` writes ``build/gds/vco.gds``. The tank is mirror-symmetric about a vertical axis, with ``outp`` on its left and ``outn`` on its right. The bank lies on the axis, turned so that its ``outp`` and ``outn`` buses face the two sides. The pair sits above it, and the varactor above the pair with its capacitors facing it. Two TopMetal1 trunks, 2 um wide, carry ``outp`` and ``outn`` from the bottom edge over the bank into the varactor's capacitor plates, and meet the pair through five via stacks a side. The tail bias stands on end right of the bank. A p-tap ring on ``vss`` surrounds the block. Every MOS also sits in its own guard ring, and every rppd line in a p ring of its own, which the guard-ring check holds with its block option (``tests/test_vco_layout.py``). The block measures 223.6 um by 239.0 um (53,443 um2, against the 70,000 um2 of the reference paper's core).
 
 .. image:: pictures/vco.png
    :width: 60%
