@@ -337,7 +337,7 @@ Each run below was timed with ``/usr/bin/time`` in one ngspice thread. The extra
    * - ``python3 characterise/tuning_curves.py``, 40 points at typical, slow and fast, six at a time
      - 1,297 s, 1,190 s and 1,301 s
 
-The tuning points were timed on the decks that ``signoff run signoff/vco.toml`` wrote, each corner with ``python3 benches/tuning.py`` pinned to two cores. The whole ``signoff run signoff/vco.toml``, pinned to two cores with ``taskset -c 0,1``, took 29 min 29 s of wall time and 3,328 s of user time, against a budget of 30 minutes. The specification runs took 1,668 s, the faults 100 s, and DRC 560 s while the specification runs shared its cores. In ``.ci/run`` on a clean clone, pinned the same way with an empty ``HOME``, the VCO's specification runs took 1,675 s and its faults 96 s, and the whole of ``.ci/run`` took 33 min 11 s against its budget of 45 minutes. A later clean-clone ``.ci/run`` of the same tree, with only the runner's removal of old waveforms added, took 34 min 25 s, with 1,748 s of specification runs and 104 s of faults for the VCO, about 31 minutes in all. The VCO's 30-minute budget is therefore held in some runs and missed by about a minute in others.
+The tuning points were timed on the decks that ``signoff run signoff/vco.toml`` wrote, each corner with ``python3 benches/tuning.py`` pinned to two cores. The whole ``signoff run signoff/vco.toml``, pinned to two cores with ``taskset -c 0,1``, took 29 min 29 s of wall time and 3,328 s of user time, against a budget of 30 minutes. The specification runs took 1,668 s, the faults 100 s, and DRC 560 s while the specification runs shared its cores. In ``.ci/run`` on a clean clone, pinned the same way with an empty ``HOME``, the VCO's specification runs took 1,675 s and its faults 96 s, and the whole of ``.ci/run`` took 33 min 11 s against its budget of 60 minutes. A later clean-clone ``.ci/run`` of the same tree, with only the runner's removal of old waveforms added, took 34 min 25 s, with 1,748 s of specification runs and 104 s of faults for the VCO, about 31 minutes in all. A clean-clone ``.ci/run`` of the guard check's block option (commit 70f21ae) took 32 min 53 s, with 1,665 s of specification runs and 104 s of faults for the VCO. The VCO's 30-minute budget is therefore held in some runs and missed by about a minute in others.
 
 The budget is held by two cuts. The ``osc`` run is 440 cycles long, which keeps a dead oscillator's ``settle_ns`` above the 1000 ns limit, and takes 20 points a cycle. The tuning grid in sign-off has the ends of the tuning range only, 16 points a corner, and leaves out the points at -0.3, 0 and +0.3 V, which ``python3 characterise/tuning_curves.py`` runs. With the 0 V point the grid would have taken about 2,300 s of CPU and the VCO's sign-off about 34 minutes. Note that ``tuning_sense`` in sign-off therefore only compares the two ends of each code, and the monotonic fall between them is shown by the five-point run.
 
