@@ -12,7 +12,7 @@ from saket import models, route, sim
 from saket.devices import mim_size
 from blocks.gallery import VARACTORS
 from saket.models import oxide_capacitance
-from saket.primitives.varactor import coupling_value, varactor
+from saket.primitives.varactor import DIVIDER, RATIO, coupling_value, divider_value, varactor
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "build" / "benches" / "varactor.spice"
@@ -46,18 +46,35 @@ def test_ports_and_devices():
     print("ports:", sorted(drawn.ports), "devices by role:", kinds)
     assert set(drawn.ports) == {"outp", "outn", "tune_p", "tune_n", "vmid", "vdd", "vss"}
     assert [layer for layer, box in drawn.ports["outp"]] == ["TopMetal1"]
-    assert kinds["varactor"] == 4 and kinds["replica"] == 2 and kinds["coupling"] == 4
+    assert kinds["varactor"] == 4 and kinds["coupling"] == 4 and "replica" not in kinds
+    divider = {role: device for role, device in ((device["role"], device) for device in drawn.devices)
+               if role.startswith("divider_") and not device["dummy"]}
+    print("divider segments:", {role: device["segments"] for role, device in divider.items()})
+    assert {role: device["segments"] for role, device in divider.items()} == {
+        f"divider_{tag}": count for tag, _, _, count in DIVIDER}
+
+
+def test_divider_taps():
+    # bias_n, bias_p and vmid as fractions of vdd, from the segment counts from vdd down to vss
+    counts = {tag: count for tag, _, _, count in DIVIDER}
+    total = sum(counts.values())
+    taps = {b: sum(count for _, _, _, count in DIVIDER[index + 1:]) / total for index, (_, _, b, _) in enumerate(DIVIDER[:-1])}
+    print("taps as fractions of vdd:", taps)
+    assert taps == {"bias_n": 50 / 80, "bias_p": 42 / 80, "vmid": 40 / 80}
+    assert min(counts.values()) >= 2
+    assert divider_value(3) == pytest.approx(3 * models.rppd_resistance(0.5, 24.0), rel=1e-8)
 
 
 @pytest.mark.parametrize("kind", ["pmos", "nmos"])
-def test_coupling_cap_is_five_times_the_oxide(kind):
+def test_coupling_cap_is_ratio_times_the_oxide(kind):
     drawn = draw(fingers=18)
     gate = 18 * 1.0 * 0.5
     caps = [device for device in drawn.devices if device["role"] == "coupling"]
     value = min(models.cmim_capacitance(device["w"], device["l"]) for device in caps
                 if device["net"] in ({"gate_pp", "gate_pn"} if kind == "pmos" else {"gate_np", "gate_nn"}))
     print(f"{kind}: oxide {oxide_capacitance(kind) * gate * 1e15:.1f} fF, coupling {value * 1e15:.1f} fF")
-    assert value >= 5 * oxide_capacitance(kind) * gate * (1 - 2e-3)
+    assert value >= RATIO * oxide_capacitance(kind) * gate * (1 - 2e-3)
+    assert value <= RATIO * oxide_capacitance(kind) * gate * (1 + 2e-2)
     assert coupling_value(kind, 1.0, 0.5, 18, 5.0) == pytest.approx(5 * oxide_capacitance(kind) * gate)
 
 
@@ -78,7 +95,7 @@ def test_oxide_capacitance_from_toxo():
     (dict(w=-1.0), "w: must be a positive number"),
     (dict(l=0.125), "l: 0.125 um is below 0.13 um, rule Gat.a2"),
     (dict(w=1.0025), "w: 1.0025 um is off the"),
-    (dict(ratio=4.9), "ratio: the coupling cap_cmim must be at least 5 times the varactor, got 4.9"),
+    (dict(ratio=0.99), "ratio: the coupling cap_cmim must be at least 1 times the varactor, got 0.99"),
     (dict(ratio="5"), "ratio: must be a positive number"),
     (dict(line=40e3), "line: 40000.0 ohm is too low"),
     (dict(line_width=0.4), "w: 0.4 um is below 0.5 um, rule Rppd.a"),
@@ -170,7 +187,14 @@ def test_quadrature_measure_on_ideal_capacitors(tmp_path):
 
 
 def test_strong_inversion_capacitance_by_hand(tmp_path):
-    found = sim.figures(sim.run("* varactor bench at typical\n" + sim.header("tt", 1.2, 37) + bench_body(), tmp_path, "bench"))
+    # The gate biases sit near mid-supply, so that the gates stay inside the rails under the VCO's swing, and the
+    # small-signal run does not invert the varactors within the tuning range. The tuning inputs are therefore
+    # stretched to twice the range, so that +0.6 V becomes tune_p at 1.2 V and tune_n at 0 V.
+    body = bench_body()
+    for line in ("let tp = 0.6 + (0.3 * k - 0.6) / 2", "let tn = 0.6 - (0.3 * k - 0.6) / 2"):
+        assert line in body
+        body = body.replace(line, line.replace(" / 2", ""))
+    found = sim.figures(sim.run("* varactor bench at typical\n" + sim.header("tt", 1.2, 37) + body, tmp_path, "bench"))
 
     # each side holds a PMOS and an NMOS behind its coupling cap; the two sides are in series
     for cell, suffix in (("varactor_vco", ""), ("varactor_small", "_small")):
@@ -178,7 +202,7 @@ def test_strong_inversion_capacitance_by_hand(tmp_path):
         side = 0.0
         for kind in ("pmos", "nmos"):
             gate = oxide_capacitance(kind) * w * fingers * l
-            coupling = models.cmim_capacitance(*mim_size(coupling_value(kind, w, l, fingers, 5.0)))
+            coupling = models.cmim_capacitance(*mim_size(coupling_value(kind, w, l, fingers, RATIO)))
             side += 1 / (1 / gate + 1 / coupling)
         hand = side / 2 * 1e15
         measured = found[f"cs_p06{suffix}"]

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from saket import route
+from saket import models, route
 from saket.devices import Drawn, mim, mos, positive
 from saket.models import oxide_capacitance
 from saket.primitives.bias_resistor import bias_resistor
@@ -12,19 +12,30 @@ from saket.tech import dbu, rule, snap_up
 
 RING = {"nmos": ("p", "vss"), "pmos": ("n", "vdd")}
 
-# replica diodes and their loads, the same for every varactor size
-REPLICA = dict(w=1.0, l=2.0, fingers=2)
-LOADS = {"pull_down": (150e3, 0.5), "pull_up": (170e3, 0.5), "sense": (25e3, 1.0)}
-
 # coupling over oxide capacitance, and the gate bias lines in ohm and um
-RATIO = 5.0
-LINE, LINE_WIDTH = 200e3, 0.5
+RATIO = 1.5
+LEAST_RATIO = 1.0
+LINE, LINE_WIDTH = 50e3, 0.5
+
+# The gate biases come from an rppd divider on the block's own supply, never from the tuning inputs. Each part is a
+# whole number of equal segments, so that the taps are fractions of vdd: bias_n at 50/80, bias_p at 42/80 and vmid,
+# the bank's off bias, at 40/80. The taps keep each gate's swing inside the rails at every corner (see doc/vco.rst).
+# No part is a single segment, whose two ends would share a column of the router.
+DIVIDER = (("top", "vdd", "bias_n", 30), ("middle", "bias_n", "bias_p", 8), ("lower", "bias_p", "vmid", 2),
+           ("bottom", "vmid", "vss", 40))
+DIVIDER_WIDTH, DIVIDER_SEGMENT = 0.5, 24.0
 
 # placement and routing, in um
 GAP = 3.0
 TRUNK = 0.4
 TRUNK_PITCH = 1.0
 RISER = 0.3
+
+
+def divider_value(count):
+    """Resistance in ohm at 37 C of count divider segments, a hair under the exact figure so that bias_resistor
+    draws exactly count segments."""
+    return count * models.rppd_resistance(DIVIDER_WIDTH, DIVIDER_SEGMENT) * (1 - 1e-9)
 
 
 def coupling_value(kind, w, l, fingers, ratio):
@@ -82,19 +93,20 @@ def check_count(name, value, least, even=False):
 
 
 def varactor(layout, name, w, l, fingers, ratio=RATIO, line=LINE, line_width=LINE_WIDTH, dummies=1):
-    """Differential MOS varactor: a PMOS and an NMOS on each tank side, coupled through cap_cmim, with replica bias.
+    """Differential MOS varactor: a PMOS and an NMOS on each tank side, coupled through cap_cmim, with its own bias.
 
     w is the finger width and l the gate length in um; each of the four varactors has fingers fingers.
     Each gate is coupled to its tank node by a cap_cmim of ratio times the gate's oxide capacitance and
-    biased through an rppd line of line ohm and line_width um. Ports: outp, outn (TopMetal1),
-    tune_p, tune_n, vmid, vdd, vss (Metal4).
+    biased through an rppd line of line ohm and line_width um from a tap of an rppd divider on vdd. The two
+    sides are mirror images: PMOS, NMOS on the outp side and NMOS, PMOS on the outn side. Ports: outp, outn
+    (TopMetal1), tune_p, tune_n, vmid (the divider's tap for the bank's off bias), vdd, vss (Metal4).
     """
     for label, value in (("w", w), ("l", l), ("ratio", ratio), ("line", line), ("line_width", line_width)):
         positive(label, value)
     check_count("fingers", fingers, 2, even=True)
     check_count("dummies", dummies, 1)
-    if ratio < 5.0:
-        raise ValueError(f"ratio: the coupling cap_cmim must be at least 5 times the varactor, got {ratio}")
+    if ratio < LEAST_RATIO:
+        raise ValueError(f"ratio: the coupling cap_cmim must be at least {LEAST_RATIO:g} times the varactor, got {ratio}")
     if line < 50e3:
         raise ValueError(f"line: {line} ohm is too low a gate bias line, which loads the tank; use at least 50 kohm")
 
@@ -104,17 +116,13 @@ def varactor(layout, name, w, l, fingers, ratio=RATIO, line=LINE, line_width=LIN
     router = Router(cell, ["tune_p", "tune_n", "vmid", "vdd", "vss", "bias_p", "bias_n",
                            "gate_pp", "gate_np", "gate_pn", "gate_nn"])
 
-    # devices in their rings, each with the net of its source, its gate and its body
-    upper = [("pp", "pmos", "tune_p"), ("np", "nmos", "tune_n"), ("pn", "pmos", "tune_p"), ("nn", "nmos", "tune_n")]
+    # devices in their rings, each with the net of its source, its gate and its body, the outn side mirroring outp
+    upper = [("pp", "pmos", "tune_p"), ("np", "nmos", "tune_n"), ("nn", "nmos", "tune_n"), ("pn", "pmos", "tune_p")]
     blocks = []
     for tag, kind, tune in upper:
         row = mos(layout, f"{name}_var_{tag}", kind, w, l, fingers, dummies)
         ring = guard_ring(layout, f"{name}_var_{tag}_ring", row, RING[kind][0])
         blocks.append(dict(tag=tag, kind=kind, role="varactor", tune=tune, gate=f"gate_{tag}", drawn=ring))
-    for kind, bias in (("pmos", "bias_p"), ("nmos", "bias_n")):
-        row = mos(layout, f"{name}_replica_{kind}", kind, REPLICA["w"], REPLICA["l"], REPLICA["fingers"], dummies)
-        ring = guard_ring(layout, f"{name}_replica_{kind}_ring", row, RING[kind][0])
-        blocks.append(dict(tag=kind, kind=kind, role="replica", bias=bias, drawn=ring))
 
     # coupling capacitors, one for each varactor
     caps = {}
@@ -122,7 +130,7 @@ def varactor(layout, name, w, l, fingers, ratio=RATIO, line=LINE, line_width=LIN
         value = coupling_value(block["kind"], w, l, fingers, ratio)
         caps[block["tag"]] = mim(layout, f"{name}_cap_{block['tag']}", value)
 
-    # varactor and replica row, left to right, each varactor centred under its capacitor
+    # varactor row, left to right, each varactor centred under its capacitor
     x = 0
     for block in blocks:
         box = block["drawn"].cell.bbox()
@@ -179,31 +187,19 @@ def varactor(layout, name, w, l, fingers, ratio=RATIO, line=LINE, line_width=LIN
         tab = db.Box(min(last, centre) - half, via_y - half, max(last, centre) + half, plate.bottom)
         shape(cell, "Metal5", tab)
 
-    # replica terminals: diode on the first source column, vmid on the second, ring at the drain
-    for block in blocks[4:]:
-        shift = block["shift"].disp.x
-        bus, drain, gate = port(block, "s"), port(block, "A.d"), port(block, "A.g")
-        first, middle, last = (shift + x for x in columns(REPLICA["l"], [dummies, dummies + 1, dummies + 2]))
-        route.via_stack(cell, "Metal2", first, drain.center().y)
-        route.via_stack(cell, "Metal2", first, gate.center().y)
-        router.add(block["bias"], first, gate.center().y, "Metal3")
-        route.via_stack(cell, "Metal1", last, bus.center().y, "Metal3")
-        router.add("vmid", last, bus.center().y, "Metal3")
-        low = ring_side(block)
-        route.via_stack(cell, "Metal1", middle, low.center().y, "Metal3")
-        router.add(RING[block["kind"]][1], middle, low.center().y, "Metal3")
-
     # resistors below the channel, their tops in line
-    resistors = [("gate_pp", "bias_p", "gate_pp", line, line_width), ("gate_pn", "bias_p", "gate_pn", line, line_width),
+    resistors = [("gate_pp", "bias_p", "gate_pp", line, line_width),
                  ("gate_np", "bias_n", "gate_np", line, line_width), ("gate_nn", "bias_n", "gate_nn", line, line_width),
-                 ("pull_down", "bias_p", "vss") + LOADS["pull_down"], ("pull_up", "vdd", "bias_n") + LOADS["pull_up"],
-                 ("sense_p", "tune_p", "vmid") + LOADS["sense"], ("sense_n", "tune_n", "vmid") + LOADS["sense"]]
+                 ("gate_pn", "bias_p", "gate_pn", line, line_width)]
+    resistors = [row + (25.0,) for row in resistors]
+    resistors += [(f"divider_{tag}", a, b, divider_value(count), DIVIDER_WIDTH, DIVIDER_SEGMENT)
+                  for tag, a, b, count in DIVIDER]
     channel_top = row_bottom - gap // 2
     channel_bottom = channel_top - router.height()
     drawn_resistors = []
     x = 0
-    for tag, a, b, value, width in resistors:
-        resistor = bias_resistor(layout, f"{name}_r_{tag}", value, w=width)
+    for tag, a, b, value, width, longest in resistors:
+        resistor = bias_resistor(layout, f"{name}_r_{tag}", value, w=width, longest=longest)
         box = resistor.cell.bbox()
         move = db.Trans(x - box.left, channel_bottom - gap // 2 - box.top)
         cell.insert(db.CellInstArray(resistor.cell.cell_index(), move))
@@ -224,7 +220,7 @@ def varactor(layout, name, w, l, fingers, ratio=RATIO, line=LINE, line_width=LIN
         drawn.add_port(net, "Metal4", trunks[net])
 
     # tank terminals: TopMetal1 across the two plates of each side
-    for side, tags in (("outp", ("pp", "np")), ("outn", ("pn", "nn"))):
+    for side, tags in (("outp", ("pp", "np")), ("outn", ("nn", "pn"))):
         tops = [mims[tag]["top"] for tag in tags]
         height = max(dbu(rule("TM1.a")), dbu(2.0))
         low = max(top.bottom for top in tops)
@@ -236,9 +232,9 @@ def varactor(layout, name, w, l, fingers, ratio=RATIO, line=LINE, line_width=LIN
     for block in blocks:
         for device in block["drawn"].devices:
             record = dict(device, kind=block["kind"], role=block["role"] if not device["dummy"] else "dummy")
-            record["net"] = block.get("gate", block.get("bias"))
+            record["net"] = block["gate"]
             drawn.devices.append(record)
-    for tag in ("pp", "np", "pn", "nn"):
+    for tag in ("pp", "np", "nn", "pn"):
         drawn.devices.extend(dict(device, role="coupling", net=f"gate_{tag}") for device in mims[tag]["drawn"].devices)
     for tag, a, b, resistor in drawn_resistors:
         drawn.devices.extend(dict(device, role=tag, a=a, b=b) for device in resistor.devices)
