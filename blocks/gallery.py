@@ -50,7 +50,7 @@ def pair_cell(name):
     return layout, top
 
 
-PAIRS = {"cross_pair_vco": dict(n_width=40.0, p_width=120.0, length=0.13, n_finger=2.0, p_finger=6.0),
+PAIRS = {"cross_pair_vco": dict(n_width=40.0, p_width=48.0, length=0.13, n_finger=2.0, p_finger=2.4),
          "cross_pair_small": dict(n_width=8.0, p_width=24.0, length=0.13, n_finger=1.0, p_finger=3.0)}
 
 
@@ -93,7 +93,7 @@ def mirror_p_large():
     return mirror_cell("mirror_p_large", "pmos", w=4.0, l=3.0, units=2)
 
 
-VARACTORS = {"varactor_vco": dict(w=1.0, l=0.5, fingers=20), "varactor_small": dict(w=1.25, l=0.5, fingers=8)}
+VARACTORS = {"varactor_vco": dict(w=2.0, l=0.5, fingers=38), "varactor_small": dict(w=1.25, l=0.5, fingers=8)}
 
 
 def varactor_cell(name):
@@ -107,7 +107,7 @@ def varactor_cell(name):
 
 
 # MIM values at 37 C and the bit trims, set from the bank bench on the extracted netlists at typical
-BANKS = {"cap_bank_vco": dict(lsb=119e-15, trim=(1.0391, 1.0226, 1.0), finger=5.3, fingers=15),
+BANKS = {"cap_bank_vco": dict(lsb=83.3e-15, trim=(1.0391, 1.0226, 1.0), finger=5.3, fingers=15),
          "cap_bank_small": dict(lsb=73.87e-15, trim=(1.0450, 1.0261, 1.0), finger=5.3, fingers=15)}
 
 
