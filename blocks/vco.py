@@ -31,6 +31,9 @@ TANK_VIA_PITCH = 2.6
 RING_GAP = 0.5
 BIAS_GAP = 3.0
 
+# a wire that passes the outn trunk on its way right is mirrored left of the axis as far as this beyond the outp trunk
+MIRROR_REACH = 5.0
+
 
 def grid(value):
     """A length in dbu, rounded to the manufacturing grid."""
@@ -121,10 +124,15 @@ def vco():
         shape(core, "Metal4", db.Box(line.left, ends.get(net, bottom), line.right, line.bottom))
 
     # join the bank's and the varactor's vdd, then vmid, each through its bar and column
+    # each bar and column has its mirror image left of the axis, so that both tank sides pass them alike; a wire that
+    # runs further right is mirrored only as far as MIRROR_REACH beyond the outp trunk
+    def mirrored(right_end):
+        return -min(right_end, trunks["outn"].right + dbu(MIRROR_REACH))
+
     for net, bar_y, column_x in (("vdd", vdd_y, vdd_x), ("vmid", vmid_y, vmid_x)):
         x = lines[net].center().x
         via_stack(core, "Metal4", x, bar_y, "Metal5")
-        strap(core, "Metal5", x, bar_y, column_x, bar_y, dbu(SUPPLY))
+        strap(core, "Metal5", min(x, mirrored(column_x)), bar_y, column_x, bar_y, dbu(SUPPLY))
         trunk = tuning_at.port(net)
         y = trunk.center().y
         shape(core, "Metal4", db.Box(trunk.right, trunk.bottom, column_x + dbu(SUPPLY) // 2, trunk.top))
@@ -151,18 +159,24 @@ def vco():
     strap(core, "Metal2", x, y, rail.center().x, y, dbu(SUPPLY))
     via_stack(core, "Metal1", rail.center().x, y, "Metal2")
 
+    # and its mirror image left of the axis, so that the strap passes both tank sides alike
+    mirror = ring.left + dbu(1.0)
+    via_stack(core, "Metal1", mirror, y, "Metal2")
+    strap(core, "Metal2", min(mirror, mirrored(rail.center().x)), y, mirror, y, dbu(SUPPLY))
+
     # join the bottom of the pair's p ring to the bank's vss line
     ring = min((b for layer, b in pair_at.ports("vss") if horizontal(b)), key=lambda b: b.bottom)
     x = lines["vss"].center().x
     via_stack(core, "Metal1", x, ring.center().y, "Metal4")
     shape(core, "Metal4", db.Box(lines["vss"].left, lines["vss"].top, lines["vss"].right, ring.center().y))
 
-    # route the tail under the pair on Metal2, then down the gap beside the bias on Metal3
+    # route the tail under the pair on Metal2, as far left of the axis as right of it so that it leaves the pair
+    # symmetrically, then down the gap beside the bias on Metal3
     stem = pair_at.port("tail")
     port = bias_at.port("tail")
     x = left - dbu(BIAS_GAP) // 2
     y = stem.center().y
-    shape(core, "Metal2", db.Box(stem.left, stem.bottom, x + dbu(TAIL) // 2, stem.top))
+    shape(core, "Metal2", db.Box(min(stem.left, mirrored(x) - dbu(TAIL) // 2), stem.bottom, x + dbu(TAIL) // 2, stem.top))
     via_stack(core, "Metal2", x, y, "Metal3")
     strap(core, "Metal3", x, y, x, port.center().y, dbu(TAIL))
     shape(core, "Metal3", db.Box(x, port.bottom, port.right, port.top))

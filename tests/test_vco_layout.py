@@ -155,3 +155,33 @@ def test_outer_ring_hides_no_missing_ring(monkeypatch, tmp_path):
     findings = guard.check(gds, SCHEMATIC, log=print)
     print(findings)
     assert len(findings) == 1 and "holds both NMOS" in findings[0]
+
+
+def test_varactor_mirrors_about_the_axis(built):
+    # the four varactors in their rings, PMOS and NMOS in mirrored order, at mirrored places
+    layout, top = built
+    core = next(instance for instance in top.each_inst() if instance.cell.name == "vco_core")
+    varactor = next(instance for instance in core.cell.each_inst() if instance.cell.name == "vco_varactor")
+    rings = []
+    for instance in varactor.cell.each_inst():
+        name = instance.cell.name
+        if name.startswith("vco_varactor_var_") and name.endswith("_ring"):
+            box = instance.cell.bbox().transformed(core.trans * varactor.trans * instance.trans)
+            rings.append((box.center().x, name.split("_")[-2], box.width()))
+    rings.sort()
+    print("varactor rings left to right:", [(tag, x) for x, tag, _ in rings])
+    assert [tag for _, tag, _ in rings] == ["pp", "np", "nn", "pn"]
+    for (x, tag, width), (x_mirror, tag_mirror, width_mirror) in zip(rings, rings[::-1]):
+        assert tag[0] == tag_mirror[0] and width == width_mirror
+        assert abs(x + x_mirror) <= 1, f"{tag} at {x} does not mirror {tag_mirror} at {x_mirror}"
+
+
+def test_extracted_tank_wiring_per_side():
+    # Magic's wiring capacitance on outp and on outn, every C element on the node whatever its other end
+    from characterise import vco_capacitance as budget
+    from saket import sim
+
+    wiring = budget.wiring_per_side(sim.extract(ROOT, "signoff/vco.toml", "vco").read_text())
+    print(f"extracted wiring: outp {wiring['outp']:.3f} fF, outn {wiring['outn']:.3f} fF, "
+          f"difference {wiring['outp'] - wiring['outn']:+.3f} fF")
+    assert abs(wiring["outp"] - wiring["outn"]) <= 0.2

@@ -401,15 +401,17 @@ def block(name="block", outside=None, side="right", outer_net="vss", bare=None):
 
 # The seven ring defects of the review's draw that the check passed before it held resistor rings and the
 # outer ring. Each ring is found by the cell that draws it, so the case follows the ring if the floorplan
-# moves; the box is where the first VCO had it, in um of the block's top cell.
+# moves; the box is where the first VCO had it, in um of the block's top cell. Three of those rings held the
+# replica's pull-down and the two sense lines, which the re-centred VCO no longer has, so their defects are cut
+# into rings of the varactor's bias divider instead.
 VCO_CUTS = [
-    ("sense_n_activ_left", "vco_varactor_r_sense_n", (150.7, 143.2, 165.2, 170.7), ("Activ", "left", 0.19)),
-    ("pull_down_removed", "vco_varactor_r_pull_down", (76.8, 143.2, 100.4, 171.0), ("removed",)),
+    ("divider_top_activ_left", "vco_varactor_r_divider_top", (150.7, 143.2, 165.2, 170.7), ("Activ", "left", 0.19)),
+    ("divider_bottom_removed", "vco_varactor_r_divider_bottom", (76.8, 143.2, 100.4, 171.0), ("removed",)),
     ("gate_pn_removed", "vco_varactor_r_gate_pn", (-21.0, 143.2, 8.5, 171.0), ("removed",)),
     ("gate_pp_activ_right", "vco_varactor_r_gate_pp", (-53.7, 143.2, -24.1, 171.0), ("Activ", "right", 0.65)),
     ("outer_psd_top", "vco", (-54.5, -67.1, 169.1, 171.8), ("pSD", "top", 0.36)),
     ("bias_activ_right", "vco_bias_resistor", (57.4, -63.3, 84.3, -30.7), ("Activ", "right", 0.50)),
-    ("sense_p_psd_left", "vco_varactor_r_sense_p", (133.1, 143.2, 147.6, 170.7), ("pSD", "left", 0.13)),
+    ("divider_middle_psd_left", "vco_varactor_r_divider_middle", (133.1, 143.2, 147.6, 170.7), ("pSD", "left", 0.13)),
 ]
 
 
