@@ -19,7 +19,7 @@ CONFIGS := primitives vco
 
 GDS := $(GALLERY:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(GALLERY:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)
-DECKS := $(BENCHES:%=build/benches/%.spice)
+DECKS := $(BENCHES:%=build/benches/%.spice) build/benches/osc_tune0.spice
 
 .PHONY: all views signoff test pictures clean
 .DELETE_ON_ERROR:
@@ -47,6 +47,11 @@ $(BLOCKS:%=build/netlists/%.spice): $(wildcard xschem/*.sch xschem/*.sym)
 # testbenches
 build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym xschem/*.sch) | build/benches ~/.xschem
 	$(XSCHEM) -o build/benches -N $*.spice $<
+
+# the start-up bench again with both tuning inputs held at 0 V, as they are before the loop filter charges
+build/benches/osc_tune0.spice: build/benches/osc.spice
+	grep -c '^vtune_[pn] tune_[pn] 0 pwl(0 0 20n 0.6)$$' $< | grep -qx 2
+	sed -e 's/^\(vtune_[pn] tune_[pn] 0\) pwl(0 0 20n 0.6)$$/\1 0/' -e '1s/^/* osc_tune0, written by the Makefile from osc.spice: /' $< > $@
 
 build/netlists build/benches:
 	mkdir -p $@
