@@ -122,9 +122,9 @@ def test_pair_sizes_come_from_gallery(monkeypatch):
         return (activ & poly).count()
 
     normal = fingers(block.vco()[0])
-    monkeypatch.setitem(PAIRS, "cross_pair_vco", dict(PAIRS["cross_pair_vco"], n_width=16.0, p_width=48.0))
+    monkeypatch.setitem(PAIRS, "cross_pair_vco", dict(PAIRS["cross_pair_vco"], n_width=16.0, p_width=19.2))
     smaller = fingers(block.vco()[0])
-    print(f"pair fingers: {normal} as drawn, {smaller} with 16/48 um")
+    print(f"pair fingers: {normal} as drawn, {smaller} with 16/19.2 um")
     assert normal == 2 * (20 + 20 + 2) and smaller == 2 * (8 + 8 + 2)
 
 
