@@ -159,10 +159,10 @@ def vco():
     strap(core, "Metal2", x, y, rail.center().x, y, dbu(SUPPLY))
     via_stack(core, "Metal1", rail.center().x, y, "Metal2")
 
-    # and its mirror image left of the axis, so that the strap passes both tank sides alike
+    # and its mirror image left of the axis, whole, so that the strap passes both tank sides alike
     mirror = ring.left + dbu(1.0)
     via_stack(core, "Metal1", mirror, y, "Metal2")
-    strap(core, "Metal2", min(mirror, mirrored(rail.center().x)), y, mirror, y, dbu(SUPPLY))
+    strap(core, "Metal2", min(mirror, -rail.center().x), y, mirror, y, dbu(SUPPLY))
 
     # join the bottom of the pair's p ring to the bank's vss line
     ring = min((b for layer, b in pair_at.ports("vss") if horizontal(b)), key=lambda b: b.bottom)
