@@ -302,7 +302,7 @@ Each node is biased through an rppd line from the bit's inverter, whose output i
    * - ``order``
      - the bit of each unit along the row; bits 0, 1 and 2 must appear 1, 2 and 4 times, and the row must read the same from both ends
 
-The differential step of one unit is its capacitance with the switch on less that with it off, so it is less than ``lsb / 2`` by the share that the switch nodes' own capacitance keeps when the switch is off. That share is not the same for every bit, because bit 0's single unit carries a whole pair of lines and node buses, while bit 2's four units share theirs. The trims make up for it. The gallery's trims were set from the bench on the extracted netlists at typical, and you should set them the same way for a new size.
+The differential step of one unit is its capacitance with the switch on less that with it off, so it is less than ``lsb / 2`` by the share that the switch nodes' own capacitance keeps when the switch is off. That share is not the same for every bit, because bit 0's single unit carries a whole pair of lines and node buses, while bit 2's four units share theirs. The trims make up for it. The gallery's trims were set from the bench on the extracted netlists at typical for an ``lsb`` of 119 fF, and kept when the VCO's bank was cut to 83.3 fF, where they still give steps within 0.8 % of their mean. You should set them the same way for a new size.
 
 .. list-table::
    :header-rows: 1
@@ -341,10 +341,10 @@ The gallery holds two sizes. Their schematics are written by ``xschem/make_banks
      - step at typical
      - area (um2)
    * - ``cap_bank_vco``
-     - 9.025, 8.955, 8.855
+     - 7.545, 7.485, 7.4
      - 15 fingers of 5.3 um (79.5 um)
-     - 36.0 fF
-     - 11065
+     - 21.5 fF
+     - 10883
    * - ``cap_bank_small``
      - 7.12, 7.055, 6.965
      - 15 fingers of 5.3 um (79.5 um)
@@ -402,12 +402,12 @@ The figures below were printed by ``signoff run signoff/primitives.toml`` on the
      - code 7 (fF)
    * - typical (tt, 1.2 V, 37 C)
      - ``cap_bank_vco``
-     - 36.01
-     - 0.63
-     - 57.3
-     - 0.0005
-     - 177.8
-     - 429.9
+     - 21.52
+     - 0.80
+     - 67.3
+     - 0.0003
+     - 151.6
+     - 302.3
    * - typical (tt, 1.2 V, 37 C)
      - ``cap_bank_small``
      - 18.01
@@ -418,12 +418,12 @@ The figures below were printed by ``signoff run signoff/primitives.toml`` on the
      - 268.9
    * - slow (ss, 1.08 V, 85 C)
      - ``cap_bank_vco``
-     - 40.90
-     - 0.98
-     - 58.4
-     - 0.0009
-     - 185.3
-     - 471.6
+     - 24.61
+     - 0.66
+     - 68.1
+     - 0.0006
+     - 159.1
+     - 331.4
    * - slow (ss, 1.08 V, 85 C)
      - ``cap_bank_small``
      - 20.65
@@ -434,12 +434,12 @@ The figures below were printed by ``signoff run signoff/primitives.toml`` on the
      - 294.8
    * - fast (ff, 1.32 V, -20 C)
      - ``cap_bank_vco``
-     - 31.20
-     - 0.88
-     - 56.3
+     - 18.50
+     - 1.00
+     - 66.6
      - 0.0000
-     - 169.7
-     - 388.1
+     - 143.6
+     - 273.1
    * - fast (ff, 1.32 V, -20 C)
      - ``cap_bank_small``
      - 15.45
@@ -465,85 +465,85 @@ The capacitance, Q and parallel resistance of ``cap_bank_vco`` at each code:
      - fast Q
      - fast Rp (kohm)
    * - 0
-     - 177.8
-     - 57.3
-     - 127
-     - 185.3
-     - 58.4
-     - 124
-     - 169.7
-     - 56.3
-     - 131
+     - 151.6
+     - 67.3
+     - 175
+     - 159.1
+     - 68.1
+     - 169
+     - 143.6
+     - 66.6
+     - 183
    * - 1
-     - 214.0
-     - 98.1
-     - 181
-     - 226.5
-     - 99.5
-     - 173
-     - 201.0
-     - 95.8
-     - 188
+     - 173.2
+     - 110.3
+     - 251
+     - 183.8
+     - 111.4
+     - 239
+     - 162.1
+     - 108.6
+     - 264
    * - 2
-     - 250.3
-     - 112.7
-     - 178
-     - 267.7
-     - 113.1
-     - 167
-     - 232.5
-     - 110.1
-     - 187
+     - 194.9
+     - 123.5
+     - 250
+     - 208.6
+     - 124.0
+     - 234
+     - 180.8
+     - 121.6
+     - 265
    * - 3
-     - 286.4
-     - 220.0
-     - 303
-     - 308.8
-     - 209.9
-     - 268
-     - 263.7
-     - 220.3
-     - 330
+     - 216.4
+     - 241.4
+     - 440
+     - 233.3
+     - 234.2
+     - 396
+     - 199.2
+     - 241.1
+     - 477
    * - 4
-     - 322.3
-     - 139.9
-     - 171
-     - 349.3
-     - 137.5
-     - 155
-     - 295.1
-     - 137.6
-     - 184
+     - 238.0
+     - 148.5
+     - 246
+     - 257.8
+     - 147.2
+     - 225
+     - 217.9
+     - 146.4
+     - 265
    * - 5
-     - 358.2
-     - 256.8
-     - 283
-     - 390.1
-     - 235.9
-     - 238
-     - 326.1
-     - 262.7
-     - 318
+     - 259.4
+     - 280.1
+     - 426
+     - 282.3
+     - 264.0
+     - 369
+     - 236.2
+     - 283.8
+     - 474
    * - 6
-     - 394.1
-     - 274.4
-     - 275
-     - 430.8
-     - 247.1
-     - 226
-     - 357.2
-     - 284.5
-     - 314
+     - 280.9
+     - 300.7
+     - 422
+     - 306.9
+     - 278.6
+     - 358
+     - 254.8
+     - 307.9
+     - 477
    * - 7
-     - 429.9
-     - 813.4
-     - 746
-     - 471.6
-     - 549.2
-     - 459
-     - 388.1
-     - 1098.4
-     - 1116
+     - 302.3
+     - 1165.6
+     - 1521
+     - 331.4
+     - 787.0
+     - 937
+     - 273.1
+     - 1574.2
+     - 2273
 
 Every switch node stays inside the rails. At code 7 the on nodes sit at ground and swing by less than a millivolt below it, which is the small positive excess. The Q is lowest at code 0, where every unit is off, and the parallel resistance is lowest there too.
 
@@ -608,7 +608,7 @@ An off unit is a MIM in series with its node, and the node is held by the bias l
      - 178 fF extracted
      - met at every corner
 
-The extracted layout adds node capacitance (the Metal5 plates, buses and jumpers), which raises the Q above the schematic's. Attempt 4 is kept because it meets the row with 92 fF less fixed capacitance than attempt 3. Note that the code-0 capacitance of 178 fF is fixed tank capacitance that the VCO's tank budget must carry at the top of the band, beside the pair, the routing and the varactors.
+The extracted layout adds node capacitance (the Metal5 plates, buses and jumpers), which raises the Q above the schematic's. Attempt 4 is kept because it meets the row with 92 fF less fixed capacitance than attempt 3. The re-centred VCO keeps its switches and lines and cuts the MIMs to an ``lsb`` of 83.3 fF, which gives a step of 21.5 fF, a code-0 capacitance of 151.6 fF and a code-0 Q of 67.3 at typical (the table above). The smaller MIM raises the Q, because the node capacitance now carries a larger share of the unit.
 
 Gallery
 -------
@@ -628,8 +628,8 @@ Gallery
      - PMOS, 4 fingers of 2/0.13 um, in an n ring (ports d, g, s, vdd)
      - 33.8
    * - ``cross_pair_vco``
-     - pair of 40/120 um at L 0.13 um, 20 fingers a device, the size of the VCO budget
-     - 435.3
+     - pair of 40/48 um at L 0.13 um, 20 fingers a device, the size of the re-centred VCO
+     - 346.0
    * - ``cross_pair_small``
      - pair of 8/24 um at L 0.13 um, 8 fingers a device
      - 174.0
@@ -646,11 +646,11 @@ Gallery
      - 1:4 PMOS mirrors (ports in, out, vdd), see Current mirror
      - 245.1, 600.7
    * - ``cap_bank_vco``, ``cap_bank_small``
-     - 3-bit capacitor banks of 36 fF and 18 fF steps (ports outp, outn, b0, b1, b2, vmid, vdd, vss), see Capacitor bank
-     - 11065, 10883
+     - 3-bit capacitor banks of 21.5 fF and 18 fF steps (ports outp, outn, b0, b1, b2, vmid, vdd, vss), see Capacitor bank
+     - 10883, 10883
    * - ``varactor_vco``, ``varactor_small``
-     - MOS varactors with their replica bias, spans near 64 fF and 32 fF (ports outp, outn, tune_p, tune_n, vmid, vdd, vss), see Varactor
-     - 16564, 15056
+     - MOS varactors biased from their own divider on vdd (ports outp, outn, tune_p, tune_n, vmid, vdd, vss), see Varactor
+     - 16441, 12788
 
 The areas are those that ``signoff run signoff/primitives.toml`` printed for the drawn cells.
 
@@ -682,23 +682,23 @@ The testbench ``benches/cross.sch`` holds both pairs with an ideal tail sink (10
    :header-rows: 1
 
    * - corner
-     - 40/120 um, 50 uA a side (uS)
+     - 40/48 um, 50 uA a side (uS)
      - tail voltage (V)
      - 8/24 um, 20 uA a side (uS)
      - tail voltage (V)
    * - typical (tt, 1.2 V, 37 C)
-     - 1055
-     - 0.37
+     - 976
+     - 0.33
      - 366
      - 0.30
    * - slow (ss, 1.08 V, 85 C)
-     - 999
-     - 0.21
+     - 928
+     - 0.17
      - 348
      - 0.14
    * - fast (ff, 1.32 V, -20 C)
-     - 1165
-     - 0.51
+     - 1072
+     - 0.48
      - 399
      - 0.45
 
@@ -713,23 +713,23 @@ The testbench ``benches/cross.sch`` holds a second copy of each pair for the cap
    :header-rows: 1
 
    * - corner
-     - 40/120 um, outp and outn (fF)
+     - 40/48 um, outp and outn (fF)
      - mismatch (fF)
      - 8/24 um, outp and outn (fF)
      - mismatch (fF)
    * - typical (tt, 1.2 V, 37 C)
-     - 283.34, 283.51
-     - -0.16
+     - 179.00, 179.17
+     - -0.17
      - 65.40, 65.62
      - -0.22
    * - slow (ss, 1.08 V, 85 C)
-     - 280.39, 280.55
-     - -0.16
+     - 177.44, 177.61
+     - -0.17
      - 64.78, 65.00
      - -0.22
    * - fast (ff, 1.32 V, -20 C)
-     - 287.93, 288.09
-     - -0.16
+     - 181.69, 181.86
+     - -0.17
      - 66.39, 66.61
      - -0.22
 
@@ -868,9 +868,11 @@ The slow minimum was the binding target. Each attempt below was judged by the ra
 Varactor
 --------
 
-``saket.primitives.varactor.varactor(layout, name, w, l, fingers, ratio=5.0, line=200e3, line_width=0.5, dummies=1)`` draws the tuning varactor of the VCO tank with its own bias. Each tank side has an inversion-mode PMOS varactor (drain and source on ``tune_p``, body on ``vdd``) and an NMOS one (drain and source on ``tune_n``, body on ``vss``). Each gate is coupled to its tank terminal through a cap_cmim, top plate on the tank side, and biased through an rppd line from a replica. The PMOS gate sits at ``vmid`` less a source-gate voltage and the NMOS gate at ``vmid`` plus a gate-source voltage, so both varactors invert further, and the capacitance rises, as ``tune_p - tune_n`` rises.
+``saket.primitives.varactor.varactor(layout, name, w, l, fingers, ratio=1.5, line=50e3, line_width=0.5, dummies=1)`` draws the tuning varactor of the VCO tank with its own bias. Each tank side has an inversion-mode PMOS varactor (drain and source on ``tune_p``, body on ``vdd``) and an NMOS one (drain and source on ``tune_n``, body on ``vss``). Each gate is coupled to its tank terminal through a cap_cmim, top plate on the tank side, and biased through an rppd line from a tap of a divider on ``vdd``. Both varactors invert further, and the capacitance rises, as ``tune_p - tune_n`` rises.
 
-The replica senses the tuning common mode ``vmid`` through two 25 kohm rppd resistors from ``tune_p`` and ``tune_n``. A diode-connected PMOS (two fingers of 1/2 um) with its source on ``vmid`` and a 150 kohm pull-down to ``vss`` gives ``bias_p``. A diode-connected NMOS of the same size with a 170 kohm pull-up from ``vdd`` gives ``bias_n``. Both carry about 1.3 uA at typical, so they nearly cancel at ``vmid``. A difference between them moves ``vmid``, but it moves both gate biases the same way, which shifts the PMOS and NMOS transitions in opposite directions and leaves their sum almost in place. ``vmid`` is a port because the bank's off switches take their 0.6 V from it. Its source resistance is about 12.5 kohm.
+The divider is 80 equal rppd segments of 24/0.5 um from ``vdd`` to ``vss``, about 980 kohm, which draw 1.2 uA at typical. ``bias_n`` sits 30 segments below ``vdd`` (50/80 of the supply), ``bias_p`` 8 segments lower (42/80) and ``vmid`` 2 below that (40/80). ``vmid`` is a port, because the bank's off switches take their half-supply bias from it. Nothing in the cell is biased from ``tune_p`` or ``tune_n``, which carry only the varactors' channels and dummies.
+
+The taps are set by the rails and not by the thresholds. In the VCO a depleted varactor passes about 90 % of its tank node's swing to its gate, even at a coupling of 1.5, so at the fast corner each gate swings about 1.2 V peak to peak. The gates must stay within 0.1 V of the rails (``rail_excess``), so the PMOS gate's mean cannot sit much below half the supply and the NMOS gate's not much above five eighths of it. A replica that put each gate a threshold away from the 0.6 V tuning common mode, as the first VCO did, would bias the PMOS gate near 0.1 V, where its swing reaches 0.5 V below ground. With the gates near mid-supply the varactors tune through the part of each cycle in which the swing carries them across their threshold, so the tuning depends on the swing. The VCO's tuning curves (Saket VCO) are therefore the varactor's figures that count, and the bench below, at 0.5 V peak, only shows the sense.
 
 .. list-table::
    :header-rows: 1
@@ -882,7 +884,7 @@ The replica senses the tuning common mode ``vmid`` through two 25 kohm rppd resi
    * - ``fingers``
      - fingers of each varactor, an even number of at least 2
    * - ``ratio``
-     - coupling cap_cmim over the gate's oxide capacitance (3.9 e0 / TOXO times W times L), at least 5
+     - coupling cap_cmim over the gate's oxide capacitance (3.9 e0 / TOXO times W times L), at least 1
    * - ``line``, ``line_width``
      - gate bias line in ohm (at least 50 kohm) and its rppd width in um
    * - ``dummies``
@@ -899,18 +901,18 @@ The replica senses the tuning common mode ``vmid`` through two 25 kohm rppd resi
      - tank terminals
    * - ``tune_p``, ``tune_n``
      - Metal4 trunk
-     - drains and sources of the PMOS and of the NMOS varactors, and the sense resistors
+     - drains and sources of the PMOS and of the NMOS varactors
    * - ``vmid``
      - Metal4 trunk
-     - tuning common mode, replica sources
+     - the divider's tap at half the supply, an output for the bank's off bias
    * - ``vdd``
      - Metal4 trunk
-     - n rings of the PMOS devices and the pull-up
+     - n rings of the PMOS devices and the top of the divider
    * - ``vss``
      - Metal4 trunk
-     - p rings of the NMOS devices, every resistor ring and the pull-down
+     - p rings of the NMOS devices, every resistor ring and the bottom of the divider
 
-Every MOS sits in its own guard ring. The capacitors are placed above their varactors, and each bottom plate comes down on Metal5 to the varactor's gate. The eight rppd resistors are ``bias_resistor`` cells in a row below a channel of Metal4 trunks, one per net. The varactor row reaches the trunks with Metal3 risers from above and the resistor row with Metal5 risers from below, so the two never cross on one layer. The inner nets carry the names of the schematics: ``gate_pp``, ``gate_pn``, ``gate_np``, ``gate_nn``, ``bias_p`` and ``bias_n``.
+Every MOS sits in its own guard ring. The varactors stand in one row in mirrored order, PMOS and NMOS on the ``outp`` side and NMOS and PMOS on the ``outn`` side, so that both tank terminals see the same structure. The capacitors are placed above their varactors, and each bottom plate comes down on Metal5 to the varactor's gate. The four gate lines and the four parts of the divider are ``bias_resistor`` cells in a row below a channel of Metal4 trunks, one per net. The varactor row reaches the trunks with Metal3 risers from above and the resistor row with Metal5 risers from below, so the two never cross on one layer. No part of the divider is a single segment, because the two ends of one segment share a column and their risers would meet. The inner nets carry the names of the schematics: ``gate_pp``, ``gate_pn``, ``gate_np``, ``gate_nn``, ``bias_p`` and ``bias_n``.
 
 The schematics ``xschem/varactor_vco.sch`` and ``xschem/varactor_small.sch`` are generated by ``python3 xschem/varactor_sch.py`` from the sizes in ``blocks/gallery.py`` and the resistor and capacitor sizing functions, and list every rppd segment and every dummy.
 
@@ -922,15 +924,15 @@ The schematics ``xschem/varactor_vco.sch`` and ``xschem/varactor_small.sch`` are
      - coupling cap_cmim (PMOS, NMOS)
      - area (um2)
    * - ``varactor_vco``
-     - 20 fingers of 1.0/0.5 um
-     - 24.1 um and 22.6 um square
-     - 16564
+     - 38 fingers of 2.0/0.5 um
+     - 25.75 um and 24.145 um square
+     - 16441
    * - ``varactor_small``
      - 8 fingers of 1.25/0.5 um
-     - 17.0 um and 16.0 um square
-     - 15056
+     - 9.305 um and 8.725 um square
+     - 12788
 
-Most of the area is the eight resistors, which are the same in both cells.
+Most of the area is the row of resistors, which is the same in both cells and 210 um long.
 
 .. image:: pictures/varactor_vco.png
    :width: 100%
@@ -956,29 +958,29 @@ The figures below were printed by ``signoff run signoff/primitives.toml`` on the
      - span
      - least step
    * - typical (tt, 1.2 V, 37 C)
-     - 56.6
-     - 67.6
-     - 92.8
-     - 115.5
-     - 123.0
-     - 66.4
-     - 7.4
+     - 132.7
+     - 133.6
+     - 138.4
+     - 165.8
+     - 219.7
+     - 87.0
+     - 0.9
    * - slow (ss, 1.08 V, 85 C)
-     - 56.4
-     - 65.5
-     - 87.8
-     - 110.1
-     - 119.7
-     - 63.3
-     - 9.1
+     - 133.9
+     - 134.6
+     - 136.0
+     - 152.4
+     - 211.8
+     - 77.9
+     - 0.7
    * - fast (ff, 1.32 V, -20 C)
-     - 56.9
-     - 69.8
-     - 97.5
-     - 120.2
-     - 125.8
-     - 68.9
-     - 5.6
+     - 131.4
+     - 132.7
+     - 147.6
+     - 187.2
+     - 221.7
+     - 90.3
+     - 1.3
 
 .. list-table:: ``varactor_small``, large-signal differential capacitance (fF)
    :header-rows: 1
@@ -992,40 +994,40 @@ The figures below were printed by ``signoff run signoff/primitives.toml`` on the
      - span
      - least step
    * - typical
-     - 34.7
-     - 40.0
-     - 52.4
-     - 63.4
-     - 67.0
-     - 32.3
-     - 3.6
+     - 23.7
+     - 23.8
+     - 24.3
+     - 27.6
+     - 34.1
+     - 10.4
+     - 0.1
    * - slow
-     - 34.5
-     - 39.0
-     - 50.0
-     - 60.8
-     - 65.4
-     - 30.9
-     - 4.4
+     - 23.9
+     - 24.0
+     - 24.1
+     - 25.9
+     - 33.3
+     - 9.3
+     - 0.1
    * - fast
-     - 34.9
-     - 41.0
-     - 54.6
-     - 65.6
-     - 68.3
-     - 33.4
-     - 2.7
+     - 23.4
+     - 23.6
+     - 25.2
+     - 30.1
+     - 34.1
+     - 10.7
+     - 0.1
 
-The VCO size gives a 66 fF span at typical against the 64 fF of the tank budget, and 63 fF at the slow corner. The middle point lies close to halfway between the ends at every corner, so the replica keeps each transition near zero differential tuning. About 22 fF of the fixed part comes from the extracted wiring: the schematic gives 34.6 fF at -0.6 V where the layout gives 56.6 fF.
+At this drive the span of the VCO size is 87.0 fF at typical, 77.9 fF at slow and 90.3 fF at fast, but most of it lies above 0 V. Below 0 V the gates do not reach their thresholds at 0.25 V a side, so the capacitance rises by only 0.7 to 1.3 fF per step there, just above the 0.5 fF that the row asks. In the VCO each gate swings two to four times as far, and the codes tune over the whole range (Saket VCO, Tuning). The small cell rises by only 0.1 fF per step below 0 V, and no row is set on it.
 
-Note that a short run does not reach the bias's own steady state. A gate line of 200 kohm against about 0.8 pF of coupling capacitance settles in about 160 ns, and with a swing the gate's mean can drift by a few millivolts from its DC value over that time. The bench started from the DC operating point, so its figures hold for that gate charge.
+Note that a short run does not reach the bias's own steady state. A gate line of 50 kohm with the divider's tap behind it, against about 1 pF of coupling capacitance, settles in about 0.3 us, and with a swing the gate's mean can drift by a few millivolts from its DC value over that time. The bench started from the DC operating point, so its figures hold for that gate charge.
 
 The run length follows the flow budget of 2 minutes of CPU per ngspice run. At the slow corner, 20 cycles at a step of 1/100 cycle took 269 s of CPU on the extracted netlists, and 12 cycles at 1/50 took 81 s, with every capacitance within 0.25 fF of the longer run.
 
-Replica bias
+Divider taps
 ~~~~~~~~~~~~
 
-The bench prints the replica's outputs at zero differential tuning. Both cells give the same values to within 3 uV.
+The bench prints the divider's taps at zero differential tuning. Both cells give the same values to within 6 uV, and each tap is its fraction of the corner's supply.
 
 .. list-table::
    :header-rows: 1
@@ -1035,19 +1037,17 @@ The bench prints the replica's outputs at zero differential tuning. Both cells g
      - ``bias_n`` (V)
      - ``vmid`` (V)
    * - typical
-     - 0.083
-     - 0.976
-     - 0.610
+     - 0.630
+     - 0.750
+     - 0.600
    * - slow
-     - 0.078
-     - 0.951
-     - 0.603
+     - 0.567
+     - 0.675
+     - 0.540
    * - fast
-     - 0.094
-     - 0.992
-     - 0.616
-
-The replica's currents differ a little, which lifts ``vmid`` by 3 to 16 mV above the 0.6 V of the tuning sources.
+     - 0.693
+     - 0.825
+     - 0.660
 
 Quality factor
 ~~~~~~~~~~~~~~
@@ -1063,32 +1063,32 @@ The bench also runs a small-signal AC analysis at 403.5 MHz at every point and p
      - 0
      - +0.3 V
      - +0.6 V
-   * - typical
-     - 9.8
-     - 10.3
-     - 19.1
-     - 24.4
-     - 25.8
+   * - typical (tt, 1.2 V, 37 C)
+     - 21.6
+     - 21.8
+     - 22.0
+     - 27.6
+     - 42.7
    * - slow
-     - 10.1
-     - 10.7
-     - 17.4
+     - 23.3
+     - 23.5
      - 23.7
-     - 25.6
+     - 24.6
+     - 43.1
    * - fast
-     - 9.4
-     - 9.8
-     - 20.6
-     - 25.0
-     - 26.1
+     - 19.9
+     - 20.1
+     - 20.7
+     - 36.0
+     - 42.3
 
-``varactor_small`` gives 6.2 at -0.6 V to 14.5 at +0.6 V at typical.
+``varactor_small`` gives 4.3 at -0.6 V to 7.3 at +0.6 V at typical.
 
-The loss is the gate bias line. The rppd model lumps each segment's body capacitance at its two ends, and a line of 0.5 um width has about 508 ohm/um and 95 aF/um, so at 403.5 MHz it is an RC line with a characteristic impedance near 46 kohm that decays within about 130 um. Seen from the gate, a line much longer than that looks like about 65 kohm in parallel with its own capacitance, whatever its DC value. The lines are drawn as 16 segments of 24.3 um, so the extracted netlist sees the line as it is. A single straight segment of the same length would hide this in the lumped model. In sizing runs on the schematic (not kept in the repository), an ideal 200 kohm resistor in place of each line gave Q from 14 to 60, and a line four times as long gave the same Q as the drawn one.
+The loss is the gate bias line. The rppd model lumps each segment's body capacitance at its two ends, and a line of 0.5 um width has about 508 ohm/um and 95 aF/um, so at 403.5 MHz it is an RC line with a characteristic impedance near 46 kohm that decays within about 130 um. Seen from the gate, a line much longer than that looks like about 65 kohm in parallel with its own capacitance, whatever its DC value. The 50 kohm lines are drawn as 4 segments of 24.3 um, so the extracted netlist sees the line as it is. A single straight segment of the same length would hide this in the lumped model. In sizing runs of the first varactor on the schematic (not kept in the repository), an ideal 200 kohm resistor in place of each line gave Q from 14 to 60, and a line four times as long gave the same Q as the drawn one.
 
-At typical the loss is a differential parallel resistance of 69 kohm at -0.6 V to 83 kohm at +0.6 V. It lowers the inductor's own 24 kohm to about 18 kohm before the bank is added, and the tank budget asks 12 kohm with the bank at Q 50 and the varactors, so the varactor takes most of the room that the budget leaves. A higher-resistance line (a narrower or higher-sheet resistor) would raise the characteristic impedance, and so the Q, roughly with the square root of its resistance per length.
+At typical the loss is a differential parallel resistance of 65 kohm at -0.6 V to 79 kohm at +0.6 V (Q over omega times the small-signal capacitance of 132.2 and 213.1 fF). It lowers the inductor's own 24 kohm to about 18 kohm before the bank is added, and the tank budget asks 12 kohm with the bank at Q 50 and the varactors, so the varactor takes most of the room that the budget leaves. A higher-resistance line (a narrower or higher-sheet resistor) would raise the characteristic impedance, and so the Q, roughly with the square root of its resistance per length.
 
 Checks by hand
 ~~~~~~~~~~~~~~
 
-``tests/test_varactor.py`` runs the bench at typical with an ideal 64 fF and 32 fF capacitor in place of the cells. The measure reads 64.20 fF and 32.10 fF at every point, within 0.3 %. The same file compares the small-signal capacitance at +0.6 V with the oxide capacitance from TOXO and EPSROXO of the kit's PSP cards (17.5 fF/um2 for the PMOS and 15.4 fF/um2 for the NMOS) times W times L, in series with the coupling capacitors. On the schematic ``varactor_vco`` gives 108.4 fF against 137.2 fF by hand, a ratio of 0.79, which misses the 10 % tolerance. The kit's PSP model gives an inversion capacitance of only 0.67 (PMOS) to 0.83 (NMOS) of that oxide value at these biases, and the test is listed in ``tests/misses``. The guard-ring check passes on both cells against their schematics.
+``tests/test_varactor.py`` runs the bench at typical with an ideal 64 fF and 32 fF capacitor in place of the cells. The measure reads 64.20 fF and 32.10 fF at every point, within 0.3 %. The same file compares the small-signal capacitance with the oxide capacitance from TOXO and EPSROXO of the kit's PSP cards (17.5 fF/um2 for the PMOS and 15.4 fF/um2 for the NMOS) times W times L, in series with the coupling capacitors. With the gates near mid-supply the varactors do not invert within the tuning range at a small signal, so the test stretches the tuning inputs to twice the range, ``tune_p`` at 1.2 V and ``tune_n`` at 0 V. On the schematic ``varactor_vco`` then gives 301.8 fF against 375.5 fF by hand, a ratio of 0.80, which misses the 10 % tolerance. The kit's PSP model gives an inversion capacitance of only 0.67 (PMOS) to 0.83 (NMOS) of that oxide value at these biases, and the test is listed in ``tests/misses``. ``test_divider_taps`` checks that the segment counts put ``bias_n``, ``bias_p`` and ``vmid`` at 50/80, 42/80 and 40/80 of the supply, and ``test_ports_and_devices`` that the drawn cell has those counts. The guard-ring check passes on both cells against their schematics.
