@@ -547,7 +547,7 @@ The capacitance, Q and parallel resistance of ``cap_bank_vco`` at each code:
 
 Every switch node stays inside the rails. At code 7 the on nodes sit at ground and swing by less than a millivolt below it, which is the small positive excess. The Q is lowest at code 0, where every unit is off, and the parallel resistance is lowest there too.
 
-``tests/test_bank.py`` checks the generator's argument errors and runs the post script on synthetic run logs in ``tests/cases/bank/``: just inside and just past each limit, the worst step, Q and excess picked with unequal values in either order, and a missing log, a missing figure, a garbled number and falling steps, which must fail. It also runs the schematic bench at code 7 at typical and compares the capacitance with 1.5 fF/um2 over the drawn MIM plates, two in series a unit (421.6 fF against 416.6 fF for ``cap_bank_vco``, 262.2 fF against 258.2 fF for ``cap_bank_small``), and runs the guard-ring check on both cells against their schematics.
+``tests/test_bank.py`` checks the generator's argument errors and runs the post script on synthetic run logs in ``tests/cases/bank/``: just inside and just past each limit, the worst step, Q and excess picked with unequal values in either order, and a missing log, a missing figure, a garbled number and falling steps, which must fail. It also runs the schematic bench at code 7 at typical and compares the capacitance with 1.5 fF/um2 over the drawn MIM plates, two in series a unit (295.2 fF against 291.0 fF for ``cap_bank_vco``, 262.2 fF against 258.2 fF for ``cap_bank_small``), and runs the guard-ring check on both cells against their schematics.
 
 The old bias
 ~~~~~~~~~~~~
@@ -702,7 +702,7 @@ The testbench ``benches/cross.sch`` holds both pairs with an ideal tail sink (10
      - 399
      - 0.45
 
-At typical, the operating point of the schematic (printed by ``tests/test_cross_bench.py``) gives gm of 1093 uS and gds of 86 uS for each NMOS, and 1155 uS and 52 uS for each PMOS, so the formula gives 1055 uS, as the bench does. ``tests/test_cross_bench.py`` makes that comparison on every run and also checks the sign with a 1 kohm resistor in place of the pair. Note that gm/Id is about 22 /V for both devices, so the VCO pair runs in moderate inversion at this current.
+At typical, the operating point of the schematic (printed by ``tests/test_cross_bench.py``) gives gm of 1091 uS and gds of 85 uS for each NMOS, and 995 uS and 48 uS for each PMOS, so the formula gives 976 uS, as the bench does. ``tests/test_cross_bench.py`` makes that comparison on every run and also checks the sign with a 1 kohm resistor in place of the pair. Note that gm/Id is about 22 /V for both devices, so the VCO pair runs in moderate inversion at this current.
 
 Port capacitance
 ----------------
@@ -735,7 +735,7 @@ The testbench ``benches/cross.sch`` holds a second copy of each pair for the cap
 
 The mismatch does not move with the corner, because every finger is extracted with the same junction areas and only the wiring differs between the ports. With straight tracks, which put ``outp`` on the lower drain track and the upper gate track over the whole of both rows, the same bench (``signoff sim signoff/primitives.toml cross``) gave 284.64 fF against 281.99 fF (+2.65 fF) for the VCO pair and 66.31 fF against 64.47 fF (+1.84 fF) for the small one at typical. The extracted wiring alone was then 57.3 fF on ``outp`` and 54.7 fF on ``outn``, against 56.0 fF and 56.2 fF with crossed tracks.
 
-``tests/test_cross_bench.py`` runs the bench on the schematic at typical and compares the ``outp`` figure of the VCO pair with a transient run that ramps the port by 10 mV up and down in 1 ns each, with ``outn`` held. The difference of the currents at the same voltage gives the capacitance with the conductance taken out: 248.8 fF, against 249.2 fF from the bench. A second test puts known capacitors in place of the pair, in both orders, and checks the sign of the mismatch.
+``tests/test_cross_bench.py`` runs the bench on the schematic at typical and compares the ``outp`` figure of the VCO pair with a transient run that ramps the port by 10 mV up and down in 1 ns each, with ``outn`` held. The difference of the currents at the same voltage gives the capacitance with the conductance taken out: 140.1 fF, against 140.2 fF from the bench. A second test puts known capacitors in place of the pair, in both orders, and checks the sign of the mismatch.
 
 Guard-ring check
 ----------------

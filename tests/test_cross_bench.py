@@ -90,5 +90,5 @@ echo charge_cap_ff = $&charge_cap
     text = re.sub(r"^vvco_capp .*$", ramp, bench_text(), flags=re.M)
     text = re.sub(r"^\.control$.*?^\.endc$", control, text, flags=re.M | re.S)
     charge = sim.figures(sim.run(with_header(text), tmp_path / "tran", "charge"))["charge_cap_ff"]
-    print(f"outp of the 40/120 um pair: bench {found['cap_outp_vco_ff']:.1f} fF, charge {charge:.1f} fF")
+    print(f"outp of the 40/48 um pair: bench {found['cap_outp_vco_ff']:.1f} fF, charge {charge:.1f} fF")
     assert found["cap_outp_vco_ff"] == pytest.approx(charge, rel=0.02)
