@@ -702,7 +702,7 @@ The testbench ``benches/cross.sch`` holds both pairs with an ideal tail sink (10
      - 399
      - 0.45
 
-At typical, the operating point of the schematic (printed by ``tests/test_cross_bench.py``) gives gm of 1091 uS and gds of 85 uS for each NMOS, and 995 uS and 48 uS for each PMOS, so the formula gives 976 uS, as the bench does. ``tests/test_cross_bench.py`` makes that comparison on every run and also checks the sign with a 1 kohm resistor in place of the pair. Note that gm/Id is about 22 /V for both devices, so the VCO pair runs in moderate inversion at this current.
+At typical, the operating point of the schematic (printed by ``tests/test_cross_bench.py``) gives gm of 1091 uS and gds of 85 uS for each NMOS, and 995 uS and 48 uS for each PMOS, so the formula gives 976 uS, as the bench does. ``tests/test_cross_bench.py`` makes that comparison on every run and also checks the sign with a 1 kohm resistor in place of the pair. Note that gm/Id is about 22 /V for the NMOS and 20 /V for the PMOS, so the VCO pair runs in moderate inversion at this current.
 
 Port capacitance
 ----------------
