@@ -80,9 +80,10 @@ def measure(corner, netlist_path, tune, runs=RUNS):
 
 
 def resistance(found, step=STEP):
-    """Differential resistance in ohm from the two operating points; infinite when the current does not change."""
+    """Differential resistance in ohm from the two operating points, whose differences are +step and -step;
+    infinite when the current does not change."""
     change = ((found["ip_up"] - found["in_up"]) - (found["ip_down"] - found["in_down"])) / 2
-    return step / abs(change) if change else float("inf")
+    return 2 * step / abs(change) if change else float("inf")
 
 
 def judge(rows, bound):

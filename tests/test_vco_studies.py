@@ -7,6 +7,7 @@ import pytest
 
 from characterise import tuning_load as load
 from characterise import vco_capacitance as budget
+from saket import sim
 
 FREQUENCY = 400e6
 PARTS_FF = {"pair": 230.0, "varactor": 150.0, "bank": 240.0, "wiring": 50.0}
@@ -138,9 +139,9 @@ def test_summary_ranges_in_either_order(first, second):
 # tuning-input load
 
 def test_resistance_from_two_points():
-    # 50 mV more across the inputs drives 5 nA more in at tune_p and 5 nA more out at tune_n: 10 Mohm
+    # the difference moves from -50 to +50 mV, and 5 nA more flows in at tune_p and out at tune_n: 20 Mohm
     found = dict(ip_up=-5e-9, in_up=5e-9, ip_down=0.0, in_down=0.0)
-    assert load.resistance(found) == pytest.approx(0.05 / 5e-9)
+    assert load.resistance(found) == pytest.approx(0.1 / 5e-9)
     assert load.resistance(dict(ip_up=1e-12, in_up=1e-12, ip_down=1e-12, in_down=1e-12)) == math.inf
 
 
@@ -181,3 +182,21 @@ def test_oxide_bound_by_hand():
     print(bound)
     assert bound["tune_p"] == pytest.approx(2 * 3.9 * 8.8541878128e-12 / 1.9704e-9 * 1e-12 * area * 1e15, rel=1e-6)
     assert bound["tune_n"] == pytest.approx(2 * 3.9 * 8.8541878128e-12 / 2.2404e-9 * 1e-12 * area * 1e15, rel=1e-6)
+
+
+def test_load_deck_on_known_parts(tmp_path):
+    # 1 pF and 2 pF to ground and 10 Mohm across the inputs, in place of the VCO, read back by the study's deck
+    cells = tmp_path / "known.spice"
+    cells.write_text(""".subckt vco vdd vss outp outn tune_p tune_n b0 b1 b2 en
+cp tune_p vss 1p
+cn tune_n vss 2p
+racross tune_p tune_n 10meg
+rtank outp outn 1k
+.ends
+""")
+    corner = sim.corners(load.LIMITS)["typical"]
+    found = load.measure(corner, cells, 0.0, tmp_path)
+    print(found)
+    assert found["r_diff_ohm"] == pytest.approx(10e6, rel=1e-3)
+    assert found["c_p_ff"] == pytest.approx(1000.0, rel=1e-3)
+    assert found["c_n_ff"] == pytest.approx(2000.0, rel=1e-3)
