@@ -27,9 +27,9 @@ REFERENCE = 403.5e6
 TUNE_V = (-0.6, 0.6)
 GRID_V = (-0.6, -0.3, 0.0, 0.3, 0.6)
 
-# Length and step. After the kick the varactor gates and their replica take up to 142 cycles to settle
-# at fast. 30 points a cycle with the post script's trapezoidal correction read within 0.03 % of a run at
-# four times the points, where 20 read 0.074 % high.
+# Length and step. After the kick the varactor gates' means relax through their lines and the divider's
+# taps, and at fast the frequency still moves by about 0.01 % over the last 20 of 160 cycles. 30 points a
+# cycle with the post script's trapezoidal correction read 0.11 % above a run at four times the points.
 CYCLES = 160
 PER_CYCLE = 30
 
