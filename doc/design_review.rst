@@ -19,12 +19,12 @@ First review
      - With the varactor gates on the tank, whose common mode runs from 0.61 V (ss, -20 C) to 0.95 V (ff, 1.32 V), the PMOS varactor never inverts over the 0.3 to 0.9 V tuning range and the sense reverses at ss.
      - serious
      - Gates coupled through cap_cmim and biased from a replica that tracks the tuning common mode and the threshold voltage.
-     - The row ``varactor_sense`` on ``varactor_vco``, whose gates are coupled through cap_cmim and biased from the replica: the large-signal capacitance rises at every step from -0.6 to +0.6 V, by at least 7.4, 9.1 and 5.6 fF at typical, slow and fast (``signoff run signoff/primitives.toml``, Saket primitives, Varactor). On the extracted VCO the row ``tuning_sense`` is met at the three corners (``signoff run signoff/vco.toml``). Sign-off compares the two ends of each code's tuning range, and the five-point run shows every code falling at each step (``python3 characterise/tuning_curves.py``, Saket VCO, Tuning).
+     - The row ``varactor_sense`` on ``varactor_vco``: at a 0.5 V peak drive the large-signal capacitance rises at every step from -0.6 to +0.6 V, by at least 0.9, 0.7 and 1.3 fF at typical, slow and fast (``signoff run signoff/primitives.toml``, Saket primitives, Varactor). The replica was dropped with the re-centring: the gates are biased from a divider on ``vdd`` at 42/80 and 50/80 of the supply, because the rails leave no room for a threshold offset (Saket VCO, Circuit). On the extracted VCO the row ``tuning_sense`` is met at the three corners (``signoff run signoff/vco.toml``), and the five-point run shows every code falling at each step (``python3 characterise/tuning_curves.py``, Saket VCO, Tuning).
    * - 2
      - A 12 MHz code span covers the band at wcs (9.4 MHz code step) only where the band happens to fall, so the three corners pass or fail by chance.
      - serious
      - Each code spans the largest step plus 5 MHz (about 15 MHz) at every corner and crossing, and the stretch row ``code_overlap`` reports the shared range.
-     - The bank and the varactor are drawn at the budget's sizes. On the extracted cells the code step is 36.0, 40.9 and 31.2 fF at typical, slow and fast, and the varactor's span 66.4, 63.3 and 68.9 fF, so the span is at least 1.5 code steps at each corner (``signoff run signoff/primitives.toml``). On the extracted VCO the tuning bench prints ``overlap_margin_mhz`` under the stretch row ``code_overlap``: -1.44, -0.29 and -0.51 MHz at typical, slow and fast, so neighbouring codes share 1.6 to 2.7 MHz and the row is missed (``signoff run signoff/vco.toml``, Saket VCO, Tuning). The span grows with the re-centring under ``vco:spec:band_coverage``, and the span at ss -20 C, where it is smallest, needs the crossing: ``unbuilt:study:crossings``.
+     - On the extracted VCO the stretch row ``code_overlap`` is met: neighbouring codes share 14.0, 13.1 and 15.9 MHz at typical, slow and fast (``overlap_margin_mhz`` 11.02, 10.11 and 12.86 MHz, ``signoff run signoff/vco.toml``), and at least 10.3 MHz at every one of the seven conditions (``python3 characterise/vco_capacitance.py``, Saket VCO, The seven conditions).
    * - 3
      - Swing was budgeted at the band centre, but the lowest code at slow has a 6.2 kohm tank, where 70 uA gives 0.48 to 0.58 V against 0.6 V.
      - serious
@@ -64,7 +64,7 @@ First review
      - The slow corner moves the frequency up (386, 408 and 422 MHz lowest frequency at typical, slow and ss with bcs on a stand-in), so a 375 MHz bottom misses 402 MHz at a crossing.
      - serious
      - Range centred from simulated shifts, bottom near 362 MHz at typical, ss with bcs run as a crossing, the corner that catches the shorted switch recorded with its fault.
-     - The extracted VCO shows the same shift at code 4: 365.2 MHz at typical and 388.1 MHz at slow (``signoff run signoff/vco.toml``). The range is not centred yet: ``vco:spec:band_coverage``, ``unbuilt:fault:shorted_bank_switch``, ``unbuilt:study:crossings``, and case B3 below.
+     - The range is centred from the extracted block's tuning at the three corners and the four crossings, ss with bcs passives among them: ``coverage_margin_mhz`` is at least 4.44 MHz at every one of the seven conditions (``python3 characterise/vco_capacitance.py``, Saket VCO, The seven conditions). The shorted-switch fault and its catching corner: ``unbuilt:fault:shorted_bank_switch``.
    * - 11
      - A 5 us trnoise transient took 150 to 615 s of CPU, past the 2-minute limit of one run.
      - serious
@@ -161,11 +161,11 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 19
      - ``rail_excess`` was split so that the varactor gates fell under a stretch row, and CI stayed green while the gates went 0.57 V beyond the rails at fast.
      - The row counts every transistor terminal again and stands in the pending list until the gates stay inside the rails.
-     - ``osc`` and ``tuning`` print ``rail_excess_v`` over every net on a transistor terminal, the gates included. ``tests/test_osc.py`` holds the osc bench's list to the schematic's nets, and the tuning runner reads its list from the netlist that it simulates. Missed at 0.571 V (``osc``) and 0.687 V (``tuning``) at fast (``signoff run signoff/vco.toml``): ``vco:spec:rail_excess``, ``vco:spec:rail_excess_tuning``.
+     - ``osc`` and ``tuning`` print ``rail_excess_v`` over every net on a transistor terminal, the gates included. ``tests/test_osc.py`` holds the osc bench's list to the schematic's nets, and the tuning runner reads its list from the netlist that it simulates. With the gates biased near mid-supply from a divider on ``vdd`` and coupled at 1.5 times their oxide capacitance, the rows are met: 0.076 V (``osc``), 0.077 V (``tuning``) and 0.069 V (``osc_tune0``) at worst (``signoff run signoff/vco.toml``), and at most 0.077 V over the seven conditions (``python3 characterise/vco_capacitance.py``). The oxide voltage is not printed (case 34).
    * - 20
      - The extracted block spans about 343 to 400 MHz at typical and 340 to 388 MHz at fast, so no code reaches 405 MHz there.
      - The tank is re-centred from the large-signal capacitance of each part at each corner.
-     - Measured by the tuning bench: ``coverage_margin_mhz`` is -2.69, 1.40 and -15.05 MHz at typical, slow and fast (``signoff run signoff/vco.toml``): ``vco:spec:band_coverage``.
+     - Re-centred in three recorded attempts (Saket VCO, Centring attempts). ``coverage_margin_mhz`` is 7.34, 7.98 and 8.80 MHz at typical, slow and fast (``signoff run signoff/vco.toml``) and at least 4.44 MHz at the seven conditions (``python3 characterise/vco_capacitance.py``).
    * - 21
      - At 20 points a cycle the bench reads about 0.4 % low, half the band.
      - The tuning bench's frequency is compared at one point with a run at four times the points a cycle, within 0.05 %.
@@ -177,15 +177,15 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 23
      - The replica senses the tuning common mode through 50 kohm across the OTA's outputs, and the VCO's biases follow the tuning inputs while the OTA starts from 0 V.
      - Every VCO bias comes from its own supply, the tuning inputs load the OTA with at least 1 Mohm, and ``osc`` runs once with the tuning inputs at 0 V.
-     - Not built yet: ``vco:spec:rail_excess``, whose bench does not run with the tuning inputs at 0 V yet.
+     - The replica and its two 25 kohm sense lines are gone. The gate biases and ``vmid`` come from a divider on ``vdd``. ``python3 characterise/tuning_load.py`` gives at least 2,501 Mohm across the inputs at DC and bounds each input's capacitance at 1,653 fF (Saket VCO, Tuning-input load). The bench ``osc_tune0`` runs start-up with both inputs at 0 V under the own row ``rail_excess_tune0``: 0.069 V at worst (``signoff run signoff/vco.toml``). The OTA's ``power_up`` bench: ``unbuilt:block:ota``.
    * - 24
      - The least top and the greatest bottom can come from any of the seven conditions, not only from the fast corner.
      - The range is centred on the least top and the greatest bottom over the three corners and the four crossings.
-     - ``vco:spec:band_coverage``, ``unbuilt:study:crossings``
+     - ``python3 characterise/vco_capacitance.py`` runs the tuning grid's ends at all seven conditions. The least top is the fast corner's (422.5 MHz) and the greatest bottom that of ss with bcs passives (397.4 MHz), and each condition's coverage margin is at least 4.44 MHz (Saket VCO, The seven conditions). The five-point grid at the crossings and the crossings' ``osc``: ``unbuilt:study:crossings``.
    * - 25
      - At slow the lowest codes carry only about 0.25 V of swing to a gate, so a mid-supply gate bias leaves the PMOS varactor hardly inverting in the lower half of the range.
      - Bias and coupling chosen from large-signal curves at both extremes of swing, and each code's span printed.
-     - The tuning bench prints each code's span (``codeN_span_mhz``); at slow the spans are 9.8 to 15.4 MHz and every code falls monotonically over the five points (``python3 characterise/tuning_curves.py``). The bias is not chosen again yet: ``vco:spec:band_coverage``.
+     - Taps and coupling were chosen from tuning grids at both extremes of swing (slow and cold, the least; fast, the greatest) on the schematic and then on the extracted block (Saket VCO, Centring attempts). The tuning bench prints each code's span; at slow and cold the least span is 15.8 MHz and neighbouring codes share at least 10.3 MHz. A threshold-tracking offset did not fit the rails, and the replica was dropped (Saket VCO, Circuit).
    * - 26
      - An ``.ic`` on the tank without ``uic`` drives the inductor's DC path with the held difference, and with ``uic`` every bias node starts at 0 V.
      - Each point starts from the solved operating point with a 0.1 ns pulse of about 0.4 pC, and counts as settled only when its last 30 cycles agree with the 30 before.
@@ -197,4 +197,50 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 28
      - Neighbouring codes share only 3.1 to 4.7 MHz at slow and cold and 3.5 to 4.0 MHz at fast.
      - Every neighbouring pair shares at least 5 MHz at every corner and crossing.
-     - The stretch row ``code_overlap`` is measured and missed: -1.44, -0.29 and -0.51 MHz at typical, slow and fast (``signoff run signoff/vco.toml``). ``vco:spec:band_coverage``, ``unbuilt:study:crossings``.
+     - The stretch row ``code_overlap`` is met: 11.02, 10.11 and 12.86 MHz at typical, slow and fast (``signoff run signoff/vco.toml``), and ``overlap_margin_mhz`` is at least 7.29 MHz at the seven conditions (``python3 characterise/vco_capacitance.py``).
+
+Review of the re-centring
+-------------------------
+
+Before the re-centred VCO was signed off, a fresh reading of the plan, the specification's limits and a one-page account of the change (coupling 1.5, gate taps on a divider, 50 kohm lines, the new sizes, the mirrored tank) gave cases 29 to 36. The account then quoted the tuning grid's ends at four of the seven conditions on a layout that was not final.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by, or pending row
+   * - 29
+     - Coverage was quoted at four conditions and at the tuning grid's ends only, so ``sense_ok`` and each code's true extremes were not shown, and a late wiring change could take a third of a 4.5 MHz margin.
+     - Run the tuning grid on the final extracted block at every corner and crossing, and the five points at the corners.
+     - ``python3 characterise/vco_capacitance.py`` ran the grid's ends at all seven conditions on the final block: coverage at least 4.44 MHz, shared range at least 10.3 MHz, sense kept (Saket VCO, The seven conditions). ``python3 characterise/tuning_curves.py`` ran the five points at the three corners (Saket VCO, Tuning). The five points at the crossings: ``unbuilt:study:crossings``.
+   * - 30
+     - ``osc`` was not run, and the divider's taps (about 240 kohm each) behind 1 pF gates settle in a time near the 1 us start-up limit.
+     - Run ``osc`` at the corners and with the tuning inputs at 0 V.
+     - Start-up is 77.5 to 96.4 ns at the corners and 96.3 to 98.7 ns over the ten mismatch samples, and 78.2 to 98.5 ns with the tuning inputs at 0 V (``signoff run signoff/vco.toml``). The crossings' ``osc``: ``unbuilt:study:crossings``.
+   * - 31
+     - The PMOS of the pair shrank from 120 to 48 um, which lowers the tail's headroom and the start-up loop gain and can raise the second harmonic.
+     - Print the tail voltage and the pair's conductance, and run start-up and the second harmonic with mismatch.
+     - The pair bench gives 928 uS of negative conductance at slow, against the 300 uS that the row asks, with the tail at 0.169 V (0.21 V with the 120 um PMOS). The second harmonic is -68.4 dBc at worst over the mismatch samples (``signoff run signoff/primitives.toml``, ``signoff run signoff/vco.toml``). The tail at slow and cold: ``unbuilt:study:crossings``.
+   * - 32
+     - Threshold tracking is given up, so each C-V transition moves with the threshold over the corners, and a small drive may not reach it.
+     - Show where the transitions fall at the corners, and compare with a tracked bias clipped to the rails.
+     - At a 0.5 V peak drive the varactor cell rises by only 0.7 to 1.3 fF per step below 0 V and by up to 54 fF above it (Saket primitives, Varactor). The tuning curves fall at every step at every corner (Saket VCO, Tuning). A run at a smaller drive and a tracked bias clipped to the rails were not run.
+   * - 33
+     - The coupling of 1.5 and the 50 kohm lines depart from the plan's five times and high-value lines; the lines load the tank, and each tuning input carries larger varactors.
+     - Measure the varactor's loss and each tuning input's capacitance, and time a tuning point.
+     - The varactor's Q is 20 to 43 (65 to 79 kohm differential at typical, Saket primitives, Varactor), and each tuning input is bounded at 1,653 fF (Saket VCO, Tuning-input load). Every tuning point settled within the bench's 160 cycles (``signoff run signoff/vco.toml``).
+   * - 34
+     - Rail excess was quoted at the tuning ends only, and the row bounds terminals against the rails, not the gate-to-channel voltage of a varactor.
+     - Print the rail excess at every tuning point, and the peak oxide voltage of every varactor and switch.
+     - The five-point runs give a ``rail_excess_v`` of at most 0.077 V (Saket VCO, Tuning). The oxide voltage is not printed yet; with ``tune_n`` at 0 V and an NMOS gate at 50/80 of 1.32 V plus its swing, up to about 1.4 V may fall across the NMOS varactor's oxide. Open, in the datasheet's open items.
+   * - 35
+     - Every bias is a fixed fraction of ``vdd`` from one undecoupled divider, so supply pushing, the second-harmonic ripple on the taps and the taps' noise are unknown, and the divider is not gated by ``en``.
+     - Measure pushing and tap ripple, and gate the divider or state the standby current.
+     - Not measured. The divider draws 1.2 uA with ``en`` low, stated in the datasheet. The taps' noise enters the phase-noise bench: ``unbuilt:bench:phase_noise``.
+   * - 36
+     - The account did not say whether the whole bank was scaled, so the steps, the bank's Q and the shorted-switch fault were in doubt.
+     - Run the bank's rows at the new size and the shorted-switch fault over the whole tuning bench.
+     - All three MIMs scaled with ``lsb`` at 83.3 fF and the trims kept: steps within 1.0 % of their mean and a least Q of 66.6 (``signoff run signoff/primitives.toml``, Saket primitives, Capacitor bank). The fault: ``unbuilt:fault:shorted_bank_switch``.

@@ -3,7 +3,7 @@ Saket VCO
 
 The VCO is a push-pull LC oscillator for the 402-405 MHz implant band, rebuilt at 1.2 V from the reference paper (section II.B). The tank is the off-chip 0603CS-R18 inductor between ``outp`` and ``outn``, through two bond wires and two bond pads, in parallel with the capacitance on the chip. A complementary cross-coupled pair supplies the negative resistance. The chip holds the pair, its tail bias, a differential MOS varactor and a 3-bit switched-capacitor bank, all drawn from Saket's primitives on sg13_lv_nmos and sg13_lv_pmos. The inductor, the bond wires and the pads are not drawn; the testbenches take them from ``benches/board.spice``.
 
-This datasheet covers start-up, supply current and the waveform at one bank code, and the tuning of all eight codes over the tuning range. The tuning range sits about 5 % below the band, so the band is covered at the slow corner only, and the varactor gates swing beyond the rails (see Open items).
+This datasheet covers start-up, supply current and the waveform at one bank code, the tuning of all eight codes over the tuning range at the three signed-off corners and the four crossings, the tank's capacitance at the fundamental part by part, and the load that the tuning inputs put on the loop filter.
 
 Ports
 -----
@@ -22,7 +22,7 @@ Ports
      - tank nodes, to the bond pads and the off-chip inductor (TopMetal1, bottom edge)
    * - ``tune_p``, ``tune_n``
      - input
-     - differential tuning from the loop-filter OTA, common mode 0.6 V, each 0.3 to 0.9 V
+     - differential tuning from the loop-filter OTA, common mode 0.6 V, each 0.3 to 0.9 V; no DC path (2.5 Gohm differential at DC at slow) and at most 1.65 pF each (see Tuning-input load)
    * - ``b0``, ``b1``, ``b2``
      - input
      - bank code, CMOS levels, ``b2`` the most significant; a 1 switches a unit in and lowers the frequency
@@ -43,28 +43,32 @@ The schematic is ``xschem/vco.sch``. It holds four cells, each signed off alone 
      - what it does
    * - ``x1``
      - ``cross_pair_vco``
-     - NMOS pair of 40 um (20 fingers of 2 um) to the tail and PMOS pair of 120 um (20 fingers of 6 um) to ``vdd``, L 0.13 um, each half in its own guard ring
+     - NMOS pair of 40 um (20 fingers of 2 um) to the tail and PMOS pair of 48 um (20 fingers of 2.4 um) to ``vdd``, L 0.13 um, each half in its own guard ring
    * - ``x2``
      - ``vco_bias``
      - tail mirror of ratio 9 (4 and 36 fingers of 7.5/3 um) fed from a 79.5 kohm rppd reference; ``en`` gates the reference through a PMOS switch and pulls the mirror gate down when low
    * - ``x3``
      - ``varactor_vco``
-     - inversion-mode PMOS varactors on ``tune_p`` and NMOS varactors on ``tune_n``, each gate coupled to its tank node through a cap_cmim of five times its oxide capacitance and biased from a replica; the replica's common-mode tap is ``vmid``
+     - inversion-mode PMOS varactors on ``tune_p`` and NMOS varactors on ``tune_n``, 38 fingers of 2/0.5 um each, each gate coupled to its tank node through a cap_cmim of 1.5 times its oxide capacitance and biased through a 50 kohm line from an rppd divider on ``vdd``; the divider's half-supply tap is ``vmid``
    * - ``x4``
      - ``cap_bank_vco``
-     - three binary units of series cap_cmim pairs with an NMOS switch, LSB step 36 fF; off switches are biased from ``vmid``, so no terminal leaves the rails
+     - three binary units of series cap_cmim pairs with an NMOS switch, LSB step 21.5 fF; off switches are biased from ``vmid``, so no terminal leaves the rails
 
-``en`` gates only the reference branch. There is no switch in series with the core, because a fourth stacked device does not fit in 1.08 V. With ``en`` low the tail leaks 0.16 uA at typical (Saket primitives, VCO bias start). No ideal element is inside the block.
+Every bias of the VCO comes from its own supply. The varactor's gates sit at 42/80 (PMOS) and 50/80 (NMOS) of ``vdd``, and ``vmid`` at 40/80, all taps of one divider of 80 equal rppd segments. Nothing is biased from the tuning inputs, which start at 0 V while the loop filter charges. The taps are set so that each gate's swing stays inside the rails. At the fast corner a gate swings about 1.2 V peak to peak, because a depleted varactor passes about 90 % of its tank node's swing even at a coupling of 1.5, so the gates' means must sit near the middle of the supply. A gate a threshold away from the tuning common mode, as in the first VCO, does not fit. The varactors therefore tune through the part of each cycle in which the swing carries them across their threshold, and the tuning curves below, taken at both extremes of swing, are what set the taps and the coupling.
+
+``en`` gates only the reference branch. There is no switch in series with the core, because a fourth stacked device does not fit in 1.08 V. With ``en`` low the tail leaks 0.16 uA at typical (Saket primitives, VCO bias start), and the divider draws 1.2 uA, because it is not gated (see Open items). No ideal element is inside the block.
 
 Layout
 ------
 
-``blocks/vco.py`` draws the block, and ``make`` writes ``build/gds/vco.gds``. The tank is mirror-symmetric about a vertical axis, with ``outp`` on its left and ``outn`` on its right. The bank lies on the axis, turned so that its ``outp`` and ``outn`` buses face the two sides. The pair sits above it, and the varactor above the pair with its capacitors facing it. Two TopMetal1 trunks, 2 um wide, carry ``outp`` and ``outn`` from the bottom edge over the bank into the varactor's capacitor plates, and meet the pair through five via stacks a side. The tail bias stands on end right of the bank. A p-tap ring on ``vss`` surrounds the block. Every MOS also sits in its own guard ring, and every rppd line in a p ring of its own, which the guard-ring check holds with its block option (``tests/test_vco_layout.py``). The block measures 223.6 um by 239.0 um (53,443 um2, against the 70,000 um2 of the reference paper's core).
+``blocks/vco.py`` draws the block, and ``make`` writes ``build/gds/vco.gds``. The tank is mirror-symmetric about a vertical axis, with ``outp`` on its left and ``outn`` on its right. The bank lies on the axis, turned so that its ``outp`` and ``outn`` buses face the two sides. The pair sits above it, and the varactor above the pair with its capacitors facing it. The varactor's four devices stand in mirrored order, PMOS and NMOS on the ``outp`` side and NMOS and PMOS on the ``outn`` side. Two TopMetal1 trunks, 2 um wide, carry ``outp`` and ``outn`` from the bottom edge over the bank into the varactor's capacitor plates, and meet the pair through five via stacks a side. The tail bias stands on end right of the bank. A p-tap ring on ``vss`` surrounds the block. Every MOS also sits in its own guard ring, and every rppd line in a p ring of its own, which the guard-ring check holds with its block option (``tests/test_vco_layout.py``). The block measures 214.6 um by 235.9 um (50,632 um2, against the 70,000 um2 of the reference paper's core).
+
+The wires that leave the tank towards the tail bias on the right are mirrored on the left: the ``vdd`` and ``vmid`` bars under the bank, the tail wire under the pair and the ``vdd`` strap over it. Each mirror image runs at least 5 um past the ``outp`` trunk, and the ``vdd`` strap runs its whole length.
 
 .. image:: pictures/vco.png
    :width: 60%
 
-The extraction gives 91.7 fF of wiring on ``outp`` and 92.4 fF on ``outn``, most of it inside the varactor and the bank.
+``python3 characterise/vco_capacitance.py`` prints the extracted wiring on each tank node, every capacitor of Magic's netlist on the node whatever its other end: 81.559 fF on ``outp`` and 81.753 fF on ``outn``, 0.194 fF apart. ``tests/test_vco_layout.py`` holds the two within 0.2 fF. Before the mirrored ``vdd`` strap they were 0.209 fF apart, and the first VCO's 0.7 fF. What is left comes from the varactor's bias channel (the gate lines couple 0.18 fF more to ``outn`` on the NMOS side and 0.16 fF more to ``outp`` on the PMOS side) and from the tail and supply wiring on the way to the bias.
 
 Start-up and waveform
 ---------------------
@@ -88,45 +92,45 @@ The figures below come from ``signoff run signoff/vco.toml`` on the extracted bl
      - h2_single_dbc (dBc)
      - rail_excess_v (V)
    * - typical (tt, 1.2 V, 37 C)
-     - 94.3
-     - 1.086
-     - 365.16
-     - 123.5
-     - -87.5
-     - -20.5
-     - 0.459
+     - 86.6
+     - 1.062
+     - 403.06
+     - 123.0
+     - -72.1
+     - -24.3
+     - 0.068
    * - typical at 1.08 V
-     - 100.6
-     - 0.976
-     - 371.90
-     - 106.4
-     - -84.1
-     - -21.6
-     - 0.390
+     - 88.1
+     - 0.967
+     - 411.05
+     - 105.6
+     - -72.9
+     - -26.4
+     - 0.060
    * - slow (ss, 1.08 V, 85 C, wcs, inductor Q 21.4)
-     - 98.9
-     - 0.777
-     - 388.07
-     - 99.4
-     - -85.9
-     - -28.1
-     - 0.245
+     - 96.4
+     - 0.851
+     - 420.31
+     - 97.3
+     - -71.4
+     - -33.5
+     - 0.039
    * - fast (ff, 1.32 V, -20 C, bcs)
-     - 82.3
-     - 1.273
-     - 358.72
-     - 154.4
-     - -88.9
-     - -18.6
-     - 0.571
+     - 77.5
+     - 1.215
+     - 393.15
+     - 156.7
+     - -71.5
+     - -21.1
+     - 0.076
    * - fast at 1.08 V
-     - 92.2
-     - 1.029
-     - 370.50
-     - 117.1
-     - -85.2
-     - -20.2
-     - 0.420
+     - 84.7
+     - 0.998
+     - 408.22
+     - 118.8
+     - -73.5
+     - -23.9
+     - 0.063
 
 .. list-table::
    :header-rows: 1
@@ -137,36 +141,40 @@ The figures below come from ``signoff run signoff/vco.toml`` on the extracted bl
      - status
    * - ``startup``, at 1.08 V at every corner
      - at most 1000 ns
-     - 100.6 ns (typical at 1.08 V)
+     - 96.4 ns (slow)
      - met
    * - ``startup_mismatch``, 10 samples at slow
      - at most 1000 ns
-     - 99.0 ns (98.9 to 99.0)
+     - 98.7 ns (96.3 to 98.7)
      - met
    * - ``core_current``, typical
      - at most 150 uA
-     - 123.5 uA
+     - 123.0 uA
      - met
    * - ``second_harmonic`` (stretch)
      - at most -36 dBc
-     - -85.9 dBc (slow)
+     - -71.4 dBc (slow)
      - met
    * - ``second_harmonic_mismatch`` (stretch), 10 samples at typical
      - at most -36 dBc
-     - -68.2 dBc (-86.4 to -68.2)
+     - -68.4 dBc (-77.6 to -68.4)
      - met
    * - ``area`` (stretch)
      - at most 70,000 um2
-     - 53,443 um2
+     - 50,632 um2
      - met
    * - ``rail_excess`` (Saket's own row)
      - at most 0.1 V
-     - 0.571 V (fast)
-     - missed
+     - 0.076 V (fast)
+     - met
+   * - ``rail_excess_tune0`` (Saket's own row), ``osc`` with both tuning inputs at 0 V
+     - at most 0.1 V
+     - 0.069 V (typical)
+     - met
 
-The supply current at fast, 154.4 uA, is above 150 uA, but the specification sets the core current at the typical corner only. A symmetric core has no even harmonic in its differential output, so ``h2_dbc`` is small without mismatch, and only the layout and the mismatch samples give it weight. The single-ended second harmonic is about -20 dBc.
+The supply current at fast, 156.7 uA, is above 150 uA, but the specification sets the core current at the typical corner only. A symmetric core has no even harmonic in its differential output, so ``h2_dbc`` is small without mismatch, and only the layout and the mismatch samples give it weight. The single-ended second harmonic is -21 to -34 dBc.
 
-While the row left the varactor gates out, it gave 0.078 V at fast for every other terminal (``signoff run signoff/vco.toml`` on the same block, before the gates were counted). The gates swing about their replica biases, near 0.1 V (PMOS) and 1.0 V (NMOS), with most of the tank swing, because each is coupled to the tank through a MIM of five times its capacitance, so the row is missed at every corner (Design review, case B4).
+The bench ``osc_tune0`` is ``osc`` with both tuning inputs held at 0 V from the start, as the loop filter's outputs are before they charge. The Makefile writes its deck from ``build/benches/osc.spice``. It gives a ``rail_excess_v`` of 0.069, 0.038 and 0.068 V at typical, slow and fast, start-up in 85.6, 98.5 and 78.2 ns, and 389.1, 401.5 and 382.2 MHz at code 4 with the varactors at their largest capacitance. With the first VCO the same run put the varactor gates 0.676 V and the other terminals 0.123 V beyond the rails at fast, because the bank's off bias and the gate biases followed the tuning inputs down (Design review, case 23). Each gate now swings about a fixed fraction of ``vdd``, and no terminal leaves the rails by more than 0.076 V. In single tuning points at fast that printed every net (schematic runs while sizing, not kept), the largest excursion in the settled waveform was a tank node's own peak, about 0.075 V above ``vdd``, and the gates came next.
 
 Tuning
 ------
@@ -195,7 +203,7 @@ The ``tuning`` testbench measures the eight bank codes over the tuning range on 
    * - ``codeN_fmin_mhz``, ``codeN_fmax_mhz``, ``codeN_span_mhz``
      - least and greatest frequency of code N and their difference, 0 for a code that does not oscillate at every point
 
-The sign-off runs the eight codes at -0.6 and +0.6 V, the ends of the tuning range, at the three corners. A grid with the 0 V point as well does not fit the VCO's time budget (see Run time), so ``python3 characterise/tuning_curves.py`` runs the whole grid of five points (-0.6, -0.3, 0, +0.3 and +0.6 V) outside CI, at the same corners, with the same runner and post script. It wrote the curves and the spans below. At the ends of the range the two runs agree to the last printed digit.
+The sign-off runs the eight codes at -0.6 and +0.6 V, the ends of the tuning range, at the three corners. A grid with the 0 V point as well does not fit the VCO's time budget (see Run time), so ``python3 characterise/tuning_curves.py`` runs the whole grid of five points (-0.6, -0.3, 0, +0.3 and +0.6 V) outside CI, at the same corners, with the same runner and post script. It wrote the curves and the spans below.
 
 .. image:: pictures/tuning_typical.png
    :width: 60%
@@ -210,7 +218,7 @@ Each code's range and span (in parentheses), and the grid's figures, from ``pyth
 
 .. include:: vco_tuning_table.rst
 
-Every point of the five-point grid oscillates and settles within 160 cycles, and every code falls monotonically at every corner. The slow corner covers the band on code 2, which runs from 400.6 to 413.8 MHz, with 1.40 MHz to spare. At typical the highest code, code 0, tops out at 402.3 MHz, and at fast at 389.9 MHz, so the band is not reached there. The spans are 7.3 to 15.4 MHz and fall with the code, because the bank's capacitance dilutes the varactor's. The narrowest shared range of neighbouring codes is 1.6 MHz at typical, 2.7 MHz at slow and 2.5 MHz at fast, under the 5 MHz that the plan asks for.
+Every point of the five-point grid oscillates and settles within 160 cycles, and every code falls monotonically at every corner. Each corner covers the band on more than one code: at typical codes 2 to 5 (code 3 from 394.7 to 416.3 MHz), at slow codes 5 to 7 (code 7 from 388.7 to 407.1 MHz), and at fast codes 0 to 3 (code 0 from 397.7 to 422.5 MHz). The spans are 18.4 to 25.5 MHz and fall with the code, because the bank's capacitance dilutes the varactor's. Neighbouring codes share at least 13.1 MHz, against the 5 MHz that the plan asks. At the ends of the range the five-point run and the sign-off's two-point run agree to the last printed digit.
 
 The rows as ``signoff run signoff/vco.toml`` judged them on the two-point grid:
 
@@ -225,15 +233,15 @@ The rows as ``signoff run signoff/vco.toml`` judged them on the two-point grid:
      - status
    * - ``band_coverage``
      - at least 0 MHz
-     - -2.69 MHz
-     - 1.40 MHz
-     - -15.05 MHz
-     - missed
+     - 7.34 MHz
+     - 7.98 MHz
+     - 8.80 MHz
+     - met
    * - ``swing``
      - at least 0.6 V
-     - 1.091 V
-     - 0.763 V
-     - 1.278 V
+     - 1.033 V
+     - 0.832 V
+     - 1.163 V
      - met
    * - ``tuning_sense``
      - at least 1
@@ -243,25 +251,187 @@ The rows as ``signoff run signoff/vco.toml`` judged them on the two-point grid:
      - met
    * - ``code_overlap`` (stretch)
      - at least 0 MHz
-     - -1.44 MHz
-     - -0.29 MHz
-     - -0.51 MHz
-     - missed
+     - 11.02 MHz
+     - 10.11 MHz
+     - 12.86 MHz
+     - met
    * - ``rail_excess_tuning`` (Saket's own row)
      - at most 0.1 V
-     - 0.558 V
-     - 0.320 V
-     - 0.687 V
-     - missed
+     - 0.070 V
+     - 0.045 V
+     - 0.077 V
+     - met
 
 ``rail_excess_tuning`` is the rail row of ``osc`` written again for the tuning grid, because a row in the sign-off configuration takes the figure of one testbench.
+
+Capacitance budget and the seven conditions
+-------------------------------------------
+
+``python3 characterise/vco_capacitance.py`` splits the chip's capacitance at the fundamental into its parts, on the oscillating extracted block. It runs the tuning bench's points (the eight codes at -0.6 and +0.6 V) with a 0 V source between each tank node and each part: the cross-coupled pair, the varactor, the bank and Magic's wiring capacitors. A part's differential capacitance is Im(I1 / V1) / omega, where V1 is the fundamental of ``outp - outn`` over the last 20 cycles and I1 that of half the difference of the part's two currents. The parts add up to the chip. With the pads (125 fF across the tank), the winding (61 fF) and the coil with its two bond wires, they predict each point's resonance, and the study compares it with the frequency that the tuning bench's post script reads at that point. It runs the three signed-off corners and the four crossings of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - MOS
+     - supply
+     - temperature
+     - rppd, cap_cmim
+     - inductor
+   * - slow and cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+     - +2 %, 12 ohm loss
+   * - fast and hot at low supply
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+     - -2 %
+   * - passives against transistors
+     - ss
+     - 1.08 V
+     - 85 C
+     - bcs
+     - -2 %
+   * - transistors against passives
+     - ff
+     - 1.32 V
+     - -20 C
+     - wcs
+     - +2 %, 12 ohm loss
+
+The first table gives each part's differential capacitance at the fundamental, the pair's and the wiring's as the range over the sixteen points, the varactor's as the mean over the eight codes at each end of the tuning range, and the bank's as the mean of the two ends at each code. The second gives the tuning bench's own figures at each condition, from the same runs.
+
+.. include:: vco_capacitance_table.rst
+
+At every point of every condition the predicted resonance agrees with the bench within 0.21 %, against the 1 % asked. ``tests/test_vco_studies.py`` checks the study's arithmetic on waveforms worked by hand: ideal capacitors across a sine come back within 0.2 %, a loss on one part stays out of its capacitance, currents taken with the wrong sense read negative, and the resonance formula agrees with 1 / (2 pi sqrt(L C)) for 181 nH and 856 fF.
+
+The pair is the part that moves with the condition. Its capacitance at the fundamental runs from 124 fF at slow and cold to 312 fF at fast, because under a larger swing the devices spend more of each cycle in the triode region, with their whole gate capacitance. That spread, 188 fF, is most of the spread of the frequency over the conditions. The varactor spans 71 to 111 fF between the ends of the tuning range, least at slow and cold, where the swing that reaches its gates is smallest. The bank's step is 18 to 24 fF, and its code-0 capacitance 138 to 154 fF. The wiring is 49 to 52 fF across the tank, about 82 fF on each node.
+
+Every condition covers the band with at least 4.44 MHz to spare (slow and cold), and neighbouring codes share at least 10.3 MHz, so the coverage would hold with 7 MHz wherever the band fell. The least top is the fast corner's, 422.5 MHz, and the greatest bottom that of ss with bcs passives, 397.4 MHz. The window is therefore not centred: it clears the band by 14.5 MHz at the top and by 1.6 MHz at the bottom, on the 399 MHz that a 3 MHz margin asks. Every code of every condition kept ``sense_ok`` at 1 on these two points, every swing is at least 0.832 V, and no terminal goes beyond the rails by more than 0.077 V. Note that the crossings ran the ends of the tuning range only, and neither the five-point grid nor ``osc`` at the crossings.
+
+Centring attempts
+-----------------
+
+Each attempt below was judged by the tuning bench's runner and post script at the three corners and the four crossings, on the extracted block, at the ends of the tuning range. Attempts 1 and 2 ran from a scratch script around ``benches/tuning.py`` that is not kept in the repository; attempt 3 is the product, and its figures are those of ``python3 characterise/vco_capacitance.py`` above. Before them the taps and the coupling were chosen in schematic runs with a fixed stand-in for the wiring (not kept): at a coupling of 5 or 1.5, gate taps at 0.15 and 0.85 of ``vdd`` left the PMOS gates 0.3 to 0.4 V below ground at fast, and taps near 0.5 and 0.6 of ``vdd`` held every gate within 0.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - least ``coverage_margin_mhz``
+     - least ``overlap_margin_mhz``
+     - least swing (V)
+     - greatest rail excess (V)
+   * - 1
+     - coupling 1.5, gate taps on a divider, 50 kohm lines; varactors of 30 fingers of 2/0.5 um, pair 40/60 um, bank ``lsb`` 119 fF
+     - 2.61 (slow)
+     - -0.48 (slow and cold)
+     - 0.796 (slow)
+     - 0.095 (fast)
+   * - 2
+     - varactors of 38 fingers, pair 40/48 um, bank ``lsb`` 83.3 fF
+     - 4.51 (slow and cold)
+     - 7.30 (slow and cold)
+     - 0.832 (slow)
+     - 0.077 (fast)
+   * - 3, kept
+     - the divider drawn with the exact segment counts (attempts 1 and 2 had drawn 29 and 39 segments for the top and bottom parts), and the tank's wires mirrored
+     - 4.44 (slow and cold)
+     - 7.29 (slow and cold)
+     - 0.832 (slow)
+     - 0.077 (fast)
+
+Each attempt's figures at every condition:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - attempt 1: range (MHz), coverage, overlap (MHz)
+     - attempt 2
+     - attempt 3
+   * - typical
+     - 356.5 to 427.3, 3.26, 3.02
+     - 376.8 to 435.6, 7.27, 11.03
+     - 376.8 to 435.5, 7.34, 11.02
+   * - slow
+     - 367.8 to 450.2, 2.61, 1.55
+     - 388.8 to 455.6, 7.92, 10.11
+     - 388.7 to 455.5, 7.98, 10.11
+   * - fast
+     - 352.6 to 414.1, 7.63, 5.31
+     - 370.6 to 422.6, 8.72, 12.88
+     - 370.5 to 422.5, 8.80, 12.87
+   * - slow and cold
+     - 371.9 to 453.6, 3.47, -0.48
+     - 393.7 to 458.7, 4.51, 7.30
+     - 393.7 to 458.6, 4.44, 7.29
+   * - fast and hot at low supply
+     - 359.9 to 426.0, 5.77, 6.48
+     - 378.1 to 435.0, 9.38, 15.31
+     - 378.1 to 434.9, 9.33, 15.34
+   * - passives against transistors
+     - 377.2 to 445.7, 5.44, 3.22
+     - 397.4 to 453.5, 4.59, 11.35
+     - 397.4 to 453.9, 4.56, 11.34
+   * - transistors against passives
+     - 350.2 to 423.9, 7.74, 3.50
+     - 369.2 to 430.8, 8.75, 11.81
+     - 369.2 to 430.7, 8.82, 11.80
+
+Attempt 1 covered the band everywhere but shared too little between neighbouring codes at slow and cold, where the swing reaching the gates is smallest and the code step at the top of the range largest. Attempt 2 grew the varactors by a quarter and cut the bank's units by 30 %, which widened each code's span and narrowed its step, and cut the PMOS of the pair further, which raised the whole range. Attempt 3 changed no size. A fourth attempt that widens the PMOS of the pair a little would lower the fast corner's top more than the bottom of ss with bcs passives, which would centre the window better; it was not run.
+
+Tuning-input load
+-----------------
+
+The tuning inputs drive only the varactors' channels, their dummies and the wiring, so the loop filter's OTA sees no DC path. ``python3 characterise/tuning_load.py`` loads the extracted block at the three signed-off corners. It takes the differential resistance from two operating points with ``tune_p - tune_n`` at +0.05 and -0.05 V, and the capacitance of each input from an AC run at 100 kHz with the other input held, at -0.6, 0 and +0.6 V. The operating point does not oscillate, so its varactors sit nearer depletion than under the swing. The capacitance that an inverted channel can add is at most its oxide capacitance, 1,332 fF for the two PMOS varactors on ``tune_p`` and 1,171 fF for the two NMOS varactors on ``tune_n``, so the study bounds each input by its least capacitance at a corner plus that oxide capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - differential resistance (Mohm)
+     - ``tune_p`` at -0.6, 0, +0.6 V (fF)
+     - ``tune_n`` at -0.6, 0, +0.6 V (fF)
+   * - typical
+     - 32,400
+     - 304, 320, 356
+     - 359, 375, 986
+   * - slow
+     - 2,501
+     - 321, 339, 488
+     - 370, 386, 799
+   * - fast
+     - 14,100
+     - 289, 303, 320
+     - 349, 375, 1,093
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - asked
+     - reached
+   * - differential resistance at DC
+     - at least 1 Mohm
+     - 2,501 Mohm (slow)
+   * - capacitance of each input
+     - at most 2 pF
+     - at most 1,653 fF on ``tune_p`` and 1,541 fF on ``tune_n`` (the bound)
+
+``tests/test_vco_studies.py`` runs the study's deck with 1 pF and 2 pF to ground and 10 Mohm across the inputs in place of the VCO, and reads them back within 0.1 %. That test found a factor of 2 in the first draft of the resistance formula. The first VCO sensed the tuning common mode through two 25 kohm rppd lines, 50 kohm across the inputs.
 
 Frequency accuracy
 ------------------
 
 The trapezoidal rule advances a sine of angular frequency w by 2 atan(w h / 2) in a step h, less than w h, so a simulated oscillator runs slow by about (w h)^2 / 12, 0.37 % at 30 points a cycle of 403.5 MHz. The post script solves, window by window, for the frequency whose trapezoidal phase over the window's own time steps makes up the 30 cycles. ngspice shortens some steps, and the correction follows them. What the correction leaves is smaller and of another kind: at 30 points a cycle the amplitude also reads about 0.5 % low, and the large-signal capacitance falls with it (Design review, case B3).
 
-``python3 characterise/tuning_accuracy.py`` runs the bench's deck at typical, code 4 and zero tuning at 30 and at 120 points a cycle on the extracted block, and compares the two readings:
+``python3 characterise/tuning_accuracy.py`` runs the bench's deck at typical, code 4 and zero tuning on the extracted block, at the bench's points a cycle and at four times as many, and compares the two readings. With ``--per-cycle`` it takes another step for the bench:
 
 .. list-table::
    :header-rows: 1
@@ -270,16 +440,29 @@ The trapezoidal rule advances a sine of angular frequency w by 2 atan(w h / 2) i
      - corrected (MHz)
      - read from the crossings (MHz)
      - amplitude (V)
+     - against four times the points
+   * - 20
+     - 406.455
+     - 403.142
+     - 1.060
+     - +0.182 %
    * - 30 (the bench)
-     - 366.983
-     - 365.886
-     - 1.096
-   * - 120
-     - 366.878
-     - 366.808
-     - 1.101
+     - 406.119
+     - 404.633
+     - 1.069
+     - +0.106 %
+   * - 40
+     - 405.882
+     - 405.041
+     - 1.072
+     - +0.050 %
+   * - 120, 160 and 80
+     - 405.689, 405.680 and 405.718
+     - 405.595, 405.627 and 405.507
+     - 1.075
+     -
 
-The bench reads 0.029 % above the finer run, within the 0.05 % asked, where the uncorrected readings differ by 0.25 %. At 20 points a cycle the bench would read 0.074 % high (see Run time).
+At 30 points a cycle the bench reads 0.106 % above the finer run, where the plan asks 0.05 %, and the uncorrected readings differ by 0.24 %. The first VCO read 0.029 % high at the same step. The re-centred VCO's frequency depends more on its swing, because its varactors tune only through the part of each cycle that carries them across their threshold, so the amplitude that the coarse step reads low moves the frequency further. At 40 points a cycle the bench would meet 0.05 %, but its tuning runs would take a third longer, about 4 more minutes of the VCO's sign-off on two cores, which already takes about its 30-minute budget (see Run time). The step is left at 30, and the 0.43 MHz that it reads high is a tenth of the least coverage margin (Open items).
 
 Hand checks
 -----------
@@ -293,63 +476,45 @@ Hand checks
      - testbench
      - by hand
      - difference
-   * - frequency at typical, 1 / (2 pi sqrt(L C)) with L of 179 nH and two 1 nH bond wires, C the chip's capacitance at the fundamental of the oscillation (765.8 fF) plus the pads' 125 fF and the winding's 61 fF
-     - 382.2 MHz
-     - 383.4 MHz
-     - -0.3 %
-   * - the same with the chip's small-signal capacitance from the AC run (569.7 fF)
-     - 382.2 MHz
-     - 430.3 MHz
-     - -11.2 %, missed
-   * - amplitude at slow, 4/pi times the tail current (88.6 uA) times the tank's parallel resistance (9.07 kohm from the inductor's series loss, the varactor and the bank, without the pair)
-     - 0.800 V peak
-     - 1.023 V
-     - -21.8 %, missed
+   * - frequency at typical, 1 / (2 pi sqrt(L C)) with L of 179 nH and two 1 nH bond wires, C the chip's capacitance at the fundamental of the oscillation (576.2 fF) plus the pads' 125 fF and the winding's 61 fF
+     - 426.4 MHz
+     - 428.5 MHz
+     - -0.5 %
+   * - the same with the chip's small-signal capacitance from the AC run (426.4 fF)
+     - 426.4 MHz
+     - 478.0 MHz
+     - -10.8 %, missed
+   * - amplitude at slow, 4/pi times the tail current (86.4 uA) times the tank's parallel resistance (10.45 kohm from the inductor's series loss, the varactor and the bank, without the pair)
+     - 0.877 V peak
+     - 1.149 V
+     - -23.7 %, missed
    * - the same against the fundamental of the waveform
-     - 0.841 V
-     - 1.023 V
-     - -17.8 %
+     - 0.907 V
+     - 1.149 V
+     - -21.0 %
 
-The frequency check asked for was the one against the small-signal capacitance, within 3 %, and it misses by 11 %. Under a 1.12 V swing the pair and the varactors spend much of each cycle at higher capacitance than at the balanced bias, so the capacitance at the fundamental is 34 % above the small-signal one. The check against the capacitance measured at the fundamental catches a factor of 2 or a wrong edge in the frequency, and it agrees within 0.3 %.
+The frequency check asked for was the one against the small-signal capacitance, within 3 %, and it misses by 11 %. Under a 1.1 V swing the pair and the varactors spend much of each cycle at higher capacitance than at the balanced bias, so the capacitance at the fundamental is 35 % above the small-signal one. The check against the capacitance measured at the fundamental catches a factor of 2 or a wrong edge in the frequency, and it agrees within 0.5 %. The capacitance budget above makes the same comparison part by part on the extracted block at every condition.
 
-The amplitude check asked for is held at the slow corner, because at typical the swing is limited by the supply and not by the tail current (1.12 V against 2.2 V from the formula). At slow the waveform's peak is 22 % under the formula and its fundamental 18 % under it, because the pair does not steer the whole tail current at this swing. Both misses stay in ``tests/misses``.
+The amplitude check asked for is held at the slow corner, because at typical the swing is limited by the supply and not by the tail current (1.1 V against 2.5 V from the formula). At slow the waveform's peak is 24 % under the formula and its fundamental 21 % under it, because the pair does not steer the whole tail current at this swing. Both misses stay in ``tests/misses``.
 
 Run time
 --------
 
-Each run below was timed with ``/usr/bin/time`` in one ngspice thread. The extracted block has 361 MOS fingers and 189 rppd segments. The configuration sets ngspice's KLU solver, which factors this matrix about 60 times faster than the default one (36 s against 6 s of wall time for 40 cycles in a trial run).
+The extracted block has 361 MOS fingers and 189 rppd segments. The configuration sets ngspice's KLU solver, which factors this matrix about 60 times faster than the default one. ``python3 characterise/tuning_curves.py`` ran its 40 points a corner, eight at a time on the machine's eight cores, in 1,422 s, 1,444 s and 1,485 s of CPU at typical, slow and fast, about 36 s a point.
 
-.. list-table::
-   :header-rows: 1
+CITIME
 
-   * - run
-     - CPU time
-   * - ``osc`` at slow, one run of 440 cycles at 20 points a cycle
-     - 72 s
-   * - one tuning point at slow (code 7, +0.6 V), 160 cycles at 30 points a cycle
-     - 30.4 s
-   * - ``tuning`` at typical, 16 points
-     - 497 s
-   * - ``tuning`` at slow, 16 points
-     - 492 s
-   * - ``tuning`` at fast, 16 points
-     - 542 s
-   * - ``python3 characterise/tuning_curves.py``, 40 points at typical, slow and fast, six at a time
-     - 1,297 s, 1,190 s and 1,301 s
+The budget is held by two cuts. The ``osc`` run is 440 cycles long, which keeps a dead oscillator's ``settle_ns`` above the 1000 ns limit, and takes 20 points a cycle. The tuning grid in sign-off has the ends of the tuning range only, 16 points a corner, and leaves out the points at -0.3, 0 and +0.3 V, which ``python3 characterise/tuning_curves.py`` runs. Note that ``tuning_sense`` in sign-off therefore only compares the two ends of each code, and the monotonic fall between them is shown by the five-point run.
 
-The tuning points were timed on the decks that ``signoff run signoff/vco.toml`` wrote, each corner with ``python3 benches/tuning.py`` pinned to two cores. The whole ``signoff run signoff/vco.toml``, pinned to two cores with ``taskset -c 0,1``, took 29 min 29 s of wall time and 3,328 s of user time, against a budget of 30 minutes. The specification runs took 1,668 s, the faults 100 s, and DRC 560 s while the specification runs shared its cores. In ``.ci/run`` on a clean clone, pinned the same way with an empty ``HOME``, the VCO's specification runs took 1,675 s and its faults 96 s, and the whole of ``.ci/run`` took 33 min 11 s against its budget of 60 minutes. A later clean-clone ``.ci/run`` of the same tree, with only the runner's removal of old waveforms added, took 34 min 25 s, with 1,748 s of specification runs and 104 s of faults for the VCO, about 31 minutes in all. A clean-clone ``.ci/run`` of the guard check's block option (commit 70f21ae) took 32 min 53 s, with 1,665 s of specification runs and 104 s of faults for the VCO. The VCO's 30-minute budget is therefore held in some runs and missed by about a minute in others.
-
-The budget is held by two cuts. The ``osc`` run is 440 cycles long, which keeps a dead oscillator's ``settle_ns`` above the 1000 ns limit, and takes 20 points a cycle. The tuning grid in sign-off has the ends of the tuning range only, 16 points a corner, and leaves out the points at -0.3, 0 and +0.3 V, which ``python3 characterise/tuning_curves.py`` runs. With the 0 V point the grid would have taken about 2,300 s of CPU and the VCO's sign-off about 34 minutes. Note that ``tuning_sense`` in sign-off therefore only compares the two ends of each code, and the monotonic fall between them is shown by the five-point run.
-
-The cut was made because the points could not be shortened. After the kick the varactor gates and the replica that biases them take up to 142 cycles to settle within the 0.05 % in frequency at fast (code 3 at +0.6 V), and 122 cycles at typical (code 2 at 0 V), so the run has 160. Two levers were tried in trial runs of single points, which were not kept. A kick of 0.7 or 1.0 pC settled the fast points no sooner, and at slow the larger kick pushed the PMOS gates a further 0.15 V below ground. A gate bias line of 100 kohm in place of 200 kohm settled them about 10 % sooner, because the replica's own output node relaxes with the gates. The gate bias and its replica are chosen again with the re-centring of the tank.
-
-The bench takes 30 points a cycle because 20 do not hold the frequency. ``python3 characterise/tuning_accuracy.py --per-cycle 20`` gives 367.155 MHz against 366.882 MHz at 80 points a cycle, 0.074 % high.
+The points are 160 cycles long because the varactor gates' means relax slowly after the kick, through their 50 kohm lines and the divider's taps. At fast, code 7 and +0.6 V, the frequency over successive 20-cycle windows still falls by 0.04 MHz (0.01 %) between the last two windows, and by 0.3 MHz from cycle 60 to the end, so a run of 100 cycles would read high by about that much. The bench takes 30 points a cycle, which reads 0.106 % high (see Frequency accuracy).
 
 Open items
 ----------
 
-- The tuning range sits about 5 % low. ``band_coverage`` is met at slow only and missed by 2.69 MHz at typical and 15.05 MHz at fast, because the capacitance under the swing is a third above the small-signal budget of the plan (Design review, case B3). Neighbouring codes share as little as 1.6 MHz against the 5 MHz of the plan. The bank and varactor must be re-centred from large-signal figures, with wider spans.
-- The varactor gates swing up to 0.69 V beyond the rails, so ``rail_excess`` (0.571 V in ``osc``) and ``rail_excess_tuning`` (0.687 V) are missed. No junction is involved, but the PMOS varactor's oxide sees the gate against ``tune_p`` (Design review, case B4). The oxide voltage is not printed as a figure.
-- ``rail_excess_tuning`` stands in ``signoff/pending`` with a reason that starts with 'tool:', because the sign-off configuration takes one testbench's figure a row and the locked pending list names ``rail_excess`` alone.
-- The shorted-switch fault, the crossings (slow and cold among them, where the tail node has the least room) and the phase-noise testbench are not built. Each has its row in ``signoff/pending``.
+- The bench's frequency at 30 points a cycle reads 0.106 % above a run at 120 points (see Frequency accuracy), against the 0.05 % that the plan asks. That is 0.43 MHz, a tenth of the least coverage margin.
+- The window over the seven conditions is not centred: it clears the band by 14.5 MHz at the top (fast) and by 1.6 MHz at the bottom (ss with bcs passives). The coverage margin is still at least 4.44 MHz at every condition.
+- The crossings ran the ends of the tuning range only, not the five-point grid, and not ``osc``: ``unbuilt:study:crossings``.
+- The rail rows bound every terminal against the rails, but the voltage across a varactor's oxide is not printed. With ``tune_n`` at 0 V and an NMOS gate at 50/80 of 1.32 V plus its swing, up to about 1.4 V can fall across the NMOS varactor's oxide.
+- The gate biases are fixed fractions of ``vdd`` from an undecoupled divider, so supply pushing and the ripple on the taps are not measured, and the divider draws 1.2 uA while ``en`` is low (Design review, case 35).
+- The shorted-switch fault and the phase-noise testbench are not built. Each has its row in ``signoff/pending``.
 - The two hand checks above miss their tolerance, for the reasons given there.
