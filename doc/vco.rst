@@ -506,7 +506,7 @@ CITIME
 
 The budget is held by two cuts. The ``osc`` run is 440 cycles long, which keeps a dead oscillator's ``settle_ns`` above the 1000 ns limit, and takes 20 points a cycle. The tuning grid in sign-off has the ends of the tuning range only, 16 points a corner, and leaves out the points at -0.3, 0 and +0.3 V, which ``python3 characterise/tuning_curves.py`` runs. Note that ``tuning_sense`` in sign-off therefore only compares the two ends of each code, and the monotonic fall between them is shown by the five-point run.
 
-The points are 160 cycles long because the varactor gates' means relax slowly after the kick, through their 50 kohm lines and the divider's taps. At fast, code 7 and +0.6 V, the frequency over successive 20-cycle windows still falls by 0.04 MHz (0.01 %) between the last two windows, and by 0.3 MHz from cycle 60 to the end, so a run of 100 cycles would read high by about that much. The bench takes 30 points a cycle, which reads 0.106 % high (see Frequency accuracy).
+The points are 160 cycles long because the varactor gates' means relax slowly after the kick, through their 50 kohm lines and the divider's taps. At fast, code 7 and +0.6 V, the frequency over successive 20-cycle windows still falls by 0.04 MHz (0.01 %) between the last two windows, and by 0.15 MHz from the window that starts at cycle 60 to the last, so a run of 100 cycles would read about 0.1 MHz high at that point. The bench takes 30 points a cycle, which reads 0.106 % high (see Frequency accuracy).
 
 Open items
 ----------
