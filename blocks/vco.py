@@ -124,8 +124,8 @@ def vco():
         shape(core, "Metal4", db.Box(line.left, ends.get(net, bottom), line.right, line.bottom))
 
     # join the bank's and the varactor's vdd, then vmid, each through its bar and column
-    # each bar and column has its mirror image left of the axis, so that both tank sides pass them alike; a wire that
-    # runs further right is mirrored only as far as MIRROR_REACH beyond the outp trunk
+    # each bar is mirrored left of the axis as far as MIRROR_REACH beyond the outp trunk, so that both tank trunks
+    # pass over it alike
     def mirrored(right_end):
         return -min(right_end, trunks["outn"].right + dbu(MIRROR_REACH))
 
@@ -170,8 +170,8 @@ def vco():
     via_stack(core, "Metal1", x, ring.center().y, "Metal4")
     shape(core, "Metal4", db.Box(lines["vss"].left, lines["vss"].top, lines["vss"].right, ring.center().y))
 
-    # route the tail under the pair on Metal2, as far left of the axis as right of it so that it leaves the pair
-    # symmetrically, then down the gap beside the bias on Metal3
+    # route the tail under the pair on Metal2, mirrored left of the axis as far as MIRROR_REACH beyond the outp
+    # trunk so that it leaves the pair symmetrically, then down the gap beside the bias on Metal3
     stem = pair_at.port("tail")
     port = bias_at.port("tail")
     x = left - dbu(BIAS_GAP) // 2
