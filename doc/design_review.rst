@@ -29,7 +29,7 @@ First review
      - Swing was budgeted at the band centre, but the lowest code at slow has a 6.2 kohm tank, where 70 uA gives 0.48 to 0.58 V against 0.6 V.
      - serious
      - Budget at the lowest code: tail 82 uA at slow and 110 uA at typical, 125 uA in all.
-     - The rppd reference and tail mirror (``vco_bias``) are sized on the schematic with the pair at its DC point: 112.1 uA at typical and 82.8 uA at slow (``python3 characterise/vco_bias.py``, Saket primitives, VCO bias start), and ``tests/test_vco_bias.py`` holds the slow minimum. On the extracted VCO at code 4 the supply current is 123.5 uA at typical (row ``core_current``, met) and the swing 0.777 V at slow (``signoff run signoff/vco.toml``, Saket VCO). The swing over every code needs the tuning bench: ``vco:spec:swing``.
+     - The rppd reference and tail mirror (``vco_bias``) are sized on the schematic with the pair at its DC point. With the re-centred VCO's 40/48 um pair they give 110.2 uA at typical and 81.1 uA at slow, 1.1 % under the 82 uA minimum, which ``tests/test_vco_bias.py`` holds and ``tests/misses`` lists (``make build/benches/vco_bias.spice && python3 characterise/vco_bias.py``, Saket primitives, VCO bias start). On the extracted VCO at code 4 the supply current is 123.0 uA at typical (row ``core_current``, met), and the least swing over every code and both ends of the tuning range is 0.832 V at slow (row ``swing``, met, ``signoff run signoff/vco.toml``, Saket VCO).
    * - 4
      - A dead code still rings at microvolt level on the start kick, and its zero crossings count toward coverage.
      - serious

@@ -820,14 +820,14 @@ The table was made by ``characterise/vco_bias.py``, which runs the ``vco_bias`` 
 
 .. include:: vco_bias_table.rst
 
-The slow corner meets the 82 uA minimum. Its supply current is a little above the 90 uA of the budget, because the tail runs 2 % above its minimum.
+With the 40/48 um pair of the re-centred VCO the slow corner gives 81.1 uA and misses the 82 uA minimum by 1.1 %: the narrower PMOS needs more gate-source voltage, which lowers the tank's common mode and leaves the tail node 0.187 V instead of 0.224 V, and the tail's drain-voltage dependence takes the rest. With the 40/120 um pair the same bench gave 82.8 uA. The VCO's own swing row is met at slow with 0.832 V at its least (Saket VCO), so the miss is one of the budget, and ``tests/test_vco_bias.py::test_slow_corner_holds_tail`` stands in ``tests/misses``. The plan's remedy, a reference whose current does not fall with the supply, is not built.
 
 The layout of ``vco_bias`` comes with the VCO block. The mirror generator's ``centroid`` style has no symmetric row for one reference pair and nine output pairs, so the mirror is drawn with two reference pairs and eighteen output pairs of 7.5 um fingers. The same total width in narrower fingers gave 81.4 uA at slow with the 24 um resistor segments, so the segments were shortened to 23.5 um.
 
 You should note three limits of this bias:
 
 - With 0.1 V across it the tail keeps 83 % of its current at typical and 87 % at slow. The drop is mostly the device's drain-voltage dependence, but the model's saturation voltage is 0.14 V at typical and 0.15 V at slow, so 0.1 V is at the edge of saturation. At the slow corner the tail would carry 72 uA at 0.1 V.
-- At the slow-and-cold crossing the pair leaves the tail node only 0.095 V, below the 0.1 V that the budget allows for, and the tail carries 67.8 uA.
+- At the slow-and-cold crossing the pair leaves the tail node only 0.070 V, below the 0.1 V that the budget allows for, and the tail carries 63.2 uA.
 - With ``en`` low the wide tail device still leaks 0.16 uA at typical and 0.32 uA at slow, because its threshold voltage in the model is only about 0.18 V.
 
 The bias start-up time is not measured by this testbench. The reference current has to charge about 900 um2 of mirror gate, and a sizing run (below) put the time to 90 % of the tail current near 200 ns at slow. The VCO's ``osc`` testbench will show it with the oscillator.
@@ -863,7 +863,7 @@ The slow minimum was the binding target. Each attempt below was judged by the ra
    * - drawn
      - 7.5 um by 3 um fingers, 4 and 36, resistor segments 23.5 um
      - 0.74
-     - met (82.8 uA at slow, the table above)
+     - met with the 40/120 um pair (82.8 uA at slow); with the 40/48 um pair 81.1 uA, missed (the table above)
 
 Varactor
 --------

@@ -491,11 +491,11 @@ Hand checks
    * - the same against the fundamental of the waveform
      - 0.907 V
      - 1.149 V
-     - -21.0 %
+     - -21.0 %, missed
 
 The frequency check asked for was the one against the small-signal capacitance, within 3 %, and it misses by 11 %. Under a 1.1 V swing the pair and the varactors spend much of each cycle at higher capacitance than at the balanced bias, so the capacitance at the fundamental is 35 % above the small-signal one. The check against the capacitance measured at the fundamental catches a factor of 2 or a wrong edge in the frequency, and it agrees within 0.5 %. The capacitance budget above makes the same comparison part by part on the extracted block at every condition.
 
-The amplitude check asked for is held at the slow corner, because at typical the swing is limited by the supply and not by the tail current (1.1 V against 2.5 V from the formula). At slow the waveform's peak is 24 % under the formula and its fundamental 21 % under it, because the pair does not steer the whole tail current at this swing. Both misses stay in ``tests/misses``.
+The amplitude check asked for is held at the slow corner, because at typical the swing is limited by the supply and not by the tail current (1.1 V against 2.5 V from the formula). At slow the waveform's peak is 24 % under the formula and its fundamental 21 % under it, because the pair does not steer the whole tail current at this swing. The first VCO's fundamental was 18 % under, within the 20 % asked. All three misses stay in ``tests/misses``.
 
 Run time
 --------
