@@ -220,3 +220,11 @@ def test_schematics_are_up_to_date():
         print(f"comparing xschem/{name}.sch with its generator")
         assert (ROOT / "xschem" / f"{name}.sch").read_text() == varactor_sch.sheet(name, **sizes), \
             f"xschem/{name}.sch is stale; run python3 xschem/varactor_sch.py"
+
+
+def test_least_ratio_and_line_are_drawn():
+    # the least coupling and the shortest line that the generator takes, just inside its refusals
+    drawn = draw(ratio=1.0, line=50e3)
+    caps = [device for device in drawn.devices if device["role"] == "coupling"]
+    print("coupling sides at ratio 1:", sorted({device["w"] for device in caps}))
+    assert len(caps) == 4
