@@ -169,7 +169,7 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 21
      - At 20 points a cycle the bench reads about 0.4 % low, half the band.
      - The tuning bench's frequency is compared at one point with a run at four times the points a cycle, within 0.05 %.
-     - The post script corrects each window for the trapezoidal rule's phase error, step by step. At typical, code 4 and zero tuning the bench reads 366.983 MHz at 30 points a cycle against 366.878 MHz at 120, +0.029 %; without the correction the two readings differ by -0.25 % (``python3 characterise/tuning_accuracy.py``, Saket VCO, Frequency accuracy).
+     - The post script corrects each window for the trapezoidal rule's phase error, step by step. On the re-centred VCO, at typical, code 4 and zero tuning, the bench reads 406.119 MHz at 30 points a cycle against 405.689 MHz at 120, +0.106 %, which misses the 0.05 %; 40 points a cycle would read +0.050 % but take a third longer (``python3 characterise/tuning_accuracy.py``, Saket VCO, Frequency accuracy). The first VCO read +0.029 % at 30 points. Open, in the datasheet's open items.
    * - 22
      - The guard check passed 7 of 24 ring defects drawn on the block, all in rings that own no gate.
      - Every rppd body inside a closed, tied p ring, and the block's outermost ring closed, tied and around every device.
