@@ -79,7 +79,7 @@ First review
      - The tuning grid (8 codes, 5 points, 3 corners) is about 80 CPU-minutes before extraction, and the shorted-switch fault repeats it.
      - serious
      - Tuning runs start near the final amplitude, the fault runs only the codes it touches, and the full grid moves to ``characterise/`` if the timed run shows it does not fit.
-     - The timed run showed that the grid does not fit: after the kick the varactor gates and their replica take up to 142 cycles to settle at fast, so a point needs 160 cycles and about 30 s of CPU. Sign-off runs the eight codes at -0.6 and +0.6 V only, and ``python3 characterise/tuning_curves.py`` runs the five points at the three corners (Saket VCO, Tuning and Run time). The shorted-switch fault is not built: ``unbuilt:fault:shorted_bank_switch``.
+     - The timed run showed that the grid does not fit: on the first VCO, after the kick the varactor gates and their replica took up to 142 cycles to settle at fast, so a point needs 160 cycles and about 30 s of CPU (about 36 s on the re-centred VCO, whose gate means still drift by 0.01 % over the last 20 cycles at fast). Sign-off runs the eight codes at -0.6 and +0.6 V only, and ``python3 characterise/tuning_curves.py`` runs the five points at the three corners (Saket VCO, Tuning and Run time). The shorted-switch fault is not built: ``unbuilt:fault:shorted_bank_switch``.
 
 Second review
 -------------
@@ -139,11 +139,11 @@ These cases were found while the parts were built and measured. Each one is carr
    * - B3
      - The tank capacitance under the oscillation's own swing is far above the small-signal one. At typical, code 4 and zero tuning, the chip presents 766 fF at the fundamental of a 1.12 V differential swing, against 570 fF from an AC run at the same bias and common mode (``python3 characterise/vco_hand.py``, on the schematic). The plan's budget counts small-signal values, so the band sits lower than planned: the extracted block runs at 365.2 MHz at typical and 388.1 MHz at slow at code 4 (``signoff run signoff/vco.toml``).
      - ``characterise/vco_hand.py`` measures both capacitances, and the frequency from the one at the fundamental agrees with the bench within 0.3 %. The check against the small-signal one stays in and fails, listed in ``tests/misses``.
-     - The tuning bench measures the same shift over all codes: the extracted block spans 344.5 to 402.3 MHz at typical, 361.9 to 435.8 MHz at slow and 341.8 to 389.9 MHz at fast (Saket VCO, Tuning). The bank and varactor must be re-centred from large-signal figures: ``vco:spec:band_coverage``.
+     - ``python3 characterise/vco_capacitance.py`` splits the capacitance at the fundamental into the pair, the varactor, the bank and the wiring on the oscillating extracted block at all seven conditions, and its parts predict each point's frequency within 0.21 % (Saket VCO, Capacitance budget and the seven conditions). The tank was re-centred from those figures, and ``band_coverage`` is met at the three corners with 7.34 to 8.80 MHz (``signoff run signoff/vco.toml``).
    * - B4
      - The varactor gates swing with the tank about their replica biases, near 0.1 V (PMOS) and 1.0 V (NMOS), because the coupling MIM is five times the varactor. They go 0.24 to 0.57 V beyond the rails on the extracted block (0.57 V at fast), although no junction sits on a gate. The oxide sees the gate against ``tune_p`` or ``tune_n``, so with ``tune_p`` at 0.9 V a PMOS gate at -0.57 V would stand 1.47 V from its channel, above the 1.32 V of the fast supply. That swing was measured at zero tuning only.
      - For a while the osc bench printed the gates apart as ``gate_excess_v`` under a stretch row, and ``rail_excess`` covered every other terminal. That narrowed the project's own row, and it is whole again: ``osc`` and ``tuning`` both print ``rail_excess_v`` over every net on a transistor terminal, the gates included, and a test holds the osc bench's list to the schematic's nets. The rows ``rail_excess`` and ``rail_excess_tuning`` are missed, at 0.571 V and 0.687 V at fast (``signoff run signoff/vco.toml``).
-     - The gates stay outside the rails until the gate bias and coupling are chosen again: ``vco:spec:rail_excess``, ``vco:spec:rail_excess_tuning``. The oxide voltage is not printed as a figure of its own.
+     - The gates are biased near mid-supply from a divider on ``vdd`` and coupled at 1.5 times their oxide, and ``rail_excess``, ``rail_excess_tuning`` and ``rail_excess_tune0`` are met with 0.076, 0.077 and 0.069 V at worst (``signoff run signoff/vco.toml``). The oxide voltage is not printed as a figure of its own (case 34).
 
 Review of the first VCO
 -----------------------
