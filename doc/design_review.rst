@@ -54,7 +54,7 @@ First review
      - A pair sized for 0.76 V of headroom (160/480 um) adds 0.70 pF, more than the on-chip budget, and the largest pair that fits leaves the tail 0.13 V at ss -20 C.
      - moderate
      - Pair and routing capacitance counted first, pair near 40/120 um, tail mirror saturated at 0.1 V, tail voltage printed at the slow-and-cold crossing.
-     - ``cross_pair_vco`` is drawn at 40/120 um and the ``cross`` bench prints its tail voltage (0.21 V at slow with an ideal sink, ``signoff run signoff/primitives.toml``). The bias study (``python3 characterise/vco_bias.py``) finds that the tail keeps 83 % of its current at 0.1 V at typical, and that at ss 1.08 V -20 C the pair leaves the tail node 0.095 V with 67.8 uA, so the slow-and-cold case is still open: ``unbuilt:study:crossings``.
+     - ``cross_pair_vco`` was drawn at 40/120 um and is now 40/48 um, because the pair's capacitance at the fundamental (124 to 312 fF over the seven conditions, ``python3 characterise/vco_capacitance.py``) was the largest lever for the band. The ``cross`` bench prints its tail voltage, 0.169 V at slow with an ideal sink (``signoff run signoff/primitives.toml``). The bias study (``make build/benches/vco_bias.spice && python3 characterise/vco_bias.py``) finds that at ss 1.08 V -20 C the pair leaves the tail node 0.070 V with 63.2 uA, and 81.1 uA at slow against the 82 uA minimum (listed in ``tests/misses``); the slow-and-cold case with the oscillator running: ``unbuilt:study:crossings``.
    * - 9
      - With outn(t) = outp(t + T/2) the differential output has no even harmonics, so the second-harmonic row passes for any symmetric core.
      - moderate
