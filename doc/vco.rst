@@ -502,7 +502,7 @@ Run time
 
 The extracted block has 361 MOS fingers and 189 rppd segments. The configuration sets ngspice's KLU solver, which factors this matrix about 60 times faster than the default one. ``python3 characterise/tuning_curves.py`` ran its 40 points a corner, eight at a time on the machine's eight cores, in 1,422 s, 1,444 s and 1,485 s of CPU at typical, slow and fast, about 36 s a point.
 
-CITIME
+In ``.ci/run`` on a clean clone of commit b872517, pinned to two cores with ``taskset -c 0,1`` and an empty ``HOME``, the VCO's specification runs took 1,851 s, its faults 113 s and its DRC 599 s while the specification runs shared its cores, and the whole of ``.ci/run`` took 36 min 15 s against its budget of 60 minutes. The VCO's sign-off therefore takes about 33 minutes on two cores, over its budget of 30. The first VCO's took 29 to 31 minutes; the re-centred one adds the ``osc_tune0`` runs and its tuning points take about 36 s of CPU against 30 s.
 
 The budget is held by two cuts. The ``osc`` run is 440 cycles long, which keeps a dead oscillator's ``settle_ns`` above the 1000 ns limit, and takes 20 points a cycle. The tuning grid in sign-off has the ends of the tuning range only, 16 points a corner, and leaves out the points at -0.3, 0 and +0.3 V, which ``python3 characterise/tuning_curves.py`` runs. Note that ``tuning_sense`` in sign-off therefore only compares the two ends of each code, and the monotonic fall between them is shown by the five-point run.
 
