@@ -12,9 +12,10 @@ GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small \
 	bias_resistor_50k bias_resistor_5k \
 	mirror_n_small mirror_n_large mirror_p_small mirror_p_large \
 	varactor_vco varactor_small \
-	cap_bank_vco cap_bank_small
+	cap_bank_vco cap_bank_small \
+	diff_pair_ota diff_pair_small
 BLOCKS := vco
-BENCHES := cross resistor mirror vco_bias varactor bank osc
+BENCHES := cross resistor mirror vco_bias varactor bank pair osc
 CONFIGS := primitives vco
 
 GDS := $(GALLERY:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)

@@ -10,6 +10,7 @@ from saket.devices import mos
 from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.cap_bank import cap_bank
 from saket.primitives.cross_pair import cross_pair
+from saket.primitives.diff_pair import diff_pair
 from saket.primitives.guard_ring import guard_ring
 from saket.primitives.mirror import mirror
 from saket.primitives.varactor import varactor
@@ -121,6 +122,22 @@ def bank_cell(name):
     return layout, top
 
 
+# the OTA's input pair, and a small PMOS pair
+DIFF_PAIRS = {"diff_pair_ota": dict(kind="nmos", width=160.0, length=2.0, finger=10.0),
+              "diff_pair_small": dict(kind="pmos", width=16.0, length=1.0, finger=2.0)}
+
+
+def diff_pair_cell(name):
+    layout = new_layout()
+    pair = diff_pair(layout, f"{name}_pair", **DIFF_PAIRS[name])
+    top = top_cell(layout, name, pair)
+    supply = "vss" if DIFF_PAIRS[name]["kind"] == "nmos" else "vdd"
+    for net in ("inp", "inn", "dp", "dn", "tail", supply):
+        layer, box = pair.ports[net][0]
+        label(top, layer, net, box)
+    return layout, top
+
+
 CELLS = {"guard_ring_n": guard_ring_n, "guard_ring_p": guard_ring_p,
          "mirror_n_small": mirror_n_small, "mirror_n_large": mirror_n_large,
          "mirror_p_small": mirror_p_small, "mirror_p_large": mirror_p_large}
@@ -128,6 +145,7 @@ CELLS.update({name: (lambda name=name: pair_cell(name)) for name in PAIRS})
 CELLS.update({name: (lambda name=name: resistor_cell(name)) for name in RESISTORS})
 CELLS.update({name: (lambda name=name: varactor_cell(name)) for name in VARACTORS})
 CELLS.update({name: (lambda name=name: bank_cell(name)) for name in BANKS})
+CELLS.update({name: (lambda name=name: diff_pair_cell(name)) for name in DIFF_PAIRS})
 
 
 def main():

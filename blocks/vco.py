@@ -15,7 +15,7 @@ from saket.primitives.cap_bank import Placed, cap_bank
 from saket.primitives.cross_pair import cross_pair
 from saket.primitives.guard_ring import guard_ring
 from saket.primitives.varactor import varactor
-from saket.route import label, new_layout, shape, strap, top_via, via_stack
+from saket.route import label, new_cell, new_layout, shape, strap, top_via, via_stack
 from saket import tech
 from saket.tech import dbu, rule
 
@@ -47,7 +47,7 @@ def horizontal(box):
 
 def vco():
     layout = new_layout()
-    core = layout.create_cell("vco_core")
+    core = new_cell(layout, "vco_core")
     pair = cross_pair(layout, "vco_pair", **PAIRS["cross_pair_vco"])
     tuning = varactor(layout, "vco_varactor", **VARACTORS["varactor_vco"])
     bank = cap_bank(layout, "vco_bank", **BANKS["cap_bank_vco"])

@@ -13,7 +13,7 @@ from saket.devices import Drawn, mos
 from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.guard_ring import guard_ring
 from saket.primitives.mirror import mirror
-from saket.route import cut, label, new_layout, shape, strap, top_cell
+from saket.route import cut, label, new_cell, new_layout, shape, strap, top_cell
 from saket.tech import dbu
 
 NAME = "vco_bias"
@@ -82,7 +82,7 @@ def at(drawn, x, y, top=False, flip=False):
 
 def tail_bias(layout, name):
     """Reference resistor, its enable switch and the 4:36 tail mirror, with ports en, tail, vdd and vss."""
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     drawn = Drawn(cell)
 
     # place the resistor flipped, so that its bias end is low and next to the mirror

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from saket import models, tech
-from saket.route import cut, shape, metal_width, metal_space, via_size
+from saket.route import cut, metal_space, metal_width, new_cell, shape, via_size
 from saket.tech import dbu, rule, snap_up
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "sg13_lv_nmos": "sg13_lv_nmos", "sg13_lv_pmos": "sg13_lv_pmos"}
@@ -38,7 +38,7 @@ def model_name(kind):
 
 
 def positive(name, value):
-    if not isinstance(value, (int, float)) or value != value or value <= 0:
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
         raise ValueError(f"{name}: must be a positive number, got {value!r}")
 
 
@@ -145,7 +145,7 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
         if len(order) % 4:
             raise ValueError(f"crossed: needs a multiple of 4 fingers so that a source sits at the middle, got {len(order)}")
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     drawn = Drawn(cell)
     width, length = dbu(w), dbu(l)
     cont, to_gate, in_activ = dbu(rule("Cnt.a")), dbu(rule("Cnt.f")), dbu(rule("Cnt.c"))
@@ -323,7 +323,7 @@ def rppd(layout, name, w, l):
     at_least("w", w, rule("Rppd.a"), "Rppd.a")
     at_least("l", l, rule("Rppd.e"), "Rppd.e")
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     drawn = Drawn(cell)
     width, length = dbu(w), dbu(l)
     cont, poly_in, to_block = dbu(rule("Cnt.a")), dbu(rule("Cnt.d")), dbu(rule("Rppd.c"))
@@ -381,7 +381,7 @@ def mim(layout, name, value=None, w=None, l=None):
     if w * l < rule("Mim.f") - 1e-9 or w * l > rule("Mim.g") + 1e-9:
         raise ValueError(f"w, l: {w} by {l} um is outside the MIM area rules Mim.f and Mim.g")
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     drawn = Drawn(cell)
     width, length = dbu(w), dbu(l)
     plate = db.Box(0, 0, width, length)

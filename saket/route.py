@@ -116,9 +116,18 @@ def new_layout():
     return layout
 
 
+def new_cell(layout, name, argument="name"):
+    """A new cell of the layout; an empty name or one that the layout already holds is refused."""
+    if not isinstance(name, str) or not name.strip():
+        raise ValueError(f"{argument}: a cell needs a name, got {name!r}")
+    if layout.has_cell(name):
+        raise ValueError(f"{argument}: the layout already holds a cell {name!r}, and a second one would be renamed")
+    return layout.create_cell(name)
+
+
 def top_cell(layout, name, drawn):
     """A top cell holding one drawn cell, where its ports get their labels."""
-    top = layout.create_cell(name)
+    top = new_cell(layout, name)
     top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
     return top
 

@@ -18,20 +18,53 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header(process="tt", vdd=1.2, temp=37, res="typ", cap="typ"):
-    """Model and condition lines for one corner, as the sign-off corners name them."""
+def header(process="tt", vdd=1.2, temp=37, res="typ", cap="typ", seed=None):
+    """Model and condition lines for one corner, as the sign-off corners name them.
+
+    With a seed, the kit's mismatch models are taken and ngspice's random numbers start from it,
+    as in one of the sign-off's mismatch samples.
+    """
     if process not in PROCESSES:
         raise ValueError(f"process: unknown corner {process!r}")
     for name, value in (("res", res), ("cap", cap)):
         if value not in PASSIVES:
             raise ValueError(f"{name}: unknown corner {value!r}")
-    return "\n".join([
-        f".lib cornerMOSlv.lib mos_{process}",
-        f".lib cornerRES.lib res_{res}",
-        f".lib cornerCAP.lib cap_{cap}",
+    if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool) or seed < 1):
+        raise ValueError(f"seed: a whole number of at least 1, got {seed!r}")
+    suffix = "" if seed is None else "_mismatch"
+    lines = [
+        f".lib cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib cornerRES.lib res_{res}{suffix}",
+        f".lib cornerCAP.lib cap_{cap}{suffix}",
         f".temp {temp}",
         f".param vdd={vdd}",
-    ]) + "\n"
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def with_cells(deck, cells):
+    """A deck with the subcircuits that cells defines put in place of its own copies."""
+    names = {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", cells, re.M | re.I)}
+    if not names:
+        raise SimulationError("with_cells: no .subckt in the cells given")
+    kept, skipping = [], False
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words[:1] and words[0].lower() == ".ends":
+            skipping = False
+    if skipping:
+        raise SimulationError("with_cells: a .subckt of the deck has no .ends")
+    body = "\n".join(kept)
+    end = re.search(r"^\.end\s*$", body, re.M | re.I)
+    if end:
+        return body[:end.start()] + cells.rstrip("\n") + "\n" + body[end.start():] + "\n"
+    return body + "\n" + cells.rstrip("\n") + "\n"
 
 
 def corners(path):

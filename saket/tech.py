@@ -9,6 +9,9 @@ KITS = ("ihp-sg13g2",)
 KIT = "ihp-sg13g2"
 DBU = 0.001
 
+# largest coordinate of a 32-bit layout database, in um
+LARGEST = (2 ** 31 - 1) * DBU
+
 
 class KitError(ValueError):
     pass
@@ -95,8 +98,15 @@ def snap_up(um):
     return -(-dbu(um) // step) * step
 
 
+def check_extent(name, um, what=None):
+    """Raise unless a length fits in the layout's coordinates."""
+    if not um <= LARGEST:
+        raise ValueError(f"{name}: {what or f'{um} um'} is beyond the layout's coordinate range of {LARGEST} um")
+
+
 def check_grid(name, um):
-    """Raise unless a dimension lies on the manufacturing grid."""
+    """Raise unless a dimension lies on the manufacturing grid and in the layout's coordinates."""
+    check_extent(name, abs(um))
     steps = um / GRID
     if abs(steps - round(steps)) > 1e-6:
         raise ValueError(f"{name}: {um} um is off the {GRID} um grid")

@@ -7,7 +7,7 @@ import klayout.db as db
 from saket import models, tech
 from saket.devices import Drawn, positive, rppd
 from saket.primitives.guard_ring import guard_ring
-from saket.route import shape
+from saket.route import new_cell, shape
 from saket.tech import dbu, rule
 
 
@@ -41,9 +41,10 @@ def bias_resistor(layout, name, value, w=1.0, longest=25.0, space=1.0, dummies=1
     if space < least - 1e-9:
         raise ValueError(f"space: {space} um is below {least} um, rules Sal.b and Sal.c")
     count, length = segments(value, w, longest, temp)
+    tech.check_extent("value", (count + 2 * dummies) * (w + space), f"{value} ohm in {count} segments of {length} um")
     unit = rppd(layout, f"{name}_segment", w, length)
 
-    row = layout.create_cell(f"{name}_row")
+    row = new_cell(layout, f"{name}_row")
     drawn = Drawn(row)
     pitch = dbu(w) + dbu(space)
     total = count + 2 * dummies

@@ -6,7 +6,7 @@ from saket import models
 from saket.devices import Drawn, mim, mos, positive
 from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.guard_ring import guard_ring
-from saket.route import shape, strap, via_stack
+from saket.route import new_cell, shape, strap, via_stack
 from saket.tech import dbu, rule
 
 WEIGHTS = (1, 2, 4)
@@ -106,7 +106,7 @@ def cap_bank(layout, name, lsb, trim=(1.0, 1.0, 1.0), finger=5.3, fingers=15, li
     line = bias_resistor(layout, f"{name}_line", line_value(line_width, line_length, line_segments),
                          w=line_width, longest=line_length)
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     drawn = Drawn(cell)
     wires = Wires(cell)
 

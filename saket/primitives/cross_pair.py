@@ -5,7 +5,7 @@ import klayout.db as db
 from saket import route
 from saket.devices import Drawn, mos, positive
 from saket.primitives.guard_ring import guard_ring
-from saket.route import shape
+from saket.route import new_cell, shape
 from saket.tech import dbu, rule, snap_up
 
 # A drives outp and is gated by outn, B the other way round
@@ -48,7 +48,7 @@ def cross_pair(layout, name, n_width=40.0, p_width=120.0, length=0.13, n_finger=
     n_half = guard_ring(layout, f"{name}_nring", nmos, "p")
     p_half = guard_ring(layout, f"{name}_pring", pmos, "n")
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     drawn = Drawn(cell)
 
     # PMOS half above the NMOS half, centred on it

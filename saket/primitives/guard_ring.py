@@ -4,7 +4,7 @@ import klayout.db as db
 
 from saket import tech
 from saket.devices import Drawn, tap
-from saket.route import shape
+from saket.route import new_cell, shape
 from saket.tech import dbu, rule, snap_up
 
 
@@ -39,7 +39,7 @@ def guard_ring(layout, name, inner, kind, gap=0.5, width=None):
     if width < ring_width() - 1e-9:
         raise ValueError(f"width: {width} um is below {ring_width():.2f} um, rules Cnt.a and Cnt.c")
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     cell.insert(db.CellInstArray(inner.cell.cell_index(), db.Trans()))
     # an inner ring's port keeps its shapes under another name, so "ring" is always this ring
     ports = {("inner_" + net if net == "ring" else net): list(shapes) for net, shapes in inner.ports.items()}

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from saket.devices import Drawn, model_name, mos
 from saket.primitives.guard_ring import guard_ring
-from saket.route import cut, shape
+from saket.route import cut, new_cell, shape
 from saket.tech import dbu, rule
 
 STYLES = ("centroid", "interdigitated")
@@ -58,7 +58,7 @@ def mirror(layout, name, kind, w, l, ratio, units=1, style="centroid", dummies=1
     ring_kind, supply = RING[kind]
     ring = guard_ring(layout, f"{name}_ring", row, ring_kind)
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     drawn = Drawn(cell)
 

@@ -7,7 +7,7 @@ from saket.devices import Drawn, mim, mos, positive
 from saket.models import oxide_capacitance
 from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.guard_ring import guard_ring
-from saket.route import shape
+from saket.route import new_cell, shape
 from saket.tech import dbu, rule, snap_up
 
 RING = {"nmos": ("p", "vss"), "pmos": ("n", "vdd")}
@@ -110,7 +110,7 @@ def varactor(layout, name, w, l, fingers, ratio=RATIO, line=LINE, line_width=LIN
     if line < 50e3:
         raise ValueError(f"line: {line} ohm is too low a gate bias line, which loads the tank; use at least 50 kohm")
 
-    cell = layout.create_cell(name)
+    cell = new_cell(layout, name)
     drawn = Drawn(cell)
     gap = dbu(GAP)
     router = Router(cell, ["tune_p", "tune_n", "vmid", "vdd", "vss", "bias_p", "bias_n",
