@@ -44,7 +44,7 @@ def positive(name, value):
 
 def at_least(name, value, least, rule_name):
     if value < least - 1e-9:
-        raise ValueError(f"{name}: {value} um is below {least} um, rule {rule_name}")
+        raise ValueError(f"{name}: {value} um is below {round(least, 6)} um, rule {rule_name}")
 
 
 def contact_column(cell, x, y0, y1, layer="Activ"):

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from saket import route, tech
-from saket.devices import Drawn, model_name, mos, positive
+from saket.devices import Drawn, at_least, model_name, mos, positive
 from saket.primitives.guard_ring import guard_ring
 from saket.route import new_cell, shape
 from saket.tech import GRID, dbu, rule
@@ -53,6 +53,12 @@ def diff_pair(layout, name, kind, width, length, finger, dummies=1, strap=0.4):
     model = model_name(kind)
     kind = "nmos" if "nmos" in model else "pmos"
     count = fingers_per_device(width, finger)
+    positive("length", length)
+    tech.check_grid("finger", finger)
+    tech.check_grid("length", length)
+    at_least("finger", finger, rule("Cnt.a") + 2 * rule("Cnt.c"), "Cnt.a and Cnt.c")
+    gate_rule = "Gat.a1" if kind == "nmos" else "Gat.a2"
+    at_least("length", length, rule(gate_rule), gate_rule)
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
         raise ValueError(f"dummies: a whole number of at least 1 at each row end, got {dummies!r}")
     positive("strap", strap)
