@@ -11,6 +11,7 @@ FRAMES = {"mirror_n_small": (1400, 300), "mirror_n_large": (1800, 240),
           "mirror_p_small": (1400, 420), "mirror_p_large": (1800, 300),
           "varactor_vco": (1800, 620), "varactor_small": (1800, 720),
           "cap_bank_vco": (1600, 1000), "cap_bank_small": (1600, 1000),
+          "diff_pair_ota": (1400, 760), "diff_pair_small": (1400, 700),
           "vco": (1000, 1070)}
 
 

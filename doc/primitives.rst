@@ -40,7 +40,7 @@ Unless the tracks are crossed, the routing is fixed by the generator:
    * - ``X.g``
      - Metal2 track above the row; each finger pair's gates are joined by a poly bridge over their drain and contacted once
 
-A PMOS row gets its pSD and an NWell around its Activ. ``saket.devices.tap`` draws a p tap (with pSD) or an n tap with a contact row and Metal1. A wrong argument raises ``ValueError`` naming the argument and, where it applies, the rule: for example ``l: 0.125 um is below 0.13 um, rule Gat.a1``. An unknown kit, such as ``nokit``, raises ``KitError``.
+A PMOS row gets its pSD and an NWell around its Activ. ``saket.devices.tap`` draws a p tap (with pSD) or an n tap with a contact row and Metal1. A wrong argument raises ``ValueError`` naming the argument and, where it applies, the rule: for example ``l: 0.125 um is below 0.13 um, rule Gat.a1``. Infinity, NaN and ``True`` are not sizes, and a length beyond the layout's coordinate range (2147483.647 um at 1 nm a unit) is refused before anything is drawn. So is a name that the layout already holds, for the cell and for each child cell that a generator makes (``NAME_row``, ``NAME_ring`` and so on), because KLayout would otherwise rename the new cell. An unknown kit, such as ``nokit``, raises ``KitError``.
 
 Guard ring
 ----------
@@ -278,6 +278,119 @@ The signed errors below were printed by ``signoff run signoff/primitives.toml`` 
      - -0.52
 
 The error is positive at the fast corner, where the lower threshold leaves the reference's drain below the output's, and negative at the slow corner. ``tests/test_mirror.py`` runs the schematic bench at typical and compares each error with the output conductance times the drain-voltage difference over the output current. For ``mirror_n_small`` the operating point gives gds of 16.0 uS, a difference of 12.2 mV and 120.2 uA, so 0.162 % against the bench's 0.163 %.
+
+Differential pair
+-----------------
+
+``saket.primitives.diff_pair.diff_pair(layout, name, kind, width, length, finger, dummies=1, strap=0.4)`` draws an NMOS or PMOS differential pair as a cross-quad inside its own guard ring. Device A has its gate on ``inp`` and its drain on ``dp``, device B its gate on ``inn`` and its drain on ``dn``, and both sources are on ``tail``. Each device is split into fingers of one width that are placed in two rows. The upper row holds finger pairs in ABBA order, repeated, and the lower row is the same row mirrored about the source bus between them, with A and B swapped (BAAB). Every column therefore holds one finger pair of A above one of B or the other way round, and both devices have the same centroid in x and in y. A linear gradient of threshold voltage along either axis then shifts both devices alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - meaning
+   * - ``kind``
+     - ``nmos`` (in a p ring tied to ``vss``) or ``pmos`` (in an n ring tied to ``vdd``)
+   * - ``width``
+     - width of each device in um, a multiple of 8 fingers, because each device has two ABBA finger pairs in each row
+   * - ``length``
+     - gate length in um, at least Gat.a1 (NMOS) or Gat.a2 (PMOS)
+   * - ``finger``
+     - width of one finger in um, at least Cnt.a plus twice Cnt.c
+   * - ``dummies``
+     - dummy fingers at each end of both rows, at least 1, on the tail net
+   * - ``strap``
+     - width of the Metal3 straps in um, at least a Via2's Metal3 landing
+
+Both rows are one cell from ``mos`` with crossed tracks, placed upright and mirrored, so the two rows carry the same wiring. In each row the drain tracks change places at the middle source and so do the gate tracks. Because the rows swap A and B, each device crosses once on Metal3 and once on Metal2, and each of its nets runs over both tracks of both rows. A's straps stand at the left of the rows and B's at the right, at the same distances, with the drains inside the gates. The sources of both rows share one Metal1 bus, which carries a Metal2 bar joined to it by a row of Via1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connection
+   * - ``inp``, ``inn``
+     - Metal3 straps, left and right
+     - gates of A and B
+   * - ``dp``, ``dn``
+     - Metal3 straps, left and right, inside the gate straps
+     - drains of A and B
+   * - ``tail``
+     - Metal2 bar over the Metal1 source bus
+     - sources of both devices and the dummies
+   * - ``vss`` (NMOS) or ``vdd`` (PMOS)
+     - Metal1 of the ring
+     - substrate or well
+
+A width that is not a multiple of 8 fingers is refused with ``ValueError`` naming ``width``, and a finger or length below its rule names ``finger`` or ``length`` and the rule.
+
+The gallery holds two sizes. ``diff_pair_ota`` is the OTA's input pair, and ``diff_pair_small`` is a small PMOS pair that a user can take for a second stage or a comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device W/L (um)
+     - fingers
+     - gate area a device (um2)
+     - area (um2)
+   * - ``diff_pair_ota``
+     - NMOS 160/2
+     - 16 of 10 um a device, 4 dummies
+     - 320
+     - 1179.1
+   * - ``diff_pair_small``
+     - PMOS 16/1
+     - 8 of 2 um a device, 4 dummies
+     - 16
+     - 186.4
+
+.. image:: pictures/diff_pair_ota.png
+   :width: 90%
+.. image:: pictures/diff_pair_small.png
+   :width: 70%
+
+The extracted wiring capacitance of each net, summed over its coupling to every other net, is 33.495 fF on ``dp`` and 33.494 fF on ``dn``, and 77.175 fF on ``inp`` and 77.179 fF on ``inn``, for ``diff_pair_ota``. For ``diff_pair_small`` the drains carry 9.741 and 9.734 fF and both gates 13.779 fF. These figures were printed by ``tests/test_diff_pair.py``, which holds each pair of nets within 0.5 %.
+
+At 8 uA a device and typical, the OTA pair's gm is 226.8 uS (gm/Id 28.3), so it runs in weak inversion as the OTA's budget assumes. The slow and fast corners give 196.6 and 275.9 uS. The small PMOS pair gives 116.8 uS (gm/Id 14.6) at typical. These figures were printed by ``tests/test_diff_pair.py`` (``test_operating_point``) on the schematic bench.
+
+Pair offset
+~~~~~~~~~~~
+
+The testbench ``benches/pair.sch`` holds both pairs. Each tail is an ideal 16 uA source, the drains are held by fixed sources (0.7 V for the NMOS pair and 0.3 V for the PMOS pair), and the gates sit at 0.6 V and 0.4 V of common mode. One source sets the gate difference ``inp - inn`` of both pairs, split evenly about each common mode. A DC sweep from -60 to +60 mV in 0.2 mV steps finds where the two drain currents cross, and the bench prints that difference and the drain current there. ``benches/post/pair.py`` checks that each device carries 8 uA within 1 % at the crossing and prints ``offset_mv`` for ``diff_pair_ota`` and ``offset_small_mv`` for ``diff_pair_small``. The offset is the gate difference ``inp - inn`` that makes the drain currents equal. An offset beyond 60 mV either way finds no crossing, so the run gives no value and the row fails.
+
+The locked row ``pair_offset`` holds the OTA pair's offset within 5 mV either way, as mean plus and minus three sigma over 30 mismatch samples at typical. The project's row ``pair_offset_small`` holds the small pair to the same limit. ``signoff run signoff/primitives.toml`` printed, on the extracted cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - mean minus 3 sigma (mV)
+     - mean plus 3 sigma (mV)
+   * - ``pair_offset`` (``diff_pair_ota``)
+     - -0.980
+     - +1.046
+   * - ``pair_offset_small`` (``diff_pair_small``)
+     - -2.642
+     - +2.358
+
+The fault ``undersized_input_pair`` in ``signoff/primitives.toml`` shrinks the OTA pair to 8/0.13 um a device in schematic and layout alike (a deliberate test bug in ``tests/faults/``). Its gate area of 1.04 um2 raises three sigma to -16.4 and +13.4 mV, and ``pair_offset`` fails as it must.
+
+The kit's mismatch model gives each finger a threshold spread of 3.9 mV (NMOS) or 2.2 mV (PMOS) divided by the square root of its gate area in um2, so Pelgrom's law predicts an offset sigma of sqrt(2) times that coefficient over the square root of one device's gate area. ``python3 characterise/pair_pelgrom.py`` runs the same 30 seeds as the sign-off on the extracted cells and compares. ``tests/test_diff_pair.py`` runs the same comparison on every test run and asks agreement within 30 %.
+
+.. include:: pair_pelgrom_table.rst
+
+The sample sigmas lie 9.5 % and 7.1 % above Pelgrom's law, which is inside the spread that 30 samples give (about 13 % for one sigma). The mobility and size terms of the model add little at these areas.
+
+Gradient
+~~~~~~~~
+
+``python3 characterise/pair_gradient.py`` gives every finger of the extracted pair a threshold shift proportional to its position, 1 mV per 10 um along x and then along y, by a voltage source in series with the finger's gate that raises the magnitude of its threshold. The finger positions come from the generator and are checked against the gates of the GDS. The same positions are then split side by side (AABB) along the gradient: A takes the left half of both rows for the x gradient and the lower row for the y gradient. The AABB offset is also worked by hand as the difference of the two devices' mean shifts, with the opposite sense for the PMOS pair.
+
+.. include:: pair_gradient_table.rst
+
+The cross-quad cancels both gradients to within the simulator's precision, because over the two rows each device holds one finger at every x position, and half of its fingers in each row. Note that a gradient along a diagonal leaves a second-order residual, which the study does not run. The hand figures equal the simulated AABB offsets to 0.1 uV.
 
 Capacitor bank
 --------------
@@ -651,8 +764,13 @@ Gallery
    * - ``varactor_vco``, ``varactor_small``
      - MOS varactors biased from their own divider on vdd (ports outp, outn, tune_p, tune_n, vmid, vdd, vss), see Varactor
      - 16441, 12788
+   * - ``diff_pair_ota``, ``diff_pair_small``
+     - cross-quad pairs, NMOS 160/2 um and PMOS 16/1 um a device (ports inp, inn, dp, dn, tail, and vss or vdd), see Differential pair
+     - 1179.1, 186.4
 
 The areas are those that ``signoff run signoff/primitives.toml`` printed for the drawn cells.
+
+``tests/test_gallery.py`` draws every gallery cell and checks that each port's label and pin shape lie on the 5 nm grid. It also compares the cell with its text snapshot in ``tests/cases/gallery/``: the bounding box, each port with its layer, label point and pin shape, the gates by type and drawn size, the rppd bodies and MIM plates, and the merged area of every layer. A change that moves any of these fails the test until the snapshot is written again with ``python3 tests/gallery_snapshot.py --write CELL``, so a change to a cell must be meant. The snapshots were first written here and found the ``in`` labels of the four mirrors 2.5 nm off the grid, at the centre of a strap of odd height. ``saket.route.label`` now puts a label at the grid point just below and left of its shape's centre.
 
 .. image:: pictures/guard_ring_n.png
    :width: 45%

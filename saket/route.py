@@ -107,7 +107,11 @@ def label(cell, name, text, box):
     """A port: pin shape and text on a metal, in the top cell."""
     shape(cell, name, box, "pin")
     index = cell.layout().layer(*tech.layer(name, "text"))
-    cell.shapes(index).insert(db.Text(text, db.Trans(box.center())))
+
+    # the centre of a box with an odd number of grid steps lies between two grid points, so take the lower
+    step = dbu(tech.GRID)
+    centre = box.center()
+    cell.shapes(index).insert(db.Text(text, db.Trans(centre.x // step * step, centre.y // step * step)))
 
 
 def new_layout():

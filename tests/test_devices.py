@@ -1,12 +1,16 @@
 """Argument checks of the kit data and the generators"""
 
+import re
+
 import klayout.db as db
 import pytest
 
 from saket import tech
 from saket.devices import mos, tap
 from saket.primitives.cross_pair import cross_pair
+from saket.primitives.bias_resistor import bias_resistor
 from saket.primitives.guard_ring import guard_ring, least_gap
+from saket.route import top_cell
 
 GRID = tech.GRID
 
@@ -168,3 +172,43 @@ def test_pair_sizes():
         cross_pair(layout(), "pair", p_finger=4.0)
     with pytest.raises(ValueError, match="n_width: must be a positive number"):
         cross_pair(layout(), "pair", n_width=-8.0)
+
+
+# sizes that the layout cannot hold, and names it already has
+@pytest.mark.parametrize("changes, message", [
+    (dict(w=float("inf")), "w: must be a positive number, got inf"),
+    (dict(l=float("inf")), "l: must be a positive number, got inf"),
+    (dict(w=True), "w: must be a positive number, got True"),
+    (dict(w=1e12), "w: 1000000000000.0 um is beyond the layout's coordinate range"),
+])
+def test_sizes_past_the_layout_are_refused(changes, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        draw(**changes)
+    print(f"{changes}: refused")
+
+
+def test_resistor_past_the_layout_is_refused():
+    with pytest.raises(ValueError, match=re.escape("value: 1000000000000.0 ohm in ") + ".* beyond the layout's coordinate range"):
+        bias_resistor(layout(), "huge", 1e12)
+
+
+def test_taken_cell_names_are_refused():
+    made = layout()
+    mos(made, "device", "nmos", 1.0, 0.13, 2)
+    with pytest.raises(ValueError, match="name: the layout already holds a cell 'device'"):
+        mos(made, "device", "nmos", 1.0, 0.13, 2)
+    with pytest.raises(ValueError, match="name: the layout already holds a cell 'device'"):
+        top_cell(made, "device", None)
+    for name in ("", "  ", None):
+        with pytest.raises(ValueError, match="name: a cell needs a name"):
+            mos(made, name, "nmos", 1.0, 0.13, 2)
+    names = [cell.name for cell in made.each_cell()]
+    print("cells:", names)
+    assert names == ["device"]
+
+
+def test_generator_children_are_not_renamed():
+    made = layout()
+    made.create_cell("pair_row")
+    with pytest.raises(ValueError, match="name: the layout already holds a cell 'pair_row'"):
+        bias_resistor(made, "pair", 5e3)

@@ -181,3 +181,29 @@ def test_offset_sigma_follows_pelgrom(tmp_path):
               f"mean {row['mean']:+.3f} mV ({row['ratio'] - 1:+.1%})")
         assert row["agrees"]
         assert row["three_sigma"] < 5.0
+
+
+# operating point at the corners
+
+def test_operating_point(tmp_path):
+    if not DECK.exists():
+        pytest.fail(f"{DECK} is missing; run make views first")
+    probes = ["op"]
+    for prefix, model in (("ota", "nmos"), ("small", "pmos")):
+        probes += [f"let {prefix}_gm = @n.x{prefix}.xma.nsg13_lv_{model}[gm]", f"let {prefix}_tail_v = v({prefix}_tail)",
+                   f"echo {prefix}_gm = $&{prefix}_gm", f"echo {prefix}_tail_v = $&{prefix}_tail_v"]
+    body = DECK.read_text().split("\n", 1)[1].replace(".control\n", ".control\n" + "\n".join(probes) + "\n", 1)
+    found = {}
+    for corner, header in (("typical", sim.header("tt", 1.2, 37)), ("slow", sim.header("ss", 1.08, 85, "wcs", "wcs")),
+                           ("fast", sim.header("ff", 1.32, -20, "bcs", "bcs"))):
+        found[corner] = sim.figures(sim.run(f"* pair operating point, {corner}\n" + header + body, tmp_path / corner, "pair"))
+        figures = found[corner]
+        print(f"{corner}: OTA pair gm {figures['ota_gm'] * 1e6:.1f} uS (gm/Id {figures['ota_gm'] / 8e-6:.1f}), "
+              f"tail {figures['ota_tail_v']:.3f} V; small pair gm {figures['small_gm'] * 1e6:.1f} uS "
+              f"(gm/Id {figures['small_gm'] / 8e-6:.1f}), tail {figures['small_tail_v']:.3f} V")
+
+    # the OTA's budget takes gm1 of about 225 uS at 8 uA, weak inversion, at typical
+    assert found["typical"]["ota_gm"] == pytest.approx(225e-6, rel=0.1)
+    assert found["typical"]["ota_gm"] / 8e-6 > 25
+    for figures in found.values():
+        assert 0.7 - figures["ota_tail_v"] > 0.2

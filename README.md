@@ -33,7 +33,7 @@ A configuration is signed off only where the last line of `signoff run signoff/N
 | `saket/devices.py`, `saket/route.py` | MOS fingers, rppd segments, cap_cmim capacitors, taps, contacts, vias, straps and port labels |
 | `saket/models.py`, `saket/inductor.py` | rppd and cap_cmim model constants read from the kit, the off-chip inductor's impedance by hand |
 | `saket/netlist.py`, `saket/sim.py`, `saket/bench.py` | SPICE netlist reading, ngspice runs outside sign-off, and the reading of bench output |
-| `saket/primitives/` | guard ring, cross-coupled complementary pair, rppd bias resistor, current mirror, MOS varactor biased from its own divider, switched-capacitor bank |
+| `saket/primitives/` | guard ring, cross-coupled complementary pair, common-centroid differential pair, rppd bias resistor, current mirror, MOS varactor biased from its own divider, switched-capacitor bank |
 | `saket/checks/guard.py` | the guard-ring layout check |
 | `blocks/gallery.py` | the gallery cells, each primitive drawn alone with its ports |
 | `blocks/vco.py`, `blocks/vco_bias.py` | the VCO block and its tail bias, laid out whole from the primitives |
@@ -42,6 +42,6 @@ A configuration is signed off only where the last line of `signoff run signoff/N
 | `characterise/` | studies run outside CI, which write tables and plots under `doc/` |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `doc/` | the VCO's datasheet (`vco.rst`), user guide (`primitives.rst`), the inductor study (`inductor.rst`) and the design review |
-| `tests/` | pytest; `tests/cases/` inputs written here, `tests/faults/` deliberate test-bug patches for the sign-off's faults, `tests/misses` known failing cases |
+| `tests/` | pytest; `tests/cases/` inputs written here (`tests/cases/gallery/` the gallery cells' snapshots, from `tests/gallery_snapshot.py`), `tests/faults/` deliberate test-bug patches for the sign-off's faults, `tests/misses` known failing cases |
 
 See `doc/vco.rst` for the VCO, `doc/primitives.rst` for the generators and their gallery cells, and `doc/inductor.rst` for the tank inductor.
