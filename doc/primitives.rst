@@ -390,7 +390,7 @@ Gradient
 
 .. include:: pair_gradient_table.rst
 
-The cross-quad cancels both gradients to within the simulator's precision, because over the two rows each device holds one finger at every x position, and half of its fingers in each row. Note that a gradient along a diagonal leaves a second-order residual, which the study does not run. The hand figures equal the simulated AABB offsets to 0.1 uV.
+The cross-quad cancels both gradients to within the simulator's precision, because over the two rows each device holds one finger at every x position, and half of its fingers in each row. A linear gradient along a diagonal is the sum of the two, so it cancels as well. The study runs no gradient of higher order. The hand figures equal the simulated AABB offsets to 0.1 uV.
 
 Capacitor bank
 --------------
