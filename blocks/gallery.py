@@ -41,14 +41,19 @@ def guard_ring_p():
     return layout, top
 
 
+def labelled(layout, name, drawn, nets):
+    """A top cell holding a drawn cell, with a label on the first shape of each named port."""
+    top = top_cell(layout, name, drawn)
+    for net in nets:
+        layer, box = drawn.ports[net][0]
+        label(top, layer, net, box)
+    return layout, top
+
+
 def pair_cell(name):
     layout = new_layout()
     pair = cross_pair(layout, f"{name}_core", **PAIRS[name])
-    top = top_cell(layout, name, pair)
-    for net in ("outp", "outn", "tail", "vdd", "vss"):
-        layer, box = pair.ports[net][0]
-        label(top, layer, net, box)
-    return layout, top
+    return labelled(layout, name, pair, ("outp", "outn", "tail", "vdd", "vss"))
 
 
 PAIRS = {"cross_pair_vco": dict(n_width=40.0, p_width=48.0, length=0.13, n_finger=2.0, p_finger=2.4),
@@ -61,21 +66,13 @@ RESISTORS = {"bias_resistor_50k": dict(value=50e3, w=1.0), "bias_resistor_5k": d
 def resistor_cell(name):
     layout = new_layout()
     resistor = bias_resistor(layout, f"{name}_core", **RESISTORS[name])
-    top = top_cell(layout, name, resistor)
-    for net in ("a", "b", "vss"):
-        layer, box = resistor.ports[net][0]
-        label(top, layer, net, box)
-    return layout, top
+    return labelled(layout, name, resistor, ("a", "b", "vss"))
 
 
 def mirror_cell(name, kind, **sizes):
     layout = new_layout()
     drawn = mirror(layout, f"{name}_core", kind, ratio=4, **sizes)
-    top = top_cell(layout, name, drawn)
-    for net in ("in", "out", "vss" if kind == "nmos" else "vdd"):
-        layer, box = drawn.ports[net][0]
-        label(top, layer, net, box)
-    return layout, top
+    return labelled(layout, name, drawn, ("in", "out", "vss" if kind == "nmos" else "vdd"))
 
 
 def mirror_n_small():
@@ -100,11 +97,7 @@ VARACTORS = {"varactor_vco": dict(w=2.0, l=0.5, fingers=38), "varactor_small": d
 def varactor_cell(name):
     layout = new_layout()
     drawn = varactor(layout, f"{name}_core", **VARACTORS[name])
-    top = top_cell(layout, name, drawn)
-    for net in ("outp", "outn", "tune_p", "tune_n", "vmid", "vdd", "vss"):
-        layer, box = drawn.ports[net][0]
-        label(top, layer, net, box)
-    return layout, top
+    return labelled(layout, name, drawn, ("outp", "outn", "tune_p", "tune_n", "vmid", "vdd", "vss"))
 
 
 # MIM values at 37 C and the bit trims, set from the bank bench on the extracted netlists at typical
@@ -115,11 +108,7 @@ BANKS = {"cap_bank_vco": dict(lsb=83.3e-15, trim=(1.0391, 1.0226, 1.0), finger=5
 def bank_cell(name):
     layout = new_layout()
     bank = cap_bank(layout, f"{name}_core", **BANKS[name])
-    top = top_cell(layout, name, bank)
-    for net in ("outp", "outn", "b0", "b1", "b2", "vmid", "vdd", "vss"):
-        layer, box = bank.ports[net][0]
-        label(top, layer, net, box)
-    return layout, top
+    return labelled(layout, name, bank, ("outp", "outn", "b0", "b1", "b2", "vmid", "vdd", "vss"))
 
 
 # the OTA's input pair, and a small PMOS pair
@@ -130,12 +119,8 @@ DIFF_PAIRS = {"diff_pair_ota": dict(kind="nmos", width=160.0, length=2.0, finger
 def diff_pair_cell(name):
     layout = new_layout()
     pair = diff_pair(layout, f"{name}_pair", **DIFF_PAIRS[name])
-    top = top_cell(layout, name, pair)
     supply = "vss" if DIFF_PAIRS[name]["kind"] == "nmos" else "vdd"
-    for net in ("inp", "inn", "dp", "dn", "tail", supply):
-        layer, box = pair.ports[net][0]
-        label(top, layer, net, box)
-    return layout, top
+    return labelled(layout, name, pair, ("inp", "inn", "dp", "dn", "tail", supply))
 
 
 CELLS = {"guard_ring_n": guard_ring_n, "guard_ring_p": guard_ring_p,

@@ -325,7 +325,7 @@ Both rows are one cell from ``mos`` with crossed tracks, placed upright and mirr
 
 A width that is not a multiple of 8 fingers is refused with ``ValueError`` naming ``width``, and a finger or length below its rule names ``finger`` or ``length`` and the rule.
 
-The gallery holds two sizes. ``diff_pair_ota`` is the OTA's input pair, and ``diff_pair_small`` is a small PMOS pair that a user can take for a second stage or a comparator.
+The gallery holds two sizes. ``diff_pair_ota`` is the OTA's input pair, and ``diff_pair_small`` is a small PMOS pair that a user can take for a second stage or a comparator. The areas below are those that ``signoff run signoff/primitives.toml`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,7 @@ The locked row ``pair_offset`` holds the OTA pair's offset within 5 mV either wa
      - -2.642
      - +2.358
 
-The fault ``undersized_input_pair`` in ``signoff/primitives.toml`` shrinks the OTA pair to 8/0.13 um a device in schematic and layout alike (a deliberate test bug in ``tests/faults/``). Its gate area of 1.04 um2 raises three sigma to -16.4 and +13.4 mV, and ``pair_offset`` fails as it must.
+The fault ``undersized_input_pair`` in ``signoff/primitives.toml`` shrinks the OTA pair to 8/0.13 um a device in schematic and layout alike (a deliberate test bug in ``tests/faults/``). Its gate area of 1.04 um2 raises three sigma to -16.4 and +13.4 mV in the fault run of ``signoff run signoff/primitives.toml``, and ``pair_offset`` fails as it must.
 
 The kit's mismatch model gives each finger a threshold spread of 3.9 mV (NMOS) or 2.2 mV (PMOS) divided by the square root of its gate area in um2, so Pelgrom's law predicts an offset sigma of sqrt(2) times that coefficient over the square root of one device's gate area. ``python3 characterise/pair_pelgrom.py`` runs the same 30 seeds as the sign-off on the extracted cells and compares. ``tests/test_diff_pair.py`` runs the same comparison on every test run and asks agreement within 30 %.
 
