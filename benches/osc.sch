@@ -28,8 +28,9 @@ xtank outp outn 0 board_tank
 ikick outp outn pulse(0 60n 20n 0.1n 0.1n 1n 1)
 .control
 let period = 1 / 403.5e6
-* 440 cycles (1.09 us) keep a dead oscillator's settle_ns above the 1000 ns limit
-let cycles = 440
+* 200 cycles: start-up takes about 40 and the measurement the last 100; the post script reads a dead start,
+* or one that settles inside the last 100 cycles, as 100000 ns whatever the run's length
+let cycles = 200
 * 20 points a cycle: against 32 the frequency reads 0.4 % low and the run takes two thirds of the time
 let step = period / 20
 let stop = cycles * period

@@ -28,9 +28,11 @@ TUNE_V = (-0.6, 0.6)
 GRID_V = (-0.6, -0.3, 0.0, 0.3, 0.6)
 
 # Length and step. After the kick the varactor gates' means relax through their lines and the divider's
-# taps, and at fast the frequency still moves by about 0.01 % over the last 20 of 160 cycles. 30 points a
+# taps. Over the corners and crossings the ends of the range settle (their last 30 cycles against the 30
+# before) within 108 cycles and the five-point grid within 118, and 120 cycles read each frequency within
+# 0.17 MHz of 160 (characterise/crossings.py). 30 points a
 # cycle with the post script's trapezoidal correction read 0.11 % above a run at four times the points.
-CYCLES = 160
+CYCLES = 120
 PER_CYCLE = 30
 
 # kick: 4 mA for 0.1 ns, 0.4 pC, 1 ns after the operating point

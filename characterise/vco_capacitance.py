@@ -23,6 +23,8 @@ from vco_hand import board_values, hand_frequency  # noqa: E402
 
 BOARD = ROOT / "benches" / "board.spice"
 POST = ROOT / "benches" / "post" / "tuning.py"
+OSC = ROOT / "build" / "benches" / "osc.spice"
+OSC_POST = ROOT / "benches" / "post" / "osc.py"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
 RUNS = ROOT / "build" / "characterise" / "vco_capacitance"
 TABLE = ROOT / "doc" / "vco_capacitance_table.rst"
@@ -129,9 +131,9 @@ def wiring_per_side(text):
     return totals
 
 
-def point_deck(header, netlist_path, code, tune, names):
+def point_deck(header, netlist_path, code, tune, names, cycles=tuning.CYCLES):
     """The tuning bench's deck, writing the tank voltages and each part's currents."""
-    deck = tuning.point_deck(header, netlist_path, code, tune, names)
+    deck = tuning.point_deck(header, netlist_path, code, tune, names, cycles)
     currents = " ".join(f"i(v.xvco.vm_{part}_{side[-1]})" for part in PARTS for side in TANK)
     deck, count = re.subn(r"^wrdata .*$", f"wrdata {tuning.WAVE} v(outp) v(outn) v(vdd) top bottom\n"
                                          f"wrdata {WAVE} v(outp) v(outn) {currents}", deck, flags=re.M)
@@ -171,8 +173,10 @@ def resonance_mhz(chip_ff, scale, board):
     return hand_frequency(chip_ff, scale, board)
 
 
-def run_condition(name, corner, netlist_path, workers, codes=tuning.CODES, tunes=tuning.TUNE_V, runs=RUNS,
-                  reuse=False):
+def run_grid(corner, netlist_path, workers, deck=tuning.point_deck, codes=tuning.CODES, tunes=tuning.TUNE_V,
+             runs=RUNS, reuse=False, waves=(tuning.WAVE,), cycles=tuning.CYCLES):
+    """The tuning bench's points at one condition, a folder and one ngspice thread each, measured by its post
+    script. Returns the folder, the post script's figures and its table's rows by (code, tuning voltage)."""
     folder = Path(runs) / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -185,13 +189,16 @@ def run_condition(name, corner, netlist_path, workers, codes=tuning.CODES, tunes
     def one(point):
         code, tune = point
         where = folder / tuning.folder_name(code, tune)
-        for stale in (tuning.WAVE, WAVE):
+        for stale in waves:
             (where / stale).unlink(missing_ok=True)
-        sim.run(point_deck(header, netlist_path, code, tune, names), where, "point", timeout=3600)
+        sim.run(deck(header, netlist_path, code, tune, names, cycles=cycles), where, "point", timeout=3600)
 
-    if not (reuse and all((folder / tuning.folder_name(*point) / WAVE).is_file() for point in points)):
+    # run unless every waveform of an earlier run is there and reuse is asked
+    if not (reuse and all((folder / tuning.folder_name(*point) / wave).is_file() for point in points for wave in waves)):
         with ThreadPoolExecutor(workers) as pool:
             list(pool.map(one, points))
+
+    # measure with the bench's own script
     done = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
     if done.returncode:
         raise BudgetError(f"tuning post failed on {folder}: {done.stderr.strip()}")
@@ -201,7 +208,47 @@ def run_condition(name, corner, netlist_path, workers, codes=tuning.CODES, tunes
         raise BudgetError(f"tuning post on {folder} printed no " + ", ".join(missing))
     with open(folder / "tuning.csv") as table:
         read = {(int(row["code"]), float(row["tune_v"])): row for row in csv.DictReader(table)}
+    return folder, bench, read
 
+
+def osc_deck(corner, netlist_path, bench=OSC, vdd=None, extra=()):
+    """The osc bench's deck on the extracted block at a condition, its supply changed where vdd is given;
+    extra lines go after its wrdata line."""
+    try:
+        text = Path(bench).read_text()
+    except OSError as error:
+        raise BudgetError(f"cannot read {bench}: {error.strerror}; run make {bench}") from None
+    if len(re.findall(r"^wrdata .*$", text, re.M)) != 1:
+        raise BudgetError(f"{bench} has no single wrdata line")
+    if extra:
+        text = re.sub(r"^(wrdata .*)$", lambda match: "\n".join([match.group(1), *extra]), text, flags=re.M)
+
+    # probe inner nets as Magic names them, as signoff does
+    text = re.sub(r"\bxvco\.(x\d+)\.", r"xvco.\1_", text)
+    condition = dict(corner, vdd=vdd if vdd is not None else corner["vdd"])
+    title, body = text.split("\n", 1)
+    return sim.with_cells(f"{title}\n{sim.corner_header(condition, [BOARD])}{body}", Path(netlist_path).read_text())
+
+
+def run_osc(corner, netlist_path, folder, bench=OSC, vdd=None, extra=(), reuse=False):
+    """One run of the osc bench at a condition, measured by its post script; its figures and the run's output."""
+    folder = Path(folder)
+    wave = folder / "osc.txt"
+    output = ""
+    if not (reuse and wave.is_file()):
+        wave.unlink(missing_ok=True)
+        output = sim.run(osc_deck(corner, netlist_path, bench, vdd, extra), folder, "osc", timeout=3600)
+    done = subprocess.run([sys.executable, str(OSC_POST), str(folder)], capture_output=True, text=True)
+    if done.returncode:
+        raise BudgetError(f"osc post failed on {folder}: {done.stderr.strip() or done.stdout.strip()}")
+    return sim.figures(done.stdout), output
+
+
+def run_condition(name, corner, netlist_path, workers, codes=tuning.CODES, tunes=tuning.TUNE_V, runs=RUNS,
+                  reuse=False):
+    folder, bench, read = run_grid(corner, netlist_path, workers, point_deck, codes, tunes, runs, reuse,
+                                   (tuning.WAVE, WAVE))
+    points = [(code, tune) for code in codes for tune in tunes]
     board = board_values()
     scale = corner.get("params", {}).get("ind_scale", 1.0)
     rows = []

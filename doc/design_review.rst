@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding of the design review of the release 1 plan, every case of the second review of the plan that held, and every case of the review of the first VCO into the project. For each it gives the failing case, its severity, the fix, and what covers it now. A finding on a part that is not built yet names the row of ``signoff/pending`` that keeps it open.
+This table carries every finding of the design review of the release 1 plan, every case of the second review of the plan that held, and every case of the reviews of the first and the re-centred VCO into the project. For each it gives the failing case, its severity, the fix, and what covers it now. A finding on a part that is not built yet names the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -64,7 +64,7 @@ First review
      - The slow corner moves the frequency up (386, 408 and 422 MHz lowest frequency at typical, slow and ss with bcs on a stand-in), so a 375 MHz bottom misses 402 MHz at a crossing.
      - serious
      - Range centred from simulated shifts, bottom near 362 MHz at typical, ss with bcs run as a crossing, the corner that catches the shorted switch recorded with its fault.
-     - The range is centred from the extracted block's tuning at the three corners and the four crossings, ss with bcs passives among them: ``coverage_margin_mhz`` is at least 4.44 MHz at every one of the seven conditions (``python3 characterise/vco_capacitance.py``, Saket VCO, The seven conditions). The shorted-switch fault and its catching corner: ``unbuilt:fault:shorted_bank_switch``.
+     - The range is centred from the extracted block's tuning at the three corners and the four crossings, ss with bcs passives among them: ``coverage_margin_mhz`` is at least 4.44 MHz at every one of the seven conditions (``python3 characterise/vco_capacitance.py``, Saket VCO, The seven conditions). The fault ``shorted_bank_switch`` was run over the whole tuning bench at the three corners: only fast catches it, at -1.78 MHz, while typical and slow keep 6.40 and 8.07 MHz on codes with ``b2`` set. The sign-off runs it at fast through the own row ``band_coverage_fast`` and catches it at -1.769 MHz (``signoff run signoff/vco.toml``, Saket VCO, Faults).
    * - 11
      - A 5 us trnoise transient took 150 to 615 s of CPU, past the 2-minute limit of one run.
      - serious
@@ -79,7 +79,7 @@ First review
      - The tuning grid (8 codes, 5 points, 3 corners) is about 80 CPU-minutes before extraction, and the shorted-switch fault repeats it.
      - serious
      - Tuning runs start near the final amplitude, the fault runs only the codes it touches, and the full grid moves to ``characterise/`` if the timed run shows it does not fit.
-     - The timed run showed that the grid does not fit: on the first VCO, after the kick the varactor gates and their replica took up to 142 cycles to settle at fast, so a point needs 160 cycles and about 30 s of CPU (about 36 s on the re-centred VCO, whose gate means still drift by 0.01 % over the last 20 cycles at fast). Sign-off runs the eight codes at -0.6 and +0.6 V only, and ``python3 characterise/tuning_curves.py`` runs the five points at the three corners (Saket VCO, Tuning and Run time). The shorted-switch fault is not built: ``unbuilt:fault:shorted_bank_switch``.
+     - The timed run showed that the grid does not fit: on the first VCO, after the kick the varactor gates and their replica took up to 142 cycles to settle at fast, so a point needs 160 cycles and about 30 s of CPU (about 36 s on the re-centred VCO, whose gate means still drift by 0.01 % over the last 20 cycles at fast). Sign-off runs the eight codes at -0.6 and +0.6 V only, and ``python3 characterise/tuning_curves.py`` and ``python3 characterise/crossings.py`` run the five points at the three corners and the four crossings. The points were shortened to 120 cycles once the crossings study had measured every point's settling (118.0 cycles at the latest on the five points, 107.4 on the ends of the range that sign-off runs), and the shorted-switch fault runs the whole grid at fast only, its one catching corner (Saket VCO, Faults and Run time).
 
 Second review
 -------------
@@ -101,7 +101,7 @@ The second review read the plan and the specification without simulating. Each c
    * - 2
      - The crossings run only the shortest bench, which for the VCO is ``osc`` with one code and no frequency. A core whose lowest frequency is 370 MHz at typical reaches only 404 MHz at ss with bcs, and the crossing still counts as closed. The OTA's shortest bench shows the same gap.
      - Every bench that feeds a binding row runs at each crossing, ``tuning`` over all codes included.
-     - ``unbuilt:study:crossings``
+     - For the VCO, ``python3 characterise/crossings.py --cycles 160 --compare 120`` runs ``tuning`` over the eight codes at five points, ``osc`` at the condition's supply and at 1.08 V, and ``osc_tune0`` at the three corners and the four crossings, and judges the rows: every binding row is met at every condition, with coverage at least 4.44 MHz (slow and cold) and swing at least 0.832 V (Saket VCO, Corners and crossings). The OTA's part: ``unbuilt:study:crossings``.
    * - 3
      - An off bank switch with its drain and source biased to vdd sees the tank swing through the series capacitor, about 1.32 + 0.4 V on a 1.2 V device at the fast corner, and no row looks at device voltages.
      - Off switches are biased near mid-supply, and the peak terminal voltages of every transistor are checked at the fast corner.
@@ -189,11 +189,11 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 26
      - An ``.ic`` on the tank without ``uic`` drives the inductor's DC path with the held difference, and with ``uic`` every bias node starts at 0 V.
      - Each point starts from the solved operating point with a 0.1 ns pulse of about 0.4 pC, and counts as settled only when its last 30 cycles agree with the 30 before.
-     - ``benches/tuning.py`` writes no ``.ic`` and no ``uic`` and kicks the tank with 4 mA for 0.1 ns (``tests/test_tuning_bench.py``); ``benches/post/tuning.py`` applies the settling test (``tests/test_tuning_post.py``). Every point of the grid settled at every corner within the 160 cycles (``signoff run signoff/vco.toml``).
+     - ``benches/tuning.py`` writes no ``.ic`` and no ``uic`` and kicks the tank with 4 mA for 0.1 ns (``tests/test_tuning_bench.py``); ``benches/post/tuning.py`` applies the settling test (``tests/test_tuning_post.py``). Every point of the five-point grid settles within 118.0 cycles at the three corners and the four crossings, the ends of the range within 107.4, and the bench runs 120 (``python3 characterise/crossings.py``, Saket VCO, Corners and crossings).
    * - 27
      - Once centred, a stuck b2 is caught at fast and typical, not at slow, and a short of one of b2's four slices may not be caught.
      - The patch shorts every slice, the whole tuning bench runs under it, and a single-slice short is a second case.
-     - ``unbuilt:fault:shorted_bank_switch``
+     - ``shorted_bank_switch`` run over the whole tuning bench at the three corners: caught at fast only (-1.78 MHz), not at typical (6.40 MHz) nor slow (8.07 MHz), because with ``b2`` held in typical and slow still cover the band on codes 4 to 7. The four slices share their switch nodes, so ``shorted_bank_slice`` joins the same nodes and is caught at fast too (-1.769 MHz); it runs with ``--release`` only. Both in ``signoff run signoff/vco.toml`` through ``band_coverage_fast`` (Saket VCO, Faults). Shorts of ``b0`` or ``b1`` are not seen at any corner, which the datasheet states.
    * - 28
      - Neighbouring codes share only 3.1 to 4.7 MHz at slow and cold and 3.5 to 4.0 MHz at fast.
      - Every neighbouring pair shares at least 5 MHz at every corner and crossing.
@@ -215,15 +215,15 @@ Before the re-centred VCO was signed off, a fresh reading of the plan, the speci
    * - 29
      - Coverage was quoted at four conditions and at the tuning grid's ends only, so ``sense_ok`` and each code's true extremes were not shown, and a late wiring change could take a third of a 4.5 MHz margin.
      - Run the tuning grid on the final extracted block at every corner and crossing, and the five points at the corners.
-     - ``python3 characterise/vco_capacitance.py`` ran the grid's ends at all seven conditions on the final block: coverage at least 4.44 MHz, shared range at least 10.3 MHz, sense kept (Saket VCO, The seven conditions). ``python3 characterise/tuning_curves.py`` ran the five points at the three corners (Saket VCO, Tuning). The five points at the crossings: ``unbuilt:study:crossings``.
+     - ``python3 characterise/vco_capacitance.py`` ran the grid's ends at all seven conditions on the final block: coverage at least 4.44 MHz, shared range at least 10.3 MHz, sense kept (Saket VCO, The seven conditions). ``python3 characterise/tuning_curves.py`` ran the five points at the three corners (Saket VCO, Tuning). ``python3 characterise/crossings.py`` runs the five points at all seven conditions: coverage at least 4.44 MHz, shared range at least 7.24 MHz, sense kept at every step (Saket VCO, Corners and crossings).
    * - 30
      - ``osc`` was not run, and the divider's taps (about 240 kohm each) behind 1 pF gates settle in a time near the 1 us start-up limit.
      - Run ``osc`` at the corners and with the tuning inputs at 0 V.
-     - Start-up is 77.5 to 96.4 ns at the corners and 96.3 to 98.7 ns over the ten mismatch samples, and 78.2 to 98.5 ns with the tuning inputs at 0 V (``signoff run signoff/vco.toml``). The crossings' ``osc``: ``unbuilt:study:crossings``.
+     - Start-up is 77.5 to 96.4 ns at the corners and 96.3 to 98.7 ns over the ten mismatch samples, and 78.2 to 98.5 ns with the tuning inputs at 0 V (``signoff run signoff/vco.toml``). At the four crossings start-up at 1.08 V is 83.0 to 100.5 ns, and the rail excess with the tuning inputs at 0 V 31.6 to 66.2 mV (``python3 characterise/crossings.py``).
    * - 31
      - The PMOS of the pair shrank from 120 to 48 um, which lowers the tail's headroom and the start-up loop gain and can raise the second harmonic.
      - Print the tail voltage and the pair's conductance, and run start-up and the second harmonic with mismatch.
-     - The pair bench gives 928 uS of negative conductance at slow, against the 300 uS that the row asks, with the tail at 0.169 V (0.21 V with the 120 um PMOS). The second harmonic is -68.4 dBc at worst over the mismatch samples (``signoff run signoff/primitives.toml``, ``signoff run signoff/vco.toml``). The tail at slow and cold: ``unbuilt:study:crossings``.
+     - The pair bench gives 928 uS of negative conductance at slow, against the 300 uS that the row asks, with the tail at 0.169 V (0.21 V with the 120 um PMOS). The second harmonic is -68.4 dBc at worst over the mismatch samples (``signoff run signoff/primitives.toml``, ``signoff run signoff/vco.toml``). On the extracted VCO oscillating at slow and cold the tail node averages 0.281 V and falls to 0.221 V over a cycle; its lowest values over the seven conditions are 0.097 V at ss with bcs passives and 0.105 V at fast, at the trough of its ripple (``python3 characterise/crossings.py``, Saket VCO, Corners and crossings).
    * - 32
      - Threshold tracking is given up, so each C-V transition moves with the threshold over the corners, and a small drive may not reach it.
      - Show where the transitions fall at the corners, and compare with a tracked bias clipped to the rails.
@@ -231,7 +231,7 @@ Before the re-centred VCO was signed off, a fresh reading of the plan, the speci
    * - 33
      - The coupling of 1.5 and the 50 kohm lines depart from the plan's five times and high-value lines; the lines load the tank, and each tuning input carries larger varactors.
      - Measure the varactor's loss and each tuning input's capacitance, and time a tuning point.
-     - The varactor's Q is 20 to 43 (65 to 79 kohm differential at typical, Saket primitives, Varactor), and each tuning input is bounded at 1,653 fF (Saket VCO, Tuning-input load). Every tuning point settled within the bench's 160 cycles (``signoff run signoff/vco.toml``).
+     - The varactor's Q is 20 to 43 (65 to 79 kohm differential at typical, Saket primitives, Varactor), and each tuning input is bounded at 1,653 fF (Saket VCO, Tuning-input load). Every tuning point settles within the bench's 120 cycles at the seven conditions (``python3 characterise/crossings.py``).
    * - 34
      - Rail excess was quoted at the tuning ends only, and the row bounds terminals against the rails, not the gate-to-channel voltage of a varactor.
      - Print the rail excess at every tuning point, and the peak oxide voltage of every varactor and switch.
@@ -243,4 +243,42 @@ Before the re-centred VCO was signed off, a fresh reading of the plan, the speci
    * - 36
      - The account did not say whether the whole bank was scaled, so the steps, the bank's Q and the shorted-switch fault were in doubt.
      - Run the bank's rows at the new size and the shorted-switch fault over the whole tuning bench.
-     - All three MIMs scaled with ``lsb`` at 83.3 fF and the trims kept: steps within 1.0 % of their mean and a least Q of 66.6 (``signoff run signoff/primitives.toml``, Saket primitives, Capacitor bank). The fault: ``unbuilt:fault:shorted_bank_switch``.
+     - All three MIMs scaled with ``lsb`` at 83.3 fF and the trims kept: steps within 1.0 % of their mean and a least Q of 66.6 (``signoff run signoff/primitives.toml``, Saket primitives, Capacitor bank). The fault runs over the whole tuning bench and is caught at fast (Saket VCO, Faults).
+
+Review of the re-centred VCO
+----------------------------
+
+The re-centred VCO was signed off on a clean clone and its tuning curve read between the bench's points, which gave case 37. A fresh reading of the plan, the measured datasheet and the next three pieces of work gave cases 38 to 42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by, or pending row
+   * - 37
+     - Code 7 at slow and cold moves by about 0.7 MHz/V below -0.15 V and 25 MHz/V above +0.15 V, so each code's span counts a third of the tuning voltage that barely moves it, and no row looks at the gain.
+     - The tuning gain at the lock point is a datasheet figure at every condition, held within 3 to 1 over the band with the lock point inside plus and minus 0.3 V.
+     - ``unbuilt:study:tuning_gain``
+   * - 38
+     - The VCO's sign-off took about 33 minutes on 2 cores; the shorted-switch fault over three corners, 40 points a cycle and phase noise together would need at least 65.
+     - A timed phase-noise run before the bench joins; savings only from the faults' corners, the tuning points' measured settling, the trnoise step and parallel records.
+     - The fault runs at its one catching corner, the tuning points are 120 cycles, the length of their measured settling, and ``osc`` is 200 cycles once case 39 was in place. ``signoff run signoff/vco.toml`` pinned to 2 cores passed in 1,803 s with both bank faults, about 26 minutes with the slice fault left to ``--release`` (Saket VCO, Run time). The phase-noise run: ``unbuilt:bench:phase_noise``.
+   * - 39
+     - A dead oscillator printed the run's length as ``settle_ns``, which only the 440 cycles kept above 1000 ns, and a start-up inside the final window was judged against an average that held its own growth.
+     - ``settle_ns`` is above the limit whatever the run's length when the final amplitude is under 0.3 V or the settling point falls inside the final window; only then may the run be shortened.
+     - ``benches/post/osc.py`` prints 100,000 ns in both cases. ``tests/test_osc.py`` holds a dead run and a start-up 30 ns inside the final window on a run of the bench's own length, both read as 100,000 ns, beside one 30 ns before it, read as it is. With the run at 200 cycles ``undersized_pair`` fails ``startup`` at all three corners with 100,000 ns (``signoff run signoff/vco.toml``, Saket VCO, Start-up and waveform).
+   * - 40
+     - The phase-noise bench runs code 4 at zero tuning, which at slow misses the band, so the varactor-bias term is judged at the wrong gain.
+     - Phase noise at each corner's band-select code and its 403.5 MHz tuning voltage.
+     - ``unbuilt:bench:phase_noise``
+   * - 41
+     - Fed the bench's own excess noise factor, Leeson's formula returns the bench's figure, so a lost factor of 2 passes.
+     - F from the ``.noise`` run, Leeson's formula with P from the fundamental over Rp against the trnoise transient alone, and each bias term by (K i_n)^2/(2 fm^2).
+     - ``unbuilt:bench:phase_noise``
+   * - 42
+     - Loading ``cmfb`` with the VCO's inputs beside the 2 pF judges the loop at up to 3.65 pF, and gm over the output capacitance misreads its unity gain by 1.8 to 3.3 times.
+     - ``cmfb`` loaded as ``ac``, and its unity gain checked against gm_cm/(2 pi Cc).
+     - ``ota:spec:cm_phase_margin``

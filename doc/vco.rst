@@ -3,7 +3,7 @@ Saket VCO
 
 The VCO is a push-pull LC oscillator for the 402-405 MHz implant band, rebuilt at 1.2 V from the reference paper (section II.B). The tank is the off-chip 0603CS-R18 inductor between ``outp`` and ``outn``, through two bond wires and two bond pads, in parallel with the capacitance on the chip. A complementary cross-coupled pair supplies the negative resistance. The chip holds the pair, its tail bias, a differential MOS varactor and a 3-bit switched-capacitor bank, all drawn from Saket's primitives on sg13_lv_nmos and sg13_lv_pmos. The inductor, the bond wires and the pads are not drawn; the testbenches take them from ``benches/board.spice``.
 
-This datasheet covers start-up, supply current and the waveform at one bank code, the tuning of all eight codes over the tuning range at the three signed-off corners and the four crossings, the tank's capacitance at the fundamental part by part, and the load that the tuning inputs put on the loop filter.
+This datasheet covers start-up, supply current and the waveform at one bank code, the tuning of all eight codes over the tuning range at the three signed-off corners and the four crossings, the planted faults, the effect of wire resistance, the tank's capacitance at the fundamental part by part, and the load that the tuning inputs put on the loop filter.
 
 Ports
 -----
@@ -73,9 +73,9 @@ The wires that leave the tank towards the tail bias on the right are mirrored on
 Start-up and waveform
 ---------------------
 
-The figures below come from ``signoff run signoff/vco.toml`` on the extracted block (Magic's netlist with wiring capacitance), with the ``osc`` testbench (``benches/osc.sch``). The testbench ramps ``vdd`` from 0 to its value in 20 ns with ``en`` tied to it, sets code 4 (``b2`` high) and zero tuning voltage about 0.6 V, and starts the oscillation with a 1 ns current pulse of 60 nA across the tank at the end of the ramp, about the tank's own noise charge. It runs 440 cycles of 403.5 MHz at 20 points a cycle, and ``benches/post/osc.py`` measures the waveform:
+The figures below come from ``signoff run signoff/vco.toml`` (a run of this revision's sources pinned to two cores, see Run time) on the extracted block (Magic's netlist with wiring capacitance), with the ``osc`` testbench (``benches/osc.sch``). The testbench ramps ``vdd`` from 0 to its value in 20 ns with ``en`` tied to it, sets code 4 (``b2`` high) and zero tuning voltage about 0.6 V, and starts the oscillation with a 1 ns current pulse of 60 nA across the tank at the end of the ramp, about the tank's own noise charge. It runs 200 cycles of 403.5 MHz at 20 points a cycle, and ``benches/post/osc.py`` measures the waveform:
 
-- ``settle_ns`` is the time from the start of the ramp to the first cycle after which every cycle's differential peak stays within 10 % of the final amplitude (the mean of the last 100 cycles). An oscillator whose final amplitude is under 0.3 V counts as not started, and its ``settle_ns`` is the run's length, 1090 ns.
+- ``settle_ns`` is the time from the start of the ramp to the first cycle after which every cycle's differential peak stays within 10 % of the final amplitude (the mean of the last 100 cycles). An oscillator whose final amplitude is under 0.3 V counts as not started. A run that does not start, or whose settling point falls inside the last 100 cycles, reads 100,000 ns, far above the 1000 ns limit whatever the run's length, so a late start-up reads as failing. A start-up inside the limit but later than about 250 ns would therefore fail this bench, and none comes near it.
 - ``amp_vpk`` is that final differential peak amplitude, ``freq_mhz`` the frequency over the last 100 cycles, and ``supply_ua`` the mean ``vdd`` current over them.
 - ``h2_dbc`` is the differential second harmonic against the fundamental, and ``h2_single_dbc`` the second harmonic of ``outp`` alone against the same fundamental, for the power amplifier of the next release.
 - ``rail_excess_v`` is the furthest that any transistor terminal, the four varactor gates included, goes above ``vdd`` or below ground over the whole run. The bench takes the greatest and least of 24 nets at each time step, every net on a transistor terminal but the supplies, and ``tests/test_osc.py`` checks that list against the schematic netlist.
@@ -93,43 +93,43 @@ The figures below come from ``signoff run signoff/vco.toml`` on the extracted bl
      - rail_excess_v (V)
    * - typical (tt, 1.2 V, 37 C)
      - 86.6
-     - 1.062
-     - 403.06
-     - 123.0
-     - -72.1
+     - 1.060
+     - 403.39
+     - 122.5
+     - -71.7
      - -24.3
      - 0.068
    * - typical at 1.08 V
      - 88.1
-     - 0.967
-     - 411.05
-     - 105.6
-     - -72.9
+     - 0.965
+     - 411.35
+     - 105.7
+     - -72.5
      - -26.4
      - 0.060
    * - slow (ss, 1.08 V, 85 C, wcs, inductor Q 21.4)
      - 96.4
      - 0.851
-     - 420.31
-     - 97.3
-     - -71.4
+     - 420.50
+     - 97.4
+     - -71.5
      - -33.5
      - 0.039
    * - fast (ff, 1.32 V, -20 C, bcs)
      - 77.5
-     - 1.215
-     - 393.15
-     - 156.7
-     - -71.5
+     - 1.214
+     - 393.59
+     - 155.9
+     - -73.0
      - -21.1
      - 0.076
    * - fast at 1.08 V
      - 84.7
-     - 0.998
-     - 408.22
-     - 118.8
-     - -73.5
-     - -23.9
+     - 0.994
+     - 408.67
+     - 118.7
+     - -74.4
+     - -24.0
      - 0.063
 
 .. list-table::
@@ -145,19 +145,19 @@ The figures below come from ``signoff run signoff/vco.toml`` on the extracted bl
      - met
    * - ``startup_mismatch``, 10 samples at slow
      - at most 1000 ns
-     - 98.7 ns (96.3 to 98.7)
+     - 98.7 ns (96.2 to 98.7)
      - met
    * - ``core_current``, typical
      - at most 150 uA
-     - 123.0 uA
+     - 122.5 uA
      - met
    * - ``second_harmonic`` (stretch)
      - at most -36 dBc
-     - -71.4 dBc (slow)
+     - -71.5 dBc (slow)
      - met
    * - ``second_harmonic_mismatch`` (stretch), 10 samples at typical
      - at most -36 dBc
-     - -68.4 dBc (-77.6 to -68.4)
+     - -68.5 dBc (-78.3 to -68.5)
      - met
    * - ``area`` (stretch)
      - at most 70,000 um2
@@ -169,17 +169,19 @@ The figures below come from ``signoff run signoff/vco.toml`` on the extracted bl
      - met
    * - ``rail_excess_tune0`` (Saket's own row), ``osc`` with both tuning inputs at 0 V
      - at most 0.1 V
-     - 0.069 V (typical)
+     - 0.068 V (fast)
      - met
 
-The supply current at fast, 156.7 uA, is above 150 uA, but the specification sets the core current at the typical corner only. A symmetric core has no even harmonic in its differential output, so ``h2_dbc`` is small without mismatch, and only the layout and the mismatch samples give it weight. The single-ended second harmonic is -21 to -34 dBc.
+The supply current at fast, 155.9 uA, is above 150 uA, but the specification sets the core current at the typical corner only. A symmetric core has no even harmonic in its differential output, so ``h2_dbc`` is small without mismatch, and only the layout and the mismatch samples give it weight. The single-ended second harmonic is -21 to -34 dBc.
 
-The bench ``osc_tune0`` is ``osc`` with both tuning inputs held at 0 V from the start, as the loop filter's outputs are before they charge. The Makefile writes its deck from ``build/benches/osc.spice``. It gives a ``rail_excess_v`` of 0.069, 0.038 and 0.068 V at typical, slow and fast, start-up in 85.6, 98.5 and 78.2 ns, and 389.1, 401.5 and 382.2 MHz at code 4 with the varactors at their largest capacitance. With the first VCO the same run put the varactor gates 0.676 V and the other terminals 0.123 V beyond the rails at fast, because the bank's off bias and the gate biases followed the tuning inputs down (Design review, case 23). Each gate now swings about a fixed fraction of ``vdd``, and no terminal leaves the rails by more than 0.076 V. In single tuning points at fast that printed every net (schematic runs while sizing, not kept), the largest excursion in the settled waveform was a tank node's own peak, about 0.075 V above ``vdd``, and the gates came next.
+The run was 440 cycles long before ``settle_ns`` read late start-ups as failing, because only that length kept a dead oscillator's reading (the run's length) above 1000 ns. The 200-cycle run was checked against the 440-cycle waveforms of the clean-clone ``.ci/run`` of commit 463505d, cut at 200 cycles and measured by the new post script (a scratch script, not kept): ``settle_ns`` agrees within one cycle at every corner and sample, the amplitude within 0.5 %, the supply current within 1.3 uA and the second harmonic within 1.6 dB, and the frequency reads 0.2 to 0.8 MHz higher, because the varactor gates' means are still relaxing. No row takes the frequency of ``osc``.
+
+The bench ``osc_tune0`` is ``osc`` with both tuning inputs held at 0 V from the start, as the loop filter's outputs are before they charge. The Makefile writes its deck from ``build/benches/osc.spice``. It gives a ``rail_excess_v`` of 0.067, 0.038 and 0.068 V at typical, slow and fast, start-up in 83.1, 98.5 and 78.2 ns, and 389.9, 401.9 and 382.5 MHz at code 4 with the varactors at their largest capacitance. With the first VCO the same run put the varactor gates 0.676 V and the other terminals 0.123 V beyond the rails at fast, because the bank's off bias and the gate biases followed the tuning inputs down (Design review, case 23). Each gate now swings about a fixed fraction of ``vdd``, and no terminal leaves the rails by more than 0.076 V. In single tuning points at fast that printed every net (schematic runs while sizing, not kept), the largest excursion in the settled waveform was a tank node's own peak, about 0.075 V above ``vdd``, and the gates came next.
 
 Tuning
 ------
 
-The ``tuning`` testbench measures the eight bank codes over the tuning range on the extracted block. ``benches/tuning.py`` writes one deck for each code and differential tuning voltage ``tune_p - tune_n`` about a 0.6 V common mode, and runs the decks in parallel, one ngspice thread and one folder each, as many at a time as the run has cores. Any ngspice error at any point fails the run. Each point holds the supply and the bank bits at their levels, solves the operating point, and is started 1 ns later by a current pulse of 4 mA for 0.1 ns across the tank (0.4 pC). No initial condition is used. The run is 160 cycles of 403.5 MHz long with a largest step of a thirtieth of a cycle. ``benches/post/tuning.py`` then reads each point's waveform:
+The ``tuning`` testbench measures the eight bank codes over the tuning range on the extracted block. ``benches/tuning.py`` writes one deck for each code and differential tuning voltage ``tune_p - tune_n`` about a 0.6 V common mode, and runs the decks in parallel, one ngspice thread and one folder each, as many at a time as the run has cores. Any ngspice error at any point fails the run. Each point holds the supply and the bank bits at their levels, solves the operating point, and is started 1 ns later by a current pulse of 4 mA for 0.1 ns across the tank (0.4 pC). No initial condition is used. The run is 120 cycles of 403.5 MHz long with a largest step of a thirtieth of a cycle. ``benches/post/tuning.py`` then reads each point's waveform:
 
 - A point is settled when the mean differential peak of its last 30 cycles agrees with that of the 30 before within 5 %, and their frequencies agree within 0.05 %. It oscillates when it is settled at 0.3 V or more.
 - The frequency is read over the last 30 cycles from the zero crossings of ``outp - outn``, and corrected for the phase error of the trapezoidal integration (see Frequency accuracy).
@@ -203,7 +205,7 @@ The ``tuning`` testbench measures the eight bank codes over the tuning range on 
    * - ``codeN_fmin_mhz``, ``codeN_fmax_mhz``, ``codeN_span_mhz``
      - least and greatest frequency of code N and their difference, 0 for a code that does not oscillate at every point
 
-The sign-off runs the eight codes at -0.6 and +0.6 V, the ends of the tuning range, at the three corners. A grid with the 0 V point as well does not fit the VCO's time budget (see Run time), so ``python3 characterise/tuning_curves.py`` runs the whole grid of five points (-0.6, -0.3, 0, +0.3 and +0.6 V) outside CI, at the same corners, with the same runner and post script. It wrote the curves and the spans below.
+The sign-off runs the eight codes at -0.6 and +0.6 V, the ends of the tuning range, at the three corners. A grid with the 0 V point as well does not fit the VCO's time budget (see Run time), so ``python3 characterise/tuning_curves.py`` runs the whole grid of five points (-0.6, -0.3, 0, +0.3 and +0.6 V) outside CI, at the same corners, with the same runner and post script. It wrote the curves and the spans below, with 160-cycle points, the bench's length until it was cut to 120 (see Run time).
 
 .. image:: pictures/tuning_typical.png
    :width: 60%
@@ -220,7 +222,7 @@ Each code's range and span (in parentheses), and the grid's figures, from ``pyth
 
 Every point of the five-point grid oscillates and settles within 160 cycles, and every code falls monotonically at every corner. Each corner covers the band on more than one code: at typical codes 2 to 5 (code 3 from 394.7 to 416.3 MHz), at slow codes 5 to 7 (code 7 from 388.7 to 407.1 MHz), and at fast codes 0 to 3 (code 0 from 397.7 to 422.5 MHz). The spans are 18.4 to 25.5 MHz and fall with the code, because the bank's capacitance dilutes the varactor's. Neighbouring codes share at least 13.1 MHz, against the 5 MHz that the plan asks. At the ends of the range the five-point run and the sign-off's two-point run agree to the last printed digit.
 
-The rows as ``signoff run signoff/vco.toml`` judged them on the two-point grid:
+The rows as ``signoff run signoff/vco.toml`` judged them on the two-point grid of 120-cycle points (the run of Run time):
 
 .. list-table::
    :header-rows: 1
@@ -233,15 +235,21 @@ The rows as ``signoff run signoff/vco.toml`` judged them on the two-point grid:
      - status
    * - ``band_coverage``
      - at least 0 MHz
-     - 7.34 MHz
-     - 7.98 MHz
-     - 8.80 MHz
+     - 7.24 MHz
+     - 7.89 MHz
+     - 8.72 MHz
+     - met
+   * - ``band_coverage_fast`` (Saket's own row, see Faults)
+     - at least 0 MHz
+     -
+     -
+     - 8.72 MHz
      - met
    * - ``swing``
      - at least 0.6 V
      - 1.033 V
      - 0.832 V
-     - 1.163 V
+     - 1.164 V
      - met
    * - ``tuning_sense``
      - at least 1
@@ -251,9 +259,9 @@ The rows as ``signoff run signoff/vco.toml`` judged them on the two-point grid:
      - met
    * - ``code_overlap`` (stretch)
      - at least 0 MHz
-     - 11.02 MHz
-     - 10.11 MHz
-     - 12.86 MHz
+     - 10.94 MHz
+     - 10.02 MHz
+     - 12.80 MHz
      - met
    * - ``rail_excess_tuning`` (Saket's own row)
      - at most 0.1 V
@@ -262,7 +270,59 @@ The rows as ``signoff run signoff/vco.toml`` judged them on the two-point grid:
      - 0.077 V
      - met
 
+The 160-cycle runs that the bench made before it was shortened gave coverage margins of 7.34, 7.98 and 8.80 MHz. At every point the 120-cycle reading lies within 0.11 MHz of the 160-cycle one (the 160-cycle waveforms of the clean-clone ``.ci/run`` of commit 463505d, cut at 120 cycles), and within 0.17 MHz over the five points at the seven conditions (Corners and crossings), because the varactor gates' means still relax slowly, and all of them settle (see Run time for the length).
+
 ``rail_excess_tuning`` is the rail row of ``osc`` written again for the tuning grid, because a row in the sign-off configuration takes the figure of one testbench.
+
+Faults
+------
+
+``signoff run signoff/vco.toml`` plants three faults, and a fourth with ``--release``. Each is a patch in ``tests/faults/`` applied to a copy of the project, and each must fail its item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - what the patch does
+     - what fails
+   * - ``undersized_pair``
+     - shrinks each device of the cross-coupled pair to two fingers of 0.3 um, in the schematic and the layout
+     - ``startup``: the core does not start
+   * - ``missing_guard_ring``
+     - leaves out the guard ring around the NMOS half of the pair, while the block's outer ring stays
+     - the guard-ring check, run on the block, which finds the NMOS gates in the outer ring's hole
+   * - ``shorted_bank_switch``
+     - joins drain and source of each of the four slices of the bank's ``b2`` switch, by a Metal3 run in the layout and by merging the switch nodes ``dn2`` and ``dp2`` in the schematic, so the ``b2`` units stay in whatever ``b2`` is
+     - ``band_coverage_fast``
+   * - ``shorted_bank_slice``
+     - the same for one of the four slices, run only with ``--release``
+     - ``band_coverage_fast``
+
+With ``b2`` held in, codes 0 to 3 run as codes 4 to 7. Typical and slow still cover the band on codes 4 to 7, so only fast, which covers it on codes 0 to 3, loses it. The whole tuning bench was run under ``shorted_bank_switch`` at the three corners (``signoff sim signoff/vco.toml tuning`` on a copy with the patch applied, with 160-cycle points):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``coverage_margin_mhz`` without the fault
+     - with the fault
+     - code that covers the band
+   * - typical
+     - 7.34
+     - 6.40
+     - 4 (390.5 to 411.4 MHz)
+   * - slow
+     - 7.98
+     - 8.07
+     - 6 (394.0 to 413.2 MHz)
+   * - fast
+     - 8.80
+     - -1.78, caught
+     - none; codes 0 and 4 reach 403.1 and 403.2 MHz
+
+The sign-off therefore runs the two bank faults at the fast corner alone, through the project's own row ``band_coverage_fast``, which is ``band_coverage`` restricted to that corner. ``band_coverage`` itself still holds every corner. This keeps each bank fault to 16 tuning points.
+
+The four slices of ``b2`` share their switch nodes, so a short across one slice joins the nodes of all four and holds the whole unit in, as the short across every slice does. In the timed sign-off (see Run time) ``shorted_bank_switch`` read -1.769 MHz and ``shorted_bank_slice`` -1.769 MHz at fast, both caught. Because the slice's short gives the switch the same two joined nodes, its run repeats the first fault's, so the configuration runs it only with ``--release`` (``release = true``), which keeps the sign-off within its 30 minutes. The bench cannot see a short in the ``b0`` or the ``b1`` switch at any corner: with ``b0`` held in, only the odd codes remain, and with ``b1`` held in, codes 2, 3, 6 and 7, and at every corner one of these covers the band. By the five-point table above, the odd codes cover it with code 3 at typical, codes 5 and 7 at slow and codes 1 and 3 at fast, and codes 2, 3, 6 and 7 with codes 2 and 3 at typical and at fast and codes 6 and 7 at slow. A short in ``b2`` is not seen at typical or slow. Nothing in the sign-off looks at the bank's code steps inside the VCO, so these shorts pass it.
 
 Capacitance budget and the seven conditions
 -------------------------------------------
@@ -311,7 +371,35 @@ At every point of every condition the predicted resonance agrees with the bench 
 
 The pair is the part that moves with the condition. Its capacitance at the fundamental runs from 124 fF at slow and cold to 312 fF at fast, because under a larger swing the devices spend more of each cycle in the triode region, with their whole gate capacitance. That spread, 188 fF, is most of the spread of the frequency over the conditions. The varactor spans 71 to 111 fF between the ends of the tuning range, least at slow and cold, where the swing that reaches its gates is smallest. The bank's step is 18 to 24 fF, and its code-0 capacitance 138 to 154 fF. The wiring is 49 to 52 fF across the tank, about 82 fF on each node.
 
-Every condition covers the band with at least 4.44 MHz to spare (slow and cold), and neighbouring codes share at least 10.3 MHz, so the coverage would hold with 7 MHz wherever the band fell. The least top is the fast corner's, 422.5 MHz, and the greatest bottom that of ss with bcs passives, 397.4 MHz. The window is therefore not centred: it clears the band by 14.5 MHz at the top and by 1.6 MHz at the bottom, on the 399 MHz that a 3 MHz margin asks. Every code of every condition kept ``sense_ok`` at 1 on these two points, every swing is at least 0.832 V, and no terminal goes beyond the rails by more than 0.077 V. Note that the crossings ran the ends of the tuning range only, and neither the five-point grid nor ``osc`` at the crossings.
+Every condition covers the band with at least 4.44 MHz to spare (slow and cold), and neighbouring codes share at least 10.3 MHz, so the coverage would hold with 7 MHz wherever the band fell. The least top is the fast corner's, 422.5 MHz, and the greatest bottom that of ss with bcs passives, 397.4 MHz. The window is therefore not centred: it clears the band by 14.5 MHz at the top and by 1.6 MHz at the bottom, on the 399 MHz that a 3 MHz margin asks. Every code of every condition kept ``sense_ok`` at 1 on these two points, every swing is at least 0.832 V, and no terminal goes beyond the rails by more than 0.077 V. These runs took the ends of the tuning range only, with 160-cycle points. The five-point grid and ``osc`` at every condition are in Corners and crossings below.
+
+Corners and crossings
+---------------------
+
+``python3 characterise/crossings.py`` runs every testbench that feeds a binding row at the three corners and the four crossings, on the extracted block: ``tuning`` over the eight codes at the five points from -0.6 to +0.6 V, ``osc`` at the condition's supply and at 1.08 V (where ``startup`` is judged), and ``osc_tune0``. It uses the runner of ``characterise/vco_capacitance.py``, one folder and one ngspice thread a run, with the benches' own decks and post scripts, and judges each figure against the rows of ``signoff/vco.limits.toml`` and ``signoff/vco.toml``. Rows with mismatch samples, rows limited to another corner (``core_current``, ``band_coverage_fast``) and rows of benches not yet built are left out. It also writes the tail node beside the ``osc`` waveform and gives its mean and least value over the last 100 cycles.
+
+The table below comes from ``python3 characterise/crossings.py --cycles 160 --compare 120``, with 160-cycle tuning points, whose waveforms also give the settling of every point:
+
+.. include:: vco_crossings_table.rst
+
+Every binding row is met at all seven conditions, and so are the stretch rows ``code_overlap`` and ``second_harmonic``. No crossing needs a corner of its own. The least coverage margin is 4.44 MHz at slow and cold, the least swing 0.832 V at slow, and the largest rail excess 0.077 V at fast. Every code falls at every step of the five points at every condition. Start-up at 1.08 V takes 83.0 to 100.5 ns.
+
+At slow and cold the tail node sits at 0.281 V on average over a cycle and falls to 0.221 V at its lowest, above the 0.1 V that the tail mirror is sized for. Its lowest values come at passives against transistors, 0.097 V, and at fast, 0.105 V, each at the trough of the tail's ripple at twice the frequency. The mean there is 0.217 and 0.341 V.
+
+The latest point to settle is fast, code 0 at +0.3 V, after 118.0 cycles; the ends of the range that the sign-off runs settle within 107.4 cycles at every condition. Read from the first 120 cycles of the same waveforms, every figure of the table above stays met, and each point's frequency lies within 0.17 MHz of its 160-cycle reading. The sign-off's 120-cycle points leave about 12 cycles of margin on their own points, and 2 cycles on the slowest of the five-point grid.
+
+Wire resistance
+---------------
+
+The sign-off in CI simulates Magic's extraction with wiring capacitance only. ``signoff run signoff/vco.toml -D extraction=rc`` runs the same configuration on the extraction with wire resistance as well, in which the kit's Magic rules give each via cut 9 ohm (Via1 to Via4) and Metal1 110 mohm a square. ``python3 characterise/vco_rc.py --by-net`` compares the two netlists point by point at typical and slow: codes 0 and 7 at -0.6, 0 and +0.6 V (120-cycle tuning points), ``osc`` at the corner's supply and at 1.08 V, and the tank's Q from an AC run of the block with the cross-coupled pair taken out. It then keeps the resistors of one group of nets at a time, with the others set to 1 mohm. It wrote the tables below:
+
+.. include:: vco_rc_table.rst
+
+Resistance raises every frequency, by 17 to 22 MHz at typical and 5 to 7 MHz at slow, against the 0.5 MHz that the plan allows before the VCO must be signed off with it, and changes the swing by up to -4.8 % (slow, code 7 at +0.6 V) against 2 %. Most of it comes from the supply. The pair's PMOS sources and the varactors' n-wells reach the ``vdd`` port through 110 to 150 ohm, because the feed runs through single-cut via stacks, 0.5 um straps and the tail bias's Metal1 rail; those resistors alone move code 7 at +0.6 V by 12.5 MHz. The tank wiring (45 to 67 ohm from the port to the pair's devices) gives 5.4 MHz, and the varactor gates' wiring 2.2 MHz. The chip's own capacitance hardly changes (476.4 against 475.9 fF at typical, code 7, without the pair), while its conductance rises from 16 to 27 uS, which takes the tank's Q from 40.4 to 33.9. The frequency therefore moves through the pair, whose large-signal capacitance depends on what its sources and gates see, and not through the passives. Even with every resistor set to 1 mohm the netlist with resistance reads 0.6 MHz above the one without, because its capacitors are spread over the pieces of each net.
+
+``signoff run signoff/vco.toml -D extraction=rc`` on this revision's sources, pinned to two cores, took 2,519 s (42 minutes), 2,057 s of it in the specification runs. Every binding row is met at the three corners, with ``band_coverage`` at 8.05, 7.22 and 4.06 MHz at typical, slow and fast, the least swing 0.792 V at slow, start-up within 103.7 ns, and the rail rows at up to 0.093 V (``osc``) and 0.096 V (``tuning``) at fast, against 0.076 and 0.077 V without resistance. The fast corner moves most, by 27 to 35 MHz, so it covers the band on code 7 alone, and ``shorted_bank_switch`` is no longer caught there: the fault leaves 4.23 MHz. ``python3 characterise/crossings.py`` on the netlist with resistance (the ``--netlist`` and ``--runs`` options) finds band coverage missed at passives against transistors, -8.63 MHz against 4.56 MHz without resistance, where no code reaches down to 402 MHz. The other three crossings keep every binding row with resistance: coverage is 3.66 MHz at slow and cold, 4.46 MHz at fast and hot at low supply and 8.92 MHz at transistors against passives.
+
+The VCO is therefore not signed off with wire resistance. The run does not fit the sign-off's 30 minutes, and it misses a row at a crossing and a fault. CI keeps the capacitance-only extraction. The variant ``extraction=rc`` adds passives against transistors as a corner of its own, and its misses stand in ``signoff/pending`` as ``vco-rc:spec:band_coverage`` and ``vco-rc:faults:shorted_bank_switch``, so no release is cut while they hold. The variant's run on this revision's sources, on four cores, ends in SIGNOFF OPEN after 1,644 s, with ``band_coverage`` at -8.66 MHz at ``ss_bcs`` and the fault not caught. Mending them means a supply feed with multi-cut vias and wider metal to the pair and the varactors, lower-resistance via stacks on the tank, and then a re-centring on the extraction with resistance.
 
 Centring attempts
 -----------------
@@ -502,19 +590,24 @@ Run time
 
 The extracted block has 361 MOS fingers and 189 rppd segments. The configuration sets ngspice's KLU solver, which factors this matrix about 60 times faster than the default one. ``python3 characterise/tuning_curves.py`` ran its 40 points a corner, eight at a time on the machine's eight cores, in 1,422 s, 1,444 s and 1,485 s of CPU at typical, slow and fast, about 36 s a point.
 
-In ``.ci/run`` on a clean clone of commit b872517, pinned to two cores with ``taskset -c 0,1`` and an empty ``HOME``, the VCO's specification runs took 1,851 s, its faults 113 s and its DRC 599 s while the specification runs shared its cores, and the whole of ``.ci/run`` took 36 min 15 s against its budget of 60 minutes. The VCO's sign-off therefore takes about 33 minutes on two cores, over its budget of 30. The first VCO's took 29 to 31 minutes; the re-centred one adds the ``osc_tune0`` runs and its tuning points take about 36 s of CPU against 30 s.
+Until the benches were shortened, ``.ci/run`` on a clean clone of commit 5b5d7cb, pinned to two cores of another machine, spent 2,642 s on the VCO's specification runs, and on a clean clone of 463505d on this machine 2,033 s. The shorted-switch fault over the whole tuning grid at three corners would have added about 14 minutes. The time was found in the benches, with no corner, code, sample or tuning point dropped:
 
-The budget is held by two cuts. The ``osc`` run is 440 cycles long, which keeps a dead oscillator's ``settle_ns`` above the 1000 ns limit, and takes 20 points a cycle. The tuning grid in sign-off has the ends of the tuning range only, 16 points a corner, and leaves out the points at -0.3, 0 and +0.3 V, which ``python3 characterise/tuning_curves.py`` runs. Note that ``tuning_sense`` in sign-off therefore only compares the two ends of each code, and the monotonic fall between them is shown by the five-point run.
+- ``osc`` runs 200 cycles instead of 440, which is allowed because ``settle_ns`` now reads 100,000 ns for a dead start or one that settles inside the last 100 cycles, however short the run (``tests/test_osc.py`` holds both on a run of the bench's own length). ``undersized_pair`` is caught at all three corners, where the 440-cycle run let it start at fast and 1.08 V in 406 ns.
+- A tuning point runs 120 cycles instead of 160, the length of its measured settling. Over the five points at the three corners and the four crossings the latest point settles (its last 30 cycles agreeing with the 30 before, and every longer run agreeing too) after 118.0 cycles, at fast, code 0 and +0.3 V, and the ends of the range that sign-off runs settle within 107.4 cycles (``python3 characterise/crossings.py``, see Corners and crossings).
+- The bank faults run at their one catching corner, through ``band_coverage_fast``, and the slice's short, which repeats the switch's, only with ``--release``.
 
-The points are 160 cycles long because the varactor gates' means relax slowly after the kick, through their 50 kohm lines and the divider's taps. At fast, code 7 and +0.6 V, the frequency over successive 20-cycle windows still falls by 0.04 MHz (0.01 %) between the last two windows, and by 0.15 MHz from the window that starts at cycle 60 to the last, so a run of 100 cycles would read about 0.1 MHz high at that point. The bench takes 30 points a cycle, which reads 0.106 % high (see Frequency accuracy).
+``signoff run signoff/vco.toml`` on this revision's sources, with ``shorted_bank_slice`` still run in every sign-off, pinned to two cores with ``taskset -c 0,1`` while the crossings ran on other cores, passed in 1,803 s (30.1 minutes): 1,267 s of specification runs and 536 s of faults, the two bank faults sharing the two cores for 475 and 449 s. Without ``shorted_bank_slice`` the faults take about 300 s, so the VCO's sign-off takes about 26 minutes on two cores. A tuning point took 29 to 33 s of CPU at 120 cycles and an ``osc`` run about 33 s at 200 cycles.
+
+The tuning grid in sign-off has the ends of the tuning range only, 16 points a corner, and leaves out the points at -0.3, 0 and +0.3 V, which ``python3 characterise/tuning_curves.py`` and ``python3 characterise/crossings.py`` run. Note that ``tuning_sense`` in sign-off therefore only compares the two ends of each code, and the monotonic fall between them is shown by the five-point runs. The bench takes 30 points a cycle, which reads 0.106 % high (see Frequency accuracy).
 
 Open items
 ----------
 
 - The bench's frequency at 30 points a cycle reads 0.106 % above a run at 120 points (see Frequency accuracy), against the 0.05 % that the plan asks. That is 0.43 MHz, a tenth of the least coverage margin.
 - The window over the seven conditions is not centred: it clears the band by 14.5 MHz at the top (fast) and by 1.6 MHz at the bottom (ss with bcs passives). The coverage margin is still at least 4.44 MHz at every condition.
-- The crossings ran the ends of the tuning range only, not the five-point grid, and not ``osc``: ``unbuilt:study:crossings``.
+- With wire resistance in the extraction every frequency rises by 5 to 35 MHz, band coverage is missed at passives against transistors and the shorted-switch fault is not caught at fast (see Wire resistance): ``vco-rc:spec:band_coverage`` and ``vco-rc:faults:shorted_bank_switch``.
+- The bench cannot see a short in the ``b0`` or ``b1`` switch, nor one in ``b2`` at typical or slow (see Faults).
 - The rail rows bound every terminal against the rails, but the voltage across a varactor's oxide is not printed. With ``tune_n`` at 0 V and an NMOS gate at 50/80 of 1.32 V plus its swing, up to about 1.4 V can fall across the NMOS varactor's oxide.
 - The gate biases are fixed fractions of ``vdd`` from an undecoupled divider, so supply pushing and the ripple on the taps are not measured, and the divider draws 1.2 uA while ``en`` is low (Design review, case 35).
-- The shorted-switch fault and the phase-noise testbench are not built. Each has its row in ``signoff/pending``.
+- The phase-noise testbench is not built, and the tuning gain at the lock point is not measured. Each has its row in ``signoff/pending``.
 - The two hand checks above miss their tolerance, for the reasons given there.

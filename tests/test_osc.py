@@ -14,6 +14,9 @@ import pytest
 from post_runner import run_post
 from saket import netlist, sim
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
+import osc  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "post" / "osc.py"
 CASES = ROOT / "tests" / "cases" / "osc"
@@ -32,12 +35,39 @@ def limit(row):
     return next(spec["max"] for spec in rows if spec["name"] == row)
 
 
-def test_bench_outlasts_the_startup_limit():
-    # a dead oscillator reports the run's length, which must stay above the start-up limit to fail it
+def bench_cycles():
+    """The osc run's length in cycles of 403.5 MHz, from its schematic."""
     text = (ROOT / "benches" / "osc.sch").read_text()
     cycles = [int(line.split("=")[1]) for line in text.splitlines() if line.startswith("let cycles =")]
     assert len(cycles) == 1
-    assert cycles[0] / REFERENCE * 1e9 > limit("startup")
+    return cycles[0]
+
+
+def test_dead_run_of_the_bench_length_fails(tmp_path):
+    # 1 mV of ringing over the bench's own length reads far above the start-up limit, however short the run
+    length = bench_cycles() / REFERENCE
+    ringing = lambda time: 1e-3 * np.exp(-np.clip(time - 20e-9, 0, None) / 50e-9) * (time > 20e-9)
+    code, found, _ = post(tmp_path, oscillation(ringing, length=length))
+    print(f"{bench_cycles()} cycles, {length * 1e9:.1f} ns: settle_ns = {found.get('settle_ns')}")
+    assert code == 0
+    assert found["settle_ns"] > limit("startup") > length * 1e9
+
+
+@pytest.mark.parametrize("settle, late", [(215.0, False), (275.0, True)])
+def test_late_settling_in_a_run_of_the_bench_length(settle, late, tmp_path):
+    # 50 mV of ringing that grows to 0.8 V with tau 10 ns reaches 0.72 V 10 ln(0.75 / 0.08) = 22.38 ns after it
+    # starts; the last 100 cycles of 400 MHz begin 250 ns before the end of the 495.7 ns run, near 245.7 ns, so
+    # 215 ns is read as it is and 275 ns, inside the final window, as far above the limit
+    length = bench_cycles() / REFERENCE
+    start = (settle - 10 * math.log(0.75 / 0.08)) * 1e-9
+    envelope = lambda time: 0.05 + 0.75 * np.clip(1 - np.exp(-(time - start) / 10e-9), 0, None)
+    code, found, _ = post(tmp_path, oscillation(envelope, length=length))
+    print(f"settle at {settle} ns: settle_ns = {found.get('settle_ns')}")
+    assert code == 0
+    if late:
+        assert found["settle_ns"] == osc.NOT_SETTLED_NS
+    else:
+        assert found["settle_ns"] == pytest.approx(settle, abs=2.5)
 
 
 def test_rails_cover_every_transistor_terminal():
@@ -235,12 +265,12 @@ def test_greatest_excess_in_either_order(rails, tmp_path):
 # an oscillator that does not start
 
 def test_dead_ringing(tmp_path):
-    # 1 mV ringing from the kick that decays with tau 50 ns; the run's last point is 600 / 403.5 MHz = 1486.989 ns,
+    # 1 mV ringing from the kick that decays with tau 50 ns reads 100000 ns whatever the run's length,
     # and 80 uA with a 403.5 MHz ripple averages to 80 uA over the last 100 periods of 403.5 MHz
     ringing = lambda time: 1e-3 * np.exp(-np.clip(time - 20e-9, 0, None) / 50e-9) * (time > 20e-9)
     code, found, _ = post(tmp_path, oscillation(ringing, supply=80e-6, ripple_frequency=REFERENCE))
     assert code == 0
-    assert found["settle_ns"] == pytest.approx(RUN * 1e9, abs=0.01)
+    assert found["settle_ns"] == osc.NOT_SETTLED_NS
     assert found["freq_mhz"] == 0
     assert found["amp_vpk"] < 1e-3
     assert found["supply_ua"] == pytest.approx(80.0, abs=0.01)
@@ -259,7 +289,7 @@ def test_started_threshold(amplitude, started, tmp_path):
         assert found["settle_ns"] == pytest.approx(50 + 20 * math.log(10), abs=2.5)
         assert found["freq_mhz"] == pytest.approx(400.0, abs=0.01)
     else:
-        assert found["settle_ns"] == pytest.approx(RUN * 1e9, abs=0.01)
+        assert found["settle_ns"] == osc.NOT_SETTLED_NS
         assert found["freq_mhz"] == 0 and found["h2_dbc"] == 0
 
 
@@ -268,7 +298,7 @@ def test_too_few_cycles(tmp_path):
     # the amplitude is half the peak-to-peak over the last 100 periods of 403.5 MHz, 0.8 V
     code, found, _ = post(tmp_path, oscillation(lambda time: 0.8 * (time >= RUN - 125e-9)))
     assert code == 0
-    assert found["settle_ns"] == pytest.approx(RUN * 1e9, abs=0.01)
+    assert found["settle_ns"] == osc.NOT_SETTLED_NS
     assert found["amp_vpk"] == pytest.approx(0.8, abs=3e-3)
     assert found["freq_mhz"] == 0
 

@@ -41,13 +41,13 @@ def test_tuning_voltage_about_the_common_mode(tune, high, low):
 
 
 def test_kick_and_length():
-    # 4 mA over 90 ps flat and two 10 ps edges carry 0.4 pC; 30 points a cycle over 160 cycles of 403.5 MHz
+    # 4 mA over 90 ps flat and two 10 ps edges carry 0.4 pC; 30 points a cycle over 120 cycles of 403.5 MHz
     text = deck(4, 0.0)
     low, high, delay, rise, fall, width = (float(word) for word in
                                            re.search(r"^ikick outp outn pulse\(([^)]*)\)", text, re.M).group(1).split()[:6])
     assert (high - low) * (width + (rise + fall) / 2) == pytest.approx(0.4e-12)
     assert delay == pytest.approx(1e-9)
-    assert "let step = period / 30" in text and "let stop = 160 * period" in text
+    assert "let step = period / 30" in text and "let stop = 120 * period" in text
     assert "tran $&step $&stop 0 $&step" in text and "uic" not in text and ".ic" not in text
 
 

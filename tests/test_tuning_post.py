@@ -243,6 +243,38 @@ def test_plain_sine_reads_high():
     assert found.freq_mhz / 400 - 1 == pytest.approx(expected, rel=0.02)
 
 
+# how early a point settles
+
+def crossings_of(columns):
+    """First and last rising crossing, and the mean period between them; the trapezoidal phase of point() makes
+    the period about 0.4 % longer than one of 403.5 MHz."""
+    starts = tuning.bench.rising_crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"])[0]
+    return starts[0], starts[-1], (starts[-1] - starts[0]) / (len(starts) - 1)
+
+
+def test_settling_after_a_step():
+    # 1.2 times the amplitude from 62 cycles before the last crossing: a window pair ending at cycle e holds
+    # k = 60 - (e - b) cycles of the old amplitude in its earlier window, b the step's cycle, and agrees within 5 %
+    # once 1.2 / (1.2 - 0.2 k / 30) <= 1.05, that is k <= 8, so the earliest end is 10 cycles before the last crossing
+    columns = point(403.5, envelope=lambda cycles: np.where(cycles < -62 + 0.1, 1.0, 1.2))
+    _, last, period = crossings_of(columns)
+    found = tuning.settling_time(columns)
+    print(f"settled from {found * 1e9:.3f} ns, last crossing at {last * 1e9:.3f} ns")
+    assert found == pytest.approx(last - 10 * period, abs=0.01 * period)
+
+
+def test_settled_from_the_first_pair():
+    # a steady amplitude agrees from the first pair of windows, which ends 60 cycles after the first crossing
+    columns = point(403.5)
+    first, _, period = crossings_of(columns)
+    assert tuning.settling_time(point(403.5)) == pytest.approx(first + 60 * period, abs=0.01 * period)
+
+
+def test_never_settled():
+    # the last two windows differ by 20 %, so no run length up to this one settles
+    assert tuning.settling_time(point(403.5, envelope=stepped(1.2))) is None
+
+
 # normal operation
 
 def test_ladder(base, tmp_path):

@@ -200,3 +200,50 @@ rtank outp outn 1k
     assert found["r_diff_ohm"] == pytest.approx(10e6, rel=1e-3)
     assert found["c_p_ff"] == pytest.approx(1000.0, rel=1e-3)
     assert found["c_n_ff"] == pytest.approx(2000.0, rel=1e-3)
+
+
+# the osc bench on the extracted block
+
+BENCH = """** sch_path: osc.sch
+xvco vdd 0 outp outn tune_p tune_n 0 0 vdd vdd vco
+vsupply vdd 0 pwl(0 0 20n {vdd})
+.control
+let top = v(xvco.x2.bias)
+wrdata osc.txt v(outp) v(outn)
+.endc
+.subckt vco vdd vss outp outn tune_p tune_n b0 b1 b2 en
+r1 outp outn 1k
+.ends
+.end
+"""
+
+
+def test_osc_deck_on_the_extracted_block(tmp_path):
+    # the schematic's vco is replaced by the extracted one, inner nets are named as Magic names them,
+    # the supply is the one asked, and extra lines follow the bench's wrdata
+    bench = tmp_path / "osc.spice"
+    bench.write_text(BENCH)
+    extracted = tmp_path / "vco.spice"
+    extracted.write_text(".subckt vco vdd vss outp outn tune_p tune_n b0 b1 b2 en\nc1 outp outn 1p\n.ends\n")
+    corner = budget.conditions()["slow and cold"]
+    deck = budget.osc_deck(corner, extracted, bench, vdd=1.2, extra=["wrdata tail.txt v(xvco.tail)"])
+    print(deck)
+    assert deck.splitlines()[0] == "** sch_path: osc.sch"
+    assert ".param vdd=1.2\n" in deck and ".lib cornerMOSlv.lib mos_ss" in deck and ".temp -20" in deck
+    assert "v(xvco.x2_bias)" in deck and "xvco.x2." not in deck
+    assert "wrdata osc.txt v(outp) v(outn)\nwrdata tail.txt v(xvco.tail)" in deck
+    assert "c1 outp outn 1p" in deck and "r1 outp outn 1k" not in deck
+    assert "board.spice" in deck
+    assert ".param vdd=1.08" in budget.osc_deck(corner, extracted, bench)
+
+
+def test_osc_deck_needs_one_wrdata(tmp_path):
+    bench = tmp_path / "osc.spice"
+    bench.write_text(BENCH.replace("wrdata osc.txt v(outp) v(outn)\n", ""))
+    extracted = tmp_path / "vco.spice"
+    extracted.write_text(".subckt vco vdd vss outp outn tune_p tune_n b0 b1 b2 en\n.ends\n")
+    corner = budget.conditions()["typical"]
+    with pytest.raises(budget.BudgetError, match="no single wrdata line"):
+        budget.osc_deck(corner, extracted, bench)
+    with pytest.raises(budget.BudgetError, match="cannot read"):
+        budget.osc_deck(corner, extracted, tmp_path / "none.spice")

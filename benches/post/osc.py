@@ -21,6 +21,10 @@ BAND = 0.1
 LEAST_ROWS = 1000
 POINTS_PER_CYCLE = 64
 
+# A run that does not start, or that settles inside the final window, reads far above the start-up limit
+# whatever its length, so a short run cannot pass a dead or late oscillator.
+NOT_SETTLED_NS = 100000.0
+
 # Harmonics are clipped at -200 dBc, because a perfectly balanced core has no even harmonic and log10(0) is not a number.
 FLOOR_DBC = -200.0
 
@@ -89,13 +93,14 @@ def figures(wave):
     if not started:
         current = window_mean(time, -wave["i(vsupply)"], length - LAST / FREQUENCY, length)
         note = f"* not started: {cycles} whole cycles, final amplitude {amplitude:.4g} V"
-        return note, dict(settle_ns=length * 1e9, amp_vpk=amplitude, freq_mhz=0.0, supply_ua=current * 1e6,
+        return note, dict(settle_ns=NOT_SETTLED_NS, amp_vpk=amplitude, freq_mhz=0.0, supply_ua=current * 1e6,
                           h2_dbc=0.0, h2_single_dbc=0.0) | result
 
-    # find the first cycle from which every peak stays in the band
+    # find the first cycle from which every peak stays in the band; inside the final window is too late
     outside = np.flatnonzero(np.abs(peaks - amplitude) > BAND * amplitude)
     settled = outside[-1] + 1 if outside.size else 0
-    settle = starts[settled] if settled < cycles else length
+    late = settled > cycles - LAST
+    settle_ns = NOT_SETTLED_NS if late else starts[settled] * 1e9
 
     # measure over the last whole cycles
     start, stop = starts[-LAST - 1], starts[-1]
@@ -105,8 +110,9 @@ def figures(wave):
     second = harmonic(time, difference, start, frequency, 2)
     single = harmonic(time, wave["v(outp)"], start, frequency, 2)
 
-    note = f"* started: {cycles} whole cycles, settled from cycle {settled}"
-    return note, dict(settle_ns=settle * 1e9, amp_vpk=amplitude, freq_mhz=frequency / 1e6, supply_ua=current * 1e6,
+    note = (f"* started: {cycles} whole cycles, settled from cycle {settled}"
+            + (f", inside the final {LAST} cycles" if late else ""))
+    return note, dict(settle_ns=settle_ns, amp_vpk=amplitude, freq_mhz=frequency / 1e6, supply_ua=current * 1e6,
                       h2_dbc=dbc(second, fundamental), h2_single_dbc=dbc(single, fundamental)) | result
 
 

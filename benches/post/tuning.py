@@ -65,6 +65,19 @@ def trapezoidal_frequency(time, start, stop, cycles):
     raise BenchError(f"the frequency between {start:.6g} and {stop:.6g} s does not converge")
 
 
+def window_pair(time, starts, peaks, end):
+    """Frequency and mean peak of the window of cycles that ends at cycle end, and whether they agree with the
+    window before it."""
+    windows = []
+    for stop_cycle in (end - WINDOW, end):
+        start, stop = starts[stop_cycle - WINDOW], starts[stop_cycle]
+        windows.append((trapezoidal_frequency(time, start, stop, WINDOW), peaks[stop_cycle - WINDOW:stop_cycle].mean()))
+    (frequency_before, amplitude_before), (frequency, amplitude) = windows
+    settled = (abs(amplitude / amplitude_before - 1) <= AMPLITUDE_AGREEMENT
+               and abs(frequency / frequency_before - 1) <= FREQUENCY_AGREEMENT)
+    return frequency, amplitude, settled
+
+
 def measure(wave, code, tune):
     """One grid point: the last window of cycles against the one before it, and the excess over the rails."""
     time = wave["time"]
@@ -80,14 +93,25 @@ def measure(wave, code, tune):
         return Point(code, tune, cycles, 0.0, np.ptp(difference[tail]) / 2, False, excess)
 
     # compare the last window with the one before
-    windows = []
-    for end in (cycles - WINDOW, cycles):
-        start, stop = starts[end - WINDOW], starts[end]
-        windows.append((trapezoidal_frequency(time, start, stop, WINDOW), peaks[end - WINDOW:end].mean()))
-    (frequency_before, amplitude_before), (frequency, amplitude) = windows
-    settled = (abs(amplitude / amplitude_before - 1) <= AMPLITUDE_AGREEMENT
-               and abs(frequency / frequency_before - 1) <= FREQUENCY_AGREEMENT)
+    frequency, amplitude, settled = window_pair(time, starts, peaks, cycles)
     return Point(code, tune, cycles, frequency / 1e6, amplitude, settled, excess)
+
+
+def settling_time(wave):
+    """The earliest time at which a run could end and be settled, with every longer run settled too; None when
+    the whole run is not settled."""
+    time = wave["time"]
+    difference = wave["v(outp)"] - wave["v(outn)"]
+    starts, index = bench.rising_crossings(time, difference)
+    peaks = bench.cycle_peaks(difference, index)
+
+    # walk back from the end while the windows agree
+    earliest = None
+    for end in range(len(peaks), 2 * WINDOW - 1, -1):
+        if not window_pair(time, starts, peaks, end)[2]:
+            break
+        earliest = end
+    return None if earliest is None else float(starts[earliest])
 
 
 def read_grid(folder):

@@ -25,6 +25,8 @@ On a fresh machine, from the root of a clone:
 
 A configuration is signed off only where the last line of `signoff run signoff/NAME.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet.
 
+The VCO is signed off in CI on the extraction with wiring capacitance only. `signoff run signoff/vco.toml -D extraction=rc` adds wire resistance, takes about 45 minutes on two cores and is run outside CI; its misses stand in `signoff/pending` under `vco-rc` (doc/vco.rst, Wire resistance).
+
 ## Layout
 
 | path | holds |
@@ -40,7 +42,7 @@ A configuration is signed off only where the last line of `signoff run signoff/N
 | `xschem/` | schematics and symbols of every signed-off cell |
 | `benches/` | testbenches, their post scripts (`benches/post/`), the tuning grid's runner (`tuning.py`) and the board model (`board.spice`) |
 | `characterise/` | studies run outside CI, which write tables and plots under `doc/` |
-| `signoff/` | configurations, the locked limits and `pending` |
+| `signoff/` | configurations, the locked limits and `pending`; `signoff/extraction/` the corners that each extraction variant of the VCO adds |
 | `doc/` | the VCO's datasheet (`vco.rst`), user guide (`primitives.rst`), the inductor study (`inductor.rst`) and the design review |
 | `tests/` | pytest; `tests/cases/` inputs written here (`tests/cases/gallery/` the gallery cells' snapshots, from `tests/gallery_snapshot.py`), `tests/faults/` deliberate test-bug patches for the sign-off's faults, `tests/misses` known failing cases |
 
