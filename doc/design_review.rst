@@ -265,7 +265,7 @@ The re-centred VCO was signed off on a clean clone and its tuning curve read bet
    * - 38
      - The VCO's sign-off took about 33 minutes on 2 cores; the shorted-switch fault over three corners, 40 points a cycle and phase noise together would need at least 65.
      - A timed phase-noise run before the bench joins; savings only from the faults' corners, the tuning points' measured settling, the trnoise step and parallel records.
-     - The fault runs at its one catching corner, the tuning points are 120 cycles, the length of their measured settling, and ``osc`` is 200 cycles once case 39 was in place. ``signoff run signoff/vco.toml`` pinned to 2 cores passed in 1,803 s with both bank faults, about 26 minutes with the slice fault left to ``--release`` (Saket VCO, Run time). The phase-noise run: ``unbuilt:bench:phase_noise``.
+     - The fault runs at its one catching corner, the tuning points are 120 cycles, the length of their measured settling, and ``osc`` is 200 cycles once case 39 was in place. ``signoff run signoff/vco.toml`` pinned to 2 cores passed in 1,803 s with both bank faults, and in ``.ci/run`` of commit 601282f, with the slice fault left to ``--release``, the VCO's specification runs and faults took 29.4 minutes (Saket VCO, Run time). The phase-noise run: ``unbuilt:bench:phase_noise``.
    * - 39
      - A dead oscillator printed the run's length as ``settle_ns``, which only the 440 cycles kept above 1000 ns, and a start-up inside the final window was judged against an average that held its own growth.
      - ``settle_ns`` is above the limit whatever the run's length when the final amplitude is under 0.3 V or the settling point falls inside the final window; only then may the run be shortened.

@@ -25,7 +25,7 @@ On a fresh machine, from the root of a clone:
 
 A configuration is signed off only where the last line of `signoff run signoff/NAME.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet.
 
-The VCO is signed off in CI on the extraction with wiring capacitance only. `signoff run signoff/vco.toml -D extraction=rc` adds wire resistance, takes about 45 minutes on two cores and is run outside CI; its misses stand in `signoff/pending` under `vco-rc` (doc/vco.rst, Wire resistance).
+The VCO is signed off in CI on the extraction with wiring capacitance only. `signoff run signoff/vco.toml -D extraction=rc` adds wire resistance, took 27 minutes on four cores (42 on two before it gained its fourth corner) and is run outside CI; its misses stand in `signoff/pending` under `vco-rc` (doc/vco.rst, Wire resistance).
 
 ## Layout
 
