@@ -56,14 +56,21 @@ def row_supply(row, condition):
     return float(vdd)
 
 
+def left_out(row, name, benches):
+    """Why a row is not judged at a condition, or None when it is."""
+    if row.get("samples"):
+        return "mismatch samples are not run"
+    if row.get("corners") and name not in row["corners"]:
+        return "limited to " + ", ".join(row["corners"])
+    if row["figure"].split(".")[0] not in benches:
+        return f"no {row['figure'].split('.')[0]} run"
+    return None
+
+
 def judged(row, name, benches):
     """Whether a row is judged at a condition: not a mismatch row, not limited to other corners, and fed by a
     bench that the study runs."""
-    if row.get("samples"):
-        return False
-    if row.get("corners") and name not in row["corners"]:
-        return False
-    return row["figure"].split(".")[0] in benches
+    return left_out(row, name, benches) is None
 
 
 def judge(row, value):
@@ -248,6 +255,10 @@ def main(argv=None):
             condition = everything[name]
             folder, results, tail = run_condition(name, condition, netlist_path, workers, tunes, arguments.cycles,
                                                   arguments.reuse, arguments.runs.resolve())
+            benches = {bench_name for bench_name, _ in results}
+            skipped = [f"{row['name']} ({left_out(row, name, benches)})" for row in all_rows
+                       if left_out(row, name, benches)]
+            print("  not judged: " + ", ".join(skipped), flush=True)
             for row, value, verdict in verdicts(name, condition, results, all_rows):
                 kind = "stretch" if row.get("stretch") else "binding"
                 print(f"  {row['name']} ({kind}): {value if value is None else f'{value:g}'} {row.get('unit', '')}, {verdict}",

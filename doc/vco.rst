@@ -596,7 +596,7 @@ Until the benches were shortened, ``.ci/run`` on a clean clone of commit 5b5d7cb
 - A tuning point runs 120 cycles instead of 160, the length of its measured settling. Over the five points at the three corners and the four crossings the latest point settles (its last 30 cycles agreeing with the 30 before, and every longer run agreeing too) after 118.0 cycles, at fast, code 0 and +0.3 V, and the ends of the range that sign-off runs settle within 107.4 cycles (``python3 characterise/crossings.py``, see Corners and crossings).
 - The bank faults run at their one catching corner, through ``band_coverage_fast``, and the slice's short, which repeats the switch's, only with ``--release``.
 
-``signoff run signoff/vco.toml`` on this revision's sources, with ``shorted_bank_slice`` still run in every sign-off, pinned to two cores with ``taskset -c 0,1`` while the crossings ran on other cores, passed in 1,803 s (30.1 minutes): 1,267 s of specification runs and 536 s of faults, the two bank faults sharing the two cores for 475 and 449 s. With ``shorted_bank_slice`` left to ``--release``, ``.ci/run`` on a clean clone of commit 601282f, pinned to two cores with an empty ``HOME``, spent 1,423 s on the VCO's specification runs and 340 s on its faults, 29.4 minutes against the budget of 30, with its DRC alongside, and passed in 34 min 7 s against 60. The two runs differ by 12 % in their specification time on the same machine, so the margin under 30 minutes is small. A tuning point took 29 to 33 s of CPU at 120 cycles and an ``osc`` run about 33 s at 200 cycles.
+``signoff run signoff/vco.toml`` on this revision's sources, with ``shorted_bank_slice`` still run in every sign-off, pinned to two cores with ``taskset -c 0,1`` while the crossings ran on other cores, passed in 1,803 s (30.1 minutes): 1,267 s of specification runs and 536 s of faults, the two bank faults sharing the two cores for 475 and 449 s. With ``shorted_bank_slice`` left to ``--release``, ``.ci/run`` on a clean clone of commit 601282f, pinned to two cores with an empty ``HOME``, spent 1,423 s on the VCO's specification runs and 340 s on its faults, 29.4 minutes against the budget of 30, with its DRC alongside, and passed in 34 min 7 s against 60. The two runs differ by 12 % in their specification time on the same machine, so the margin under 30 minutes is small. A tuning point took 29 to 33 s of CPU at 120 cycles in that run, and an ``osc`` run 31 s of ngspice's analysis time at 200 cycles (``python3 characterise/vco_rc.py``, capacitance only).
 
 The tuning grid in sign-off has the ends of the tuning range only, 16 points a corner, and leaves out the points at -0.3, 0 and +0.3 V, which ``python3 characterise/tuning_curves.py`` and ``python3 characterise/crossings.py`` run. Note that ``tuning_sense`` in sign-off therefore only compares the two ends of each code, and the monotonic fall between them is shown by the five-point runs. The bench takes 30 points a cycle, which reads 0.106 % high (see Frequency accuracy).
 
