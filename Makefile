@@ -14,9 +14,9 @@ GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small \
 	varactor_vco varactor_small \
 	cap_bank_vco cap_bank_small \
 	diff_pair_ota diff_pair_small
-BLOCKS := vco
-BENCHES := cross resistor mirror vco_bias varactor bank pair osc
-CONFIGS := primitives vco
+BLOCKS := vco ota
+BENCHES := cross resistor mirror vco_bias varactor bank pair osc ac noise dc
+CONFIGS := primitives vco ota
 
 GDS := $(GALLERY:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(GALLERY:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)

@@ -44,7 +44,7 @@ First review
      - A plain 3 pF Miller capacitor puts a right-half-plane zero at 8 MHz (27 degrees left), and gm1 is 225 uS, not 100 uS, which takes the margin below zero.
      - serious
      - rppd nulling resistor of about 1/gm2 with each Miller capacitor, Cc about 6.5 pF from the measured gm1, second pole at 2.5 times the unity gain.
-     - Not built yet: ``ota:spec:phase_margin``, ``unbuilt:block:ota``.
+     - Each Miller capacitor is a 68 by 68 um cap_cmim (6.95 pF) in series with a 4.0 kohm rppd nulling resistor, about 1/gm2 at gm2 near 230 uS, and gm1 is 180 uS at 6.2 uA a side on the schematic at typical (``python3 characterise/ota_hand.py``, Saket OTA, Circuit). On the extracted OTA the row ``phase_margin`` is met at all three corners, 71.4, 68.4 and 76.0 degrees at typical, slow and fast (``signoff run signoff/ota.toml``, Saket OTA, Specification). The fault ``shorted_nulling_resistor`` shorts both resistors and fails ``phase_margin``; on the schematic the margin falls to 31, 38 and 22 degrees at typical, slow and fast. The margin by hand from the second pole and the nulled zero, 75.5 degrees against 73.7 simulated at typical, is a test (Saket OTA, Hand checks).
    * - 7
      - A trnoise kick forces a 10 ps step for the whole run, 60 s of CPU a tuning point.
      - serious
@@ -97,7 +97,7 @@ The second review read the plan and the specification without simulating. Each c
    * - 1
      - In a loop filter that feeds the outputs back to the inputs, a supply ramp with every node at 0 V leaves the NMOS input pair off, the first-stage outputs at vdd and the second stage off. The common-mode loop can only turn the loads off, so the outputs can stay at 0 V, while every bench starts from a solved operating point and passes.
      - A start-up path pulls the first-stage outputs down while the output common mode is low, and a supply-ramp bench from 0 V with output-to-input feedback runs at every corner and crossing.
-     - ``unbuilt:block:ota``
+     - The start-up path is drawn: ``MPW`` holds ``vst`` high until ``vsense`` turns ``MNZ`` on, and ``MNU`` and ``MNV`` pull the first-stage outputs down meanwhile; at the operating point ``vst`` sits at 1.8 mV (Saket OTA, Circuit). The supply-ramp bench is not built: ``unbuilt:block:ota``.
    * - 2
      - The crossings run only the shortest bench, which for the VCO is ``osc`` with one code and no frequency. A core whose lowest frequency is 370 MHz at typical reaches only 404 MHz at ss with bcs, and the crossing still counts as closed. The OTA's shortest bench shows the same gap.
      - Every bench that feeds a binding row runs at each crossing, ``tuning`` over all codes included.
@@ -177,7 +177,7 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 23
      - The replica senses the tuning common mode through 50 kohm across the OTA's outputs, and the VCO's biases follow the tuning inputs while the OTA starts from 0 V.
      - Every VCO bias comes from its own supply, the tuning inputs load the OTA with at least 1 Mohm, and ``osc`` runs once with the tuning inputs at 0 V.
-     - The replica and its two 25 kohm sense lines are gone. The gate biases and ``vmid`` come from a divider on ``vdd``. ``python3 characterise/tuning_load.py`` gives at least 2,501 Mohm across the inputs at DC and bounds each input's capacitance at 1,653 fF (Saket VCO, Tuning-input load). The bench ``osc_tune0`` runs start-up with both inputs at 0 V under the own row ``rail_excess_tune0``: 0.069 V at worst (``signoff run signoff/vco.toml``). The OTA's ``power_up`` bench: ``unbuilt:block:ota``.
+     - The replica and its two 25 kohm sense lines are gone. The gate biases and ``vmid`` come from a divider on ``vdd``. ``python3 characterise/tuning_load.py`` gives at least 2,501 Mohm across the inputs at DC and bounds each input's capacitance at 1,653 fF (Saket VCO, Tuning-input load). The bench ``osc_tune0`` runs start-up with both inputs at 0 V under the own row ``rail_excess_tune0``: 0.069 V at worst (``signoff run signoff/vco.toml``). The OTA's ``ac`` and ``dc`` benches carry 2 pF on each output and 1 Mohm across the outputs, heavier than the VCO's inputs, and every row of ``signoff run signoff/ota.toml`` but ``cm_phase_margin`` is met with it: the outputs hold 0.6 V apart with ``swing_gain`` at least 48.7 dB and the common mode inside 0.601 to 0.610 V over the 30 mismatch samples (Saket OTA, Specification). The OTA's ``power_up`` bench: ``unbuilt:block:ota``.
    * - 24
      - The least top and the greatest bottom can come from any of the seven conditions, not only from the fast corner.
      - The range is centred on the least top and the greatest bottom over the three corners and the four crossings.

@@ -12,7 +12,7 @@ FRAMES = {"mirror_n_small": (1400, 300), "mirror_n_large": (1800, 240),
           "varactor_vco": (1800, 620), "varactor_small": (1800, 720),
           "cap_bank_vco": (1600, 1000), "cap_bank_small": (1600, 1000),
           "diff_pair_ota": (1400, 760), "diff_pair_small": (1400, 700),
-          "vco": (1000, 1070)}
+          "vco": (1000, 1070), "ota": (800, 1000)}
 
 
 def picture(gds, png, width=900, height=700):

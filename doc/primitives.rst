@@ -42,6 +42,8 @@ Unless the tracks are crossed, the routing is fixed by the generator:
 
 A PMOS row gets its pSD and an NWell around its Activ. ``saket.devices.tap`` draws a p tap (with pSD) or an n tap with a contact row and Metal1. A wrong argument raises ``ValueError`` naming the argument and, where it applies, the rule: for example ``l: 0.125 um is below 0.13 um, rule Gat.a1``. Infinity, NaN and ``True`` are not sizes, and a length beyond the layout's coordinate range (2147483.647 um at 1 nm a unit) is refused before anything is drawn. So is a name that the layout already holds, for the cell and for each child cell that a generator makes (``NAME_row``, ``NAME_ring`` and so on), because KLayout would otherwise rename the new cell. An unknown kit, such as ``nokit``, raises ``KitError``.
 
+``mos`` runs three steps, which you can also call one at a time. ``mos_place`` takes the same arguments, checks them and draws the devices only (Activ, poly, contacts, gate heads, dummies and implants), and returns a ``Row`` that holds the cell, the region centres and the track heights that it chose. ``mos_route(row)`` draws the metal: the Metal1 strips, the Via1 cuts, the source bus and the Metal2 tracks, with the Metal3 crossing of a crossed row. A row is routed once. ``mos_ports(row)`` returns the ``Drawn`` record that ``mos`` returns. The three steps draw exactly what ``mos`` draws, which the gallery's snapshots check.
+
 Guard ring
 ----------
 
@@ -722,6 +724,31 @@ An off unit is a MIM in series with its node, and the node is held by the bias l
      - met at every corner
 
 The extracted layout adds node capacitance (the Metal5 plates, buses and jumpers), which raises the Q above the schematic's. Attempt 4 is kept because it meets the row with 92 fF less fixed capacitance than attempt 3. The re-centred VCO keeps its switches and lines and cuts the MIMs to an ``lsb`` of 83.3 fF, which gives a step of 21.5 fF, a code-0 capacitance of 151.6 fF and a code-0 Q of 67.3 at typical (the table above). The smaller MIM raises the Q, because the node capacitance now carries a larger share of the unit.
+
+Placing and joining a block
+---------------------------
+
+``saket.place.Tier(parent, cells, gap)`` places drawn cells in rows about a vertical axis at ``x = 0``. Each call of ``place(y, above, slots)`` puts one row with its cells' lower edges at ``y`` (``above=True``) or their upper edges at ``y``. The first slot is the name of a cell centred on the axis, or ``None``. Each further slot is a pair ``(left, right)`` of names, placed outwards with ``gap`` between cells, and the right cell is drawn as the mirror image of its own cell, so a pair of equal cells is symmetric about the axis. Either side of a pair may be ``None``. ``Tier.top`` and ``Tier.bottom`` give the extent of the last row placed above and below, for the next row.
+
+``saket.channel.Channel(cell, bottom, tracks, edges)`` joins the placed cells through one horizontal channel of Metal4 tracks, 0.3 um wide at a 0.6 um pitch, from ``y = bottom`` up. Each ``Pin(net, kind, box)`` names where a net leaves a cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - shape, and where the riser leaves it
+   * - ``track``
+     - a horizontal Metal2 track of a MOS row, by a Via2 anywhere along it
+   * - ``metal1``
+     - a Metal1 shape such as a ring side, by a via stack anywhere along it
+   * - ``pad``
+     - a Metal1 pad such as a resistor head, by a via stack at its centre
+   * - ``riser``
+     - a vertical Metal3 strap such as a pair's, carried straight on at its own width
+   * - ``bar``
+     - a horizontal Metal3 shape, anywhere along it
+
+``draw()`` runs a 0.3 um Metal3 riser from each pin straight to its net's track. It chooses each riser's x nearest the pin's preferred x at which the riser keeps 0.3 um from every Metal3 shape already in the cell and from every other riser, over its whole length to the far side of the channel, so a riser never meets another one. Nets whose spans do not overlap share a track. ``edges`` stretches a net's span to the block's edge, for its port. A pin that cannot be placed, and a channel that needs more tracks than it holds, raise ``ValueError``. Risers cross Metal1 and Metal2 freely. The via stack of a ``metal1`` or ``pad`` pin puts a Metal2 pad of the least area on the pin, so such a pin must lie clear of other Metal2, as ring sides and resistor heads do. ``blocks/ota.py`` is the worked example.
 
 Gallery
 -------

@@ -26,6 +26,17 @@ def log_path(argument=None):
     return Path(folder) / "run.log"
 
 
+def table_path(name, argument=None):
+    """A bench's table: a file or folder given, or the named file in the sign-off run's folder."""
+    if argument:
+        path = Path(argument)
+        return path / name if path.is_dir() else path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("no table given and SIGNOFF_DIR is not set")
+    return Path(folder) / name
+
+
 def read_values(path, names, kind="value"):
     """The value printed for each name; a missing log, name or number, or a name printed twice, is an error."""
     path = Path(path)
@@ -52,8 +63,8 @@ def read_values(path, names, kind="value"):
     return found
 
 
-def read_wave(path, columns, least_rows):
-    """Columns of a wrdata file by name; any gap, garble or backward step in time is an error."""
+def read_table(path, columns):
+    """Columns of a wrdata file by name, and its number of rows; any gap or garble is an error."""
     try:
         lines = Path(path).read_text(errors="replace").splitlines()
     except OSError as error:
@@ -83,15 +94,35 @@ def read_wave(path, columns, least_rows):
             raise BenchError(f"{path}, line {number}: '{line.strip()}' holds a value that is not finite")
         rows.append(row)
 
-    # check time and length
     table = np.array(rows).reshape(-1, len(names))
-    wave = {name: table[:, names.index(name)] for name in columns}
+    return {name: table[:, names.index(name)] for name in columns}, len(rows)
+
+
+def read_wave(path, columns, least_rows):
+    """Columns of a wrdata file by name; any gap, garble or backward step in time is an error."""
+    wave, count = read_table(path, columns)
+
+    # check time and length
     backward = np.flatnonzero(np.diff(wave["time"]) < 0)
     if backward.size:
         raise BenchError(f"{path}: time goes backwards after {wave['time'][backward[0]]:.6g} s")
-    if len(rows) < least_rows:
-        raise BenchError(f"{path}: {len(rows)} time points, fewer than {least_rows}")
+    if count < least_rows:
+        raise BenchError(f"{path}: {count} time points, fewer than {least_rows}")
     return wave
+
+
+def read_sweep(path, columns, scale, least_rows):
+    """Columns of a wrdata file by name, the scale column among them rising at every row; any gap or garble
+    is an error too."""
+    table, count = read_table(path, columns)
+
+    # check the scale and length
+    stalled = np.flatnonzero(np.diff(table[scale]) <= 0)
+    if stalled.size:
+        raise BenchError(f"{path}: {scale} does not rise after {table[scale][stalled[0]]:.6g}")
+    if count < least_rows:
+        raise BenchError(f"{path}: {count} rows, fewer than {least_rows}")
+    return table
 
 
 def rising_crossings(time, signal):

@@ -109,6 +109,47 @@ def _parse_fingers(fingers):
     return fingers
 
 
+@dataclass
+class Row:
+    """A placed row of fingers: its cell, the positions in dbu that routing needs and the track heights chosen."""
+    cell: db.Cell
+    model: str
+    w: float
+    l: float
+    order: str
+    dummies: int
+    crossed: str | None
+    devices: list
+    activ: db.Box
+    centres: list
+    middle: int
+    pitch: int
+    strip: int
+    track: int
+    drain_y: dict
+    gate_y: dict
+    bus_bottom: int
+    bus_top: int
+    strip_high: int
+    drain_low: int
+    drain_high: int
+    pad_low: int
+    comb_top: int
+    sources: list
+    drains: list
+    gates: list
+    combs: list
+    bus: db.Box | None = None
+    tracks: dict = field(default_factory=dict)
+    routed: bool = False
+
+    def track_y(self, heights, device, x):
+        """The height of a device's track at x, which is the other device's right of the middle when crossed."""
+        if self.crossed is None or x < self.middle:
+            return heights[device]
+        return heights[self.devices[1 - self.devices.index(device)]]
+
+
 def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
     """Fingers in a row on one Activ, sources shared, each drain shared by two fingers of one device.
 
@@ -121,6 +162,19 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
     crossed names one of exactly two devices. Its tracks then change places with the other's at the
     middle of the row, hopping over on Metal3 while the other's drop on Metal2, so that both devices
     see the same tracks; each track port is then a left and a right piece.
+
+    It runs mos_place, mos_route and mos_ports in turn. A block that places several rows before
+    routing them can call the three itself.
+    """
+    row = mos_place(layout, name, kind, w, l, fingers, dummies, crossed)
+    mos_route(row)
+    return mos_ports(row)
+
+
+def mos_place(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
+    """Check the arguments of mos and draw its devices: Activ, poly, contacts, gate heads, dummies and implants.
+
+    Returns the Row for mos_route, with no metal drawn yet.
     """
     model = model_name(kind)
     positive("w", w)
@@ -145,8 +199,6 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
         if len(order) % 4:
             raise ValueError(f"crossed: needs a multiple of 4 fingers so that a source sits at the middle, got {len(order)}")
 
-    cell = new_cell(layout, name)
-    drawn = Drawn(cell)
     width, length = dbu(w), dbu(l)
     cont, to_gate, in_activ = dbu(rule("Cnt.a")), dbu(rule("Cnt.f")), dbu(rule("Cnt.c"))
     half_gap = cont // 2 + to_gate
@@ -159,13 +211,20 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
     via_half = dbu(rule("V1.a")) // 2
     via_cap = dbu(rule("V1.c1"))
 
+    # refuse a crossing with no room before anything is drawn
+    end = via_size("Via2") // 2 + dbu(rule("Vn.c1"))
+    if crossed is not None and pitch - end - track // 2 < metal_space("Metal2"):
+        raise ValueError(f"crossed: l = {l} um leaves no room for the crossing")
+
+    cell = new_cell(layout, name)
+
     # regions and fingers along x, region 0 at the left end
     centres = [region * pitch for region in range(total + 1)]
     left_edges = [centres[finger] + half_gap for finger in range(total)]
     activ = db.Box(centres[0] - cont // 2 - in_activ, 0, centres[-1] + cont // 2 + in_activ, width)
     shape(cell, "Activ", activ)
 
-    # contact columns and their Metal1 strips
+    # contact columns
     bottom, top = None, None
     for centre in centres:
         bottom, top = contact_column(cell, centre, 0, width)
@@ -189,22 +248,14 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
     bus_top = drain_low - dbu(rule("M1.e"))
     bus_bottom = bus_top - max(dbu(0.4), metal_width("Metal1"))
     poly_cap, poly_in = dbu(rule("Gat.c")), dbu(rule("Cnt.d"))
-    row = max(width + dbu(rule("Gat.d")), width + dbu(rule("Cnt.e")) - poly_in,
-              drain_high + metal_space("Metal1") + endcap - poly_in)
-    row = snap_up(row / 1000)
-    row_top = row + cont + 2 * poly_in
-    contact_y = row + poly_in + cont // 2
+    gate_row = max(width + dbu(rule("Gat.d")), width + dbu(rule("Cnt.e")) - poly_in,
+                   drain_high + metal_space("Metal1") + endcap - poly_in)
+    gate_row = snap_up(gate_row / 1000)
+    row_top = gate_row + cont + 2 * poly_in
+    contact_y = gate_row + poly_in + cont // 2
     pad_low = contact_y - cont // 2 - endcap
     gate_first = max(row_top, contact_y + cont // 2 + endcap) + metal_space("Metal2") + track // 2
     gate_y = {device: snap_up((gate_first + index * track_pitch) / 1000) for index, device in enumerate(devices)}
-
-    # tracks change places right of the middle source when crossed
-    middle = centres[total // 2]
-
-    def track_y(ys, device, x):
-        if crossed is None or x < middle:
-            return ys[device]
-        return ys[devices[1 - devices.index(device)]]
 
     # poly fingers
     for finger in range(total):
@@ -214,21 +265,18 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
         half = cont // 2
         shape(cell, "Cont", db.Box(x - half, contact_y - half, x + half, contact_y + half))
 
-    # source strips down to the bus, drain strips with their vias
-    real = range(dummies, dummies + len(order) + 1)
-    for region in real:
-        x = centres[region]
+    # sources and drains of the real fingers
+    sources, drains = [], []
+    for region in range(dummies, dummies + len(order) + 1):
         local = region - dummies
         if local % 2 == 0:
-            shape(cell, "Metal1", db.Box(x - strip // 2, bus_bottom, x + strip // 2, strip_high))
+            sources.append(centres[region])
         else:
-            device = order[local - 1]
-            shape(cell, "Metal1", db.Box(x - strip // 2, drain_low, x + strip // 2, drain_high))
-            cut(cell, "Via1", x, track_y(drain_y, device, x))
+            drains.append((order[local - 1], centres[region]))
 
     # gate bridges over each drain, or a head on a lone last finger
+    gates = []
     for local in range(0, len(order), 2):
-        device = order[local]
         left = left_edges[dummies + local]
         if local + 1 < len(order):
             x = centres[dummies + local + 1]
@@ -237,13 +285,12 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
             x = left + length // 2
             head = max(length, cont + 2 * poly_in) // 2
             left, right = x - head, x + head
-        shape(cell, "GatPoly", db.Box(left, row, right, row_top))
+        shape(cell, "GatPoly", db.Box(left, gate_row, right, row_top))
         gate_contact(x)
-        top = track_y(gate_y, device, x)
-        shape(cell, "Metal1", db.Box(x - strip // 2, pad_low, x + strip // 2, top + via_half + via_cap))
-        cut(cell, "Via1", x, top)
+        gates.append((order[local], x))
 
-    # dummies: gate combs contacted over their outer regions, all on the source net
+    # dummies: gate combs contacted over their outer regions
+    combs = []
     for side in ("left", "right"):
         if not dummies:
             break
@@ -253,18 +300,57 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
             fingers_here, outer = range(total - dummies, total), range(total - dummies + 1, total + 1)
         lefts = [left_edges[f] for f in fingers_here] + [centres[r] - cont // 2 - poly_in for r in outer]
         rights = [left_edges[f] + length for f in fingers_here] + [centres[r] + cont // 2 + poly_in for r in outer]
-        shape(cell, "GatPoly", db.Box(min(lefts), row, max(rights), row_top))
+        shape(cell, "GatPoly", db.Box(min(lefts), gate_row, max(rights), row_top))
         for region in outer:
-            x = centres[region]
-            gate_contact(x)
-            shape(cell, "Metal1", db.Box(x - strip // 2, bus_bottom, x + strip // 2, contact_y + cont // 2 + endcap))
-        drawn.devices.append(dict(name="dummy", model=model, w=w, l=l, fingers=dummies, dummy=True))
+            gate_contact(centres[region])
+            combs.append(centres[region])
+
+    # implant and well of a PMOS
+    if "pmos" in model:
+        grow = dbu(max(rule("pSD.c"), rule("pSD.i")))
+        shape(cell, "pSD", activ.enlarged(grow, grow))
+        well = dbu(rule("NW.c"))
+        shape(cell, "NWell", activ.enlarged(well, well))
+
+    return Row(cell=cell, model=model, w=w, l=l, order=order, dummies=dummies, crossed=crossed, devices=devices,
+               activ=activ, centres=centres, middle=centres[total // 2], pitch=pitch, strip=strip, track=track,
+               drain_y=drain_y, gate_y=gate_y, bus_bottom=bus_bottom, bus_top=bus_top, strip_high=strip_high,
+               drain_low=drain_low, drain_high=drain_high, pad_low=pad_low, comb_top=contact_y + cont // 2 + endcap,
+               sources=sources, drains=drains, gates=gates, combs=combs)
+
+
+def mos_route(row):
+    """Draw the metal of a placed row: Metal1 strips, Via1 cuts, the source bus and the Metal2 tracks.
+
+    A crossed row also gets its Metal3 hop and Metal2 drop. A row is routed once.
+    """
+    if not isinstance(row, Row):
+        raise ValueError(f"row: expected a Row from mos_place, got {type(row).__name__}")
+    if row.routed:
+        raise ValueError(f"row: {row.cell.name} is already routed, a second route would draw its metal twice")
+    cell, strip, track, middle, pitch = row.cell, row.strip, row.track, row.middle, row.pitch
+    via_half, via_cap = dbu(rule("V1.a")) // 2, dbu(rule("V1.c1"))
+
+    # source strips down to the bus, drain strips with their vias
+    for x in row.sources:
+        shape(cell, "Metal1", db.Box(x - strip // 2, row.bus_bottom, x + strip // 2, row.strip_high))
+    for device, x in row.drains:
+        shape(cell, "Metal1", db.Box(x - strip // 2, row.drain_low, x + strip // 2, row.drain_high))
+        cut(cell, "Via1", x, row.track_y(row.drain_y, device, x))
+
+    # gate pads up to their tracks
+    for device, x in row.gates:
+        top = row.track_y(row.gate_y, device, x)
+        shape(cell, "Metal1", db.Box(x - strip // 2, row.pad_low, x + strip // 2, top + via_half + via_cap))
+        cut(cell, "Via1", x, top)
+
+    # dummy gates down to the bus
+    for x in row.combs:
+        shape(cell, "Metal1", db.Box(x - strip // 2, row.bus_bottom, x + strip // 2, row.comb_top))
 
     # Metal3 hop for the crossed device and Metal2 step for the other
     end = via_size("Via2") // 2 + dbu(rule("Vn.c1"))
     upper = metal_width("Metal3")
-    if crossed is not None and pitch - end - track // 2 < metal_space("Metal2"):
-        raise ValueError(f"crossed: l = {l} um leaves no room for the crossing")
 
     def hop(left_y, right_y):
         for x, y in ((middle - pitch, left_y), (middle + pitch, right_y)):
@@ -279,35 +365,44 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
         shape(cell, "Metal2", db.Box(middle - track // 2, right_y - track // 2, middle + pitch, right_y + track // 2))
 
     # buses and tracks
-    bus = db.Box(activ.left, bus_bottom, activ.right, bus_top)
-    shape(cell, "Metal1", bus)
-    drawn.add_port("s", "Metal1", bus)
-    for device in devices:
-        for net, ys in ((f"{device}.d", drain_y), (f"{device}.g", gate_y)):
+    activ = row.activ
+    row.bus = shape(cell, "Metal1", db.Box(activ.left, row.bus_bottom, activ.right, row.bus_top))
+    for device in row.devices:
+        for net, ys in ((f"{device}.d", row.drain_y), (f"{device}.g", row.gate_y)):
             y = ys[device]
-            if crossed is None:
-                box = db.Box(activ.left, y - track // 2, activ.right, y + track // 2)
-                shape(cell, "Metal2", box)
-                drawn.add_port(net, "Metal2", box)
+            pieces = row.tracks.setdefault(net, [])
+            if row.crossed is None:
+                pieces.append(shape(cell, "Metal2", db.Box(activ.left, y - track // 2, activ.right, y + track // 2)))
                 continue
-            right_y = track_y(ys, device, activ.right)
-            left = shape(cell, "Metal2", db.Box(activ.left, y - track // 2, middle - pitch + end, y + track // 2))
-            right = shape(cell, "Metal2", db.Box(middle + pitch - end, right_y - track // 2, activ.right, right_y + track // 2))
-            drawn.add_port(net, "Metal2", left)
-            drawn.add_port(net, "Metal2", right)
-            if device == crossed:
+            right_y = row.track_y(ys, device, activ.right)
+            pieces.append(shape(cell, "Metal2", db.Box(activ.left, y - track // 2, middle - pitch + end, y + track // 2)))
+            pieces.append(shape(cell, "Metal2", db.Box(middle + pitch - end, right_y - track // 2, activ.right, right_y + track // 2)))
+            if device == row.crossed:
                 hop(y, right_y)
             else:
                 drop(y, right_y)
-        count = order.count(device)
-        drawn.devices.append(dict(name=device, model=model, w=round(w * count, 6), l=l, fingers=count, dummy=False))
+    row.routed = True
 
-    # implant and well of a PMOS
-    if "pmos" in model:
-        grow = dbu(max(rule("pSD.c"), rule("pSD.i")))
-        shape(cell, "pSD", activ.enlarged(grow, grow))
-        well = dbu(rule("NW.c"))
-        shape(cell, "NWell", activ.enlarged(well, well))
+
+def mos_ports(row):
+    """The Drawn record of a routed row: the source bus, each device's drain and gate tracks, and its devices."""
+    if not isinstance(row, Row):
+        raise ValueError(f"row: expected a Row from mos_place, got {type(row).__name__}")
+    if not row.routed:
+        raise ValueError(f"row: {row.cell.name} is not routed yet, so it has no metal to name as ports")
+    drawn = Drawn(row.cell)
+    drawn.add_port("s", "Metal1", row.bus)
+    for net, pieces in row.tracks.items():
+        for box in pieces:
+            drawn.add_port(net, "Metal2", box)
+
+    # one dummy record for each end, then the devices in finger order
+    if row.dummies:
+        for _ in range(2):
+            drawn.devices.append(dict(name="dummy", model=row.model, w=row.w, l=row.l, fingers=row.dummies, dummy=True))
+    for device in row.devices:
+        count = row.order.count(device)
+        drawn.devices.append(dict(name=device, model=row.model, w=round(row.w * count, 6), l=row.l, fingers=count, dummy=False))
     return drawn
 
 

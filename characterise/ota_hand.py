@@ -1,0 +1,178 @@
+"""OTA gain, unity gain and noise against the operating point by hand"""
+
+import argparse
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from blocks.ota_sizes import MILLER, RESISTORS  # noqa: E402
+from saket import bench, models, sim  # noqa: E402
+from saket.primitives.bias_resistor import segments  # noqa: E402
+
+BENCHES = ROOT / "build" / "benches"
+RUNS = ROOT / "build" / "characterise" / "ota_hand"
+COMMAND = "make build/benches/ac.spice build/benches/noise.spice && python3 characterise/ota_hand.py"
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+TEMP = 37.0
+
+# the load that the benches hang on each output: 2 pF, and half of 1 Mohm to the differential ground
+LOAD_CONDUCTANCE = 1 / 0.5e6
+LOAD_CAPACITANCE = 2e-12
+
+# devices of one half, as the schematic names them: input, load, second stage and its current source
+DEVICES = {"input": ("xmia", "nmos"), "load": ("xmpp", "pmos"), "second": ("xmpa", "pmos"), "source": ("xmnl", "nmos")}
+QUANTITIES = ("gm", "gds", "ids")
+
+# long-channel thermal noise factor of the loads, which run in strong inversion
+LOAD_GAMMA = 2 / 3
+
+
+class HandError(RuntimeError):
+    pass
+
+
+def currents(folder):
+    """Every device's drain current in uA and the supply current, from the ac bench's operating point."""
+    from blocks.ota_sizes import PAIRS, PULLUP, ROWS
+    devices = [(name, row["kind"]) for row in ROWS.values() for name, _, _ in row["devices"].values()]
+    devices.append((PULLUP["device"][0], PULLUP["kind"]))
+    devices += [(f"M{key[0].upper()}{letter}", pair["kind"]) for key, pair in PAIRS.items() for letter in pair["nets"]]
+    lines = ["op"]
+    for name, kind in devices:
+        lines += [f"let {name.lower()}_ua = abs({probe('x' + name.lower(), kind, 'ids')}) * 1e6",
+                  f"echo {name.lower()}_ua = $&{name.lower()}_ua"]
+    lines += ["let supply_ua = -i(vsupply) * 1e6", "echo supply_ua = $&supply_ua"]
+    text = (BENCHES / "ac.spice").read_text()
+    deck = sim.header("tt", 1.2, TEMP) + text.replace(".control", ".control\n" + "\n".join(lines), 1)
+    return sim.figures(sim.run(deck, Path(folder) / "currents", "currents"))
+
+
+def probe(device, kind, quantity):
+    return f"@n.xota.{device}.nsg13_lv_{kind}[{quantity}]"
+
+
+def with_probes(path):
+    """A bench deck whose control block prints each device's gm, gds and drain current first."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"{path} is missing; run {COMMAND}")
+    text = path.read_text()
+    if text.count(".control") != 1:
+        raise HandError(f"{path} has no single control block")
+    lines = ["op"]
+    for role, (device, kind) in DEVICES.items():
+        for quantity in QUANTITIES:
+            lines.append(f"let {role}_{quantity} = {probe(device, kind, quantity)}")
+            lines.append(f"echo {role}_{quantity} = $&{role}_{quantity}")
+    return text.replace(".control", ".control\n" + "\n".join(lines), 1)
+
+
+def run_bench(name, folder):
+    """Run a bench at the typical corner on the schematic; its printed operating point and its folder."""
+    deck = sim.header("tt", 1.2, TEMP) + with_probes(BENCHES / f"{name}.spice")
+    here = Path(folder) / name
+    output = sim.run(deck, here, name)
+    found = sim.figures(output)
+    missing = [f"{role}_{quantity}" for role in DEVICES for quantity in QUANTITIES if f"{role}_{quantity}" not in found]
+    if missing:
+        raise HandError(f"{name}: no operating point printed for {', '.join(missing)}")
+    return found, here
+
+
+def post(name, folder):
+    """Figures of a bench's post script on its run folder."""
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / f"{name}.py"), str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise HandError(f"{name} post failed: {done.stderr.strip()}")
+    return sim.figures(done.stdout)
+
+
+def sense_conductance():
+    resistor = RESISTORS["sense_p"]
+    return 1 / resistor["value"]
+
+
+def miller_capacitance():
+    cap = MILLER["miller_p"]
+    return models.cmim_capacitance(cap["w"], cap["l"], TEMP)
+
+
+def gain_by_hand(point):
+    """Differential DC gain in dB: each stage's gm over the conductance at its output."""
+    first = point["input_gm"] / (point["input_gds"] + point["load_gds"])
+    second = point["second_gm"] / (point["second_gds"] + point["source_gds"] + sense_conductance() + LOAD_CONDUCTANCE)
+    return 20 * math.log10(first * second)
+
+
+def unity_by_hand(point):
+    """Unity-gain frequency in MHz, gm1 over 2 pi Cc."""
+    return point["input_gm"] / (2 * math.pi * miller_capacitance()) / 1e6
+
+
+def nulling_resistance():
+    resistor = RESISTORS["nulling_p"]
+    count, length = segments(resistor["value"], resistor["w"], resistor["longest"], TEMP)
+    return count * models.rppd_resistance(resistor["w"], length, TEMP)
+
+
+def margin_by_hand(point, unity_mhz):
+    """Phase margin in degrees at the simulated unity gain: the second pole gm2 over the output's 2 pF, and the
+    zero of the nulled Miller capacitor at 1 / (2 pi Cc (1/gm2 - Rz)), which lies in the left half-plane once Rz
+    passes 1/gm2."""
+    unity = unity_mhz * 1e6
+    second = point["second_gm"] / (2 * math.pi * LOAD_CAPACITANCE)
+    margin = 90 - math.degrees(math.atan(unity / second))
+    lag = 1 / point["second_gm"] - nulling_resistance()
+    return margin - math.degrees(math.atan(2 * math.pi * unity * miller_capacitance() * lag))
+
+
+def thermal_by_hand(point):
+    """Differential input-referred thermal noise in nV/rtHz: 8kT gamma/gm1 for the pair, with the loads' share.
+
+    gamma of the pair is half its slope factor, n = Id / (gm Ut), since it runs in weak inversion.
+    """
+    kelvin = TEMP + 273.15
+    thermal = BOLTZMANN * kelvin / CHARGE
+    slope = abs(point["input_ids"]) / (point["input_gm"] * thermal)
+    gamma = slope / 2
+    share = 1 + LOAD_GAMMA * point["load_gm"] / (gamma * point["input_gm"])
+    return math.sqrt(8 * BOLTZMANN * kelvin * gamma / point["input_gm"] * share) * 1e9
+
+
+def noise_at(folder, frequency):
+    """The noise bench's input-referred noise at a frequency, in nV/rtHz, read as the post script reads 100 kHz."""
+    table = bench.read_sweep(Path(folder) / "noise.txt", ("frequency", "inoise_spectrum"), "frequency", 50)
+    level = np.interp(np.log10(frequency), np.log10(table["frequency"]), np.log10(table["inoise_spectrum"]))
+    return 10 ** level * 1e9
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Compare the OTA's gain, unity gain and noise with hand figures")
+    parser.add_argument("--runs", default=str(RUNS))
+    args = parser.parse_args()
+    for name, value in currents(args.runs).items():
+        print(f"{name} = {value:.2f}")
+    point, folder = run_bench("ac", args.runs)
+    figures = post("ac", folder)
+    print(f"gm1 = {point['input_gm'] * 1e6:.1f} uS, gm2 = {point['second_gm'] * 1e6:.1f} uS")
+    print(f"dc gain: {figures['gain_db']:.2f} dB simulated, {gain_by_hand(point):.2f} dB by hand")
+    print(f"unity gain: {figures['ugb_mhz']:.3f} MHz simulated, {unity_by_hand(point):.3f} MHz by hand")
+    print(f"phase margin: {figures['pm_deg']:.1f} deg simulated, {margin_by_hand(point, figures['ugb_mhz']):.1f} deg "
+          "by hand")
+    point, folder = run_bench("noise", args.runs)
+    for frequency in (1e6, 10e6):
+        print(f"input noise at {frequency / 1e6:g} MHz: {noise_at(folder, frequency):.2f} nV/rtHz simulated, "
+              f"{thermal_by_hand(point):.2f} nV/rtHz thermal by hand")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,102 @@
+"""OTA gain, unity gain and noise against the operating point by hand"""
+
+import math
+
+import pytest
+
+from characterise import ota_hand as hand
+
+GAIN_TOLERANCE_DB = 3.0
+UNITY_TOLERANCE = 0.20
+NOISE_TOLERANCE_DB = 2.0
+MARGIN_TOLERANCE_DEG = 5.0
+
+
+@pytest.fixture(scope="module")
+def ac(tmp_path_factory):
+    point, folder = hand.run_bench("ac", tmp_path_factory.mktemp("ota_hand"))
+    return point, hand.post("ac", folder)
+
+
+@pytest.fixture(scope="module")
+def noise(tmp_path_factory):
+    return hand.run_bench("noise", tmp_path_factory.mktemp("ota_hand"))
+
+
+def test_dc_gain_by_stage_gains(ac):
+    point, figures = ac
+    print(f"{figures['gain_db']:.2f} dB simulated against {hand.gain_by_hand(point):.2f} dB by hand")
+    assert abs(figures["gain_db"] - hand.gain_by_hand(point)) <= GAIN_TOLERANCE_DB
+
+
+def test_unity_gain_by_gm_over_miller_capacitance(ac):
+    point, figures = ac
+    print(f"{figures['ugb_mhz']:.3f} MHz simulated against {hand.unity_by_hand(point):.3f} MHz by hand")
+    assert figures["ugb_mhz"] == pytest.approx(hand.unity_by_hand(point), rel=UNITY_TOLERANCE)
+
+
+def test_phase_margin_by_second_pole_and_zero(ac):
+    point, figures = ac
+    by_hand = hand.margin_by_hand(point, figures["ugb_mhz"])
+    print(f"{figures['pm_deg']:.1f} deg simulated against {by_hand:.1f} deg by hand")
+    assert abs(figures["pm_deg"] - by_hand) <= MARGIN_TOLERANCE_DEG
+
+
+@pytest.mark.parametrize("frequency", [10e6, 1e6])
+def test_thermal_noise_by_pair_and_loads(noise, frequency):
+    point, folder = noise
+    simulated, by_hand = hand.noise_at(folder, frequency), hand.thermal_by_hand(point)
+    print(f"{simulated:.2f} nV/rtHz simulated at {frequency / 1e6:g} MHz against {by_hand:.2f} nV/rtHz by hand")
+    assert abs(20 * math.log10(simulated / by_hand)) <= NOISE_TOLERANCE_DB
+
+
+# hand formulas on an operating point worked out on paper
+POINT = dict(input_gm=200e-6, input_gds=4e-6, input_ids=6e-6, load_gm=40e-6, load_gds=1e-6,
+             second_gm=250e-6, second_gds=2e-6, second_ids=12e-6, source_gds=3e-6, source_gm=1e-4, source_ids=12e-6,
+             load_ids=6e-6)
+
+
+def test_gain_formula_on_paper():
+    # 200/5 = 40 and 250/(2 + 3 + 5 + 2) = 20.833, so 833.3, or 58.42 dB
+    assert hand.gain_by_hand(POINT) == pytest.approx(20 * math.log10(40 * 250 / 12), abs=1e-3)
+
+
+def test_unity_formula_on_paper():
+    expected = 200e-6 / (2 * math.pi * hand.miller_capacitance()) / 1e6
+    assert hand.unity_by_hand(POINT) == pytest.approx(expected, rel=1e-9)
+    assert 3.5 < hand.unity_by_hand(POINT) < 5.5
+
+
+def test_margin_formula_on_paper(monkeypatch):
+    # second pole 250 uS / (2 pi 2 pF) = 19.89 MHz; at 4 MHz 90 - 11.37 deg, and a zero term of 2 pi 4 MHz x 7 pF
+    # x (4 kohm - 3.9 kohm) = 0.0176 rad, 1.01 deg, taken off because Rz is below 1/gm2 here
+    monkeypatch.setattr(hand, "miller_capacitance", lambda: 7e-12)
+    monkeypatch.setattr(hand, "nulling_resistance", lambda: 3.9e3)
+    expected = 90 - math.degrees(math.atan(4e6 / (250e-6 / (2 * math.pi * 2e-12))))
+    expected -= math.degrees(math.atan(2 * math.pi * 4e6 * 7e-12 * (1 / 250e-6 - 3.9e3)))
+    assert hand.margin_by_hand(POINT, 4.0) == pytest.approx(expected, rel=1e-9)
+    assert 77.5 < expected < 77.7
+
+
+def test_thermal_formula_on_paper():
+    # n = 6 uA / (200 uS x 26.73 mV) = 1.1224, gamma 0.5612; loads add 1 + (2/3)(40)/(0.5612 x 200)
+    ut = hand.BOLTZMANN * 310.15 / hand.CHARGE
+    gamma = 6e-6 / (200e-6 * ut) / 2
+    share = 1 + (2 / 3) * 40 / (gamma * 200)
+    expected = math.sqrt(8 * hand.BOLTZMANN * 310.15 * gamma / 200e-6 * share) * 1e9
+    assert hand.thermal_by_hand(POINT) == pytest.approx(expected, rel=1e-9)
+    assert 9.0 < expected < 12.0
+
+
+def test_missing_bench_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(hand, "BENCHES", tmp_path)
+    with pytest.raises(hand.HandError, match="missing"):
+        hand.run_bench("ac", tmp_path)
+
+
+def test_missing_probe_is_refused(tmp_path, monkeypatch):
+    deck = tmp_path / "ac.spice"
+    deck.write_text("* no control block\n.end\n")
+    monkeypatch.setattr(hand, "BENCHES", tmp_path)
+    with pytest.raises(hand.HandError, match="control block"):
+        hand.run_bench("ac", tmp_path / "runs")

@@ -32,18 +32,20 @@ The VCO is signed off in CI on the extraction with wiring capacitance only. `sig
 | path | holds |
 |---|---|
 | `saket/tech.py` | layer numbers and rule values read from the kit at import |
-| `saket/devices.py`, `saket/route.py` | MOS fingers, rppd segments, cap_cmim capacitors, taps, contacts, vias, straps and port labels |
+| `saket/devices.py`, `saket/route.py` | MOS fingers (placed, routed and given ports in three steps), rppd segments, cap_cmim capacitors, taps, contacts, vias, straps and port labels |
+| `saket/place.py`, `saket/channel.py` | cells placed in tiers about a vertical axis, and the Metal4 channel with Metal3 risers that joins them |
 | `saket/models.py`, `saket/inductor.py` | rppd and cap_cmim model constants read from the kit, the off-chip inductor's impedance by hand |
 | `saket/netlist.py`, `saket/sim.py`, `saket/bench.py` | SPICE netlist reading, ngspice runs outside sign-off, and the reading of bench output |
 | `saket/primitives/` | guard ring, cross-coupled complementary pair, common-centroid differential pair, rppd bias resistor, current mirror, MOS varactor biased from its own divider, switched-capacitor bank |
 | `saket/checks/guard.py` | the guard-ring layout check |
 | `blocks/gallery.py` | the gallery cells, each primitive drawn alone with its ports |
 | `blocks/vco.py`, `blocks/vco_bias.py` | the VCO block and its tail bias, laid out whole from the primitives |
+| `blocks/ota.py`, `blocks/ota_sizes.py` | the OTA block and the device sizes that its layout and its schematic generator (`xschem/ota_sch.py`) share |
 | `xschem/` | schematics and symbols of every signed-off cell |
 | `benches/` | testbenches, their post scripts (`benches/post/`), the tuning grid's runner (`tuning.py`) and the board model (`board.spice`) |
 | `characterise/` | studies run outside CI, which write tables and plots under `doc/` |
 | `signoff/` | configurations, the locked limits and `pending`; `signoff/extraction/` the corners that each extraction variant of the VCO adds |
-| `doc/` | the VCO's datasheet (`vco.rst`), user guide (`primitives.rst`), the inductor study (`inductor.rst`) and the design review |
+| `doc/` | the VCO's and the OTA's datasheets (`vco.rst`, `ota.rst`), user guide (`primitives.rst`), the inductor study (`inductor.rst`) and the design review |
 | `tests/` | pytest; `tests/cases/` inputs written here (`tests/cases/gallery/` the gallery cells' snapshots, from `tests/gallery_snapshot.py`), `tests/faults/` deliberate test-bug patches for the sign-off's faults, `tests/misses` known failing cases |
 
-See `doc/vco.rst` for the VCO, `doc/primitives.rst` for the generators and their gallery cells, and `doc/inductor.rst` for the tank inductor.
+See `doc/vco.rst` for the VCO, `doc/ota.rst` for the OTA, `doc/primitives.rst` for the generators and their gallery cells, and `doc/inductor.rst` for the tank inductor.
