@@ -34,8 +34,8 @@ rload outp outn 1meg
 .control
 set wr_vecnames
 set wr_singlescale
-* 4 uV steps over 6 mV either side: the outputs reach 0.6 V apart within 1.9 mV at slow, and the 30 mismatch
-* samples move the crossing by 0.65 mV at most (signoff run signoff/ota.toml of the first layout)
+* 4 uV steps over 6 mV either side: the outputs reach 0.6 V apart within 1.82 mV at slow and within 1.79 mV in
+* the 30 mismatch samples (signoff run signoff/ota.toml of the layout in doc/ota.rst)
 dc vid -6m 6m 4u
 let vdiff = v(vid)
 let vod = v(outp) - v(outn)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import klayout.db as db
 
-from blocks.ota_sizes import MILLER, PAIRS, PULLUP, RESISTORS, ROWS
+from blocks.ota_sizes import MILLER, PAIRS, RESISTORS, ROWS, SINGLES
 from saket import tech
 from saket.channel import Channel, Pin
 from saket.devices import Drawn, mim, mos
@@ -24,6 +24,9 @@ PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm")
 # ports that leave the block on the left and on the right
 LEFT = ("inp", "outp", "vdd", "vcm")
 RIGHT = ("inn", "outn", "vss")
+
+# nets of the two halves, which share their channel tracks
+PARTNERS = {"inp": "inn", "outp": "outn", "d1p": "d1n", "zp": "zn"}
 
 # spacing in um
 TIER_GAP = 1.2
@@ -46,9 +49,9 @@ def ring_sides(placed, net):
     return [box for layer, box in placed.ports(net) if layer == "Metal1" and horizontal(box)]
 
 
-def tied_row(layout, name, kind, w, l, fingers, dummies):
+def tied_row(layout, name, kind, w, l, fingers, dummies, crossed=None, tracks=None):
     """A MOS row in its own guard ring, its source bus tied to the ring's lower side."""
-    row = mos(layout, f"{name}_mos", kind, w, l, fingers, dummies)
+    row = mos(layout, f"{name}_mos", kind, w, l, fingers, dummies, crossed, tracks)
     ring = guard_ring(layout, name, row, "n" if kind == "pmos" else "p")
     bus = ring.port("s", "Metal1")
     below = max(box.top for layer, box in ring.ports["ring"] if horizontal(box) and box.top <= bus.bottom)
@@ -93,8 +96,10 @@ def build(layout):
     cells = {}
     for name, row in ROWS.items():
         fingers = "".join(letter * 2 for letter in row["pairs"])
-        cells[name] = tied_row(layout, f"ota_{name}", row["kind"], row["w"], row["l"], fingers, 1)
-    cells["pullup"] = tied_row(layout, "ota_pullup", PULLUP["kind"], PULLUP["w"], PULLUP["l"], 1, 0)
+        cells[name] = tied_row(layout, f"ota_{name}", row["kind"], row["w"], row["l"], fingers, 1, row.get("crossed"),
+                               row.get("tracks"))
+    for name, single in SINGLES.items():
+        cells[name] = tied_row(layout, f"ota_{name}", single["kind"], single["w"], single["l"], 1, 0)
     for name, pair in PAIRS.items():
         cells[name] = diff_pair(layout, f"ota_{name}", pair["kind"], pair["width"], pair["length"], pair["finger"])
     for name, resistor in RESISTORS.items():
@@ -105,14 +110,26 @@ def build(layout):
 
 
 def row_pins(placed, row, channel, above):
-    """A pin on each device's drain and gate track, near the device's own fingers, and one on the ring."""
+    """A pin on each device's drain and gate track, near the device's own fingers, and one on the ring.
+
+    A net of one half is left from the device's fingers in that half of the row, so that it stays on its side.
+    """
     pairs = row["pairs"]
     for letter, (device, drain, gate) in row["devices"].items():
-        places = [index for index, found in enumerate(pairs) if found == letter]
         for key, net in (("d", drain), ("g", gate)):
-            track = placed.port(f"{letter}.{key}", "Metal2")
+            places = [index for index, found in enumerate(pairs) if found == letter]
+            if net in PARTNERS:
+                places = [index for index in places if index < len(pairs) / 2] or places
+            elif net in PARTNERS.values():
+                places = [index for index in places if index >= len(pairs) / 2] or places
+            pieces = [box for layer, box in placed.ports(f"{letter}.{key}") if layer == "Metal2"]
+            whole = pieces[0] + pieces[-1]
             share = (sum(places) / len(places) + 1.5) / (len(pairs) + 2)
-            prefer = track.left + int(share * track.width())
+            prefer = whole.left + int(share * whole.width())
+
+            # a crossed row's track is a left and a right piece: take the one nearer the fingers
+            track = min(pieces, key=lambda box: 0 if box.left <= prefer <= box.right else
+                        min(abs(box.left - prefer), abs(box.right - prefer)))
             channel.add(Pin(net, "track", track, prefer))
     side = pick_side(ring_sides(placed, "ring"), above)
     channel.add(Pin(row["source"], "metal1", side))
@@ -127,41 +144,40 @@ def ota():
     core = new_cell(layout, "ota_core")
     cells = build(layout)
 
-    # tiers above the channel, nearest first: PMOS loads beside the error amplifier's pair, then the second stage
+    # tiers above the channel, nearest first: PMOS loads between the start-up sensor and the error amplifier's
+    # pair, then the second stage
     # with the nulling resistors, the reference resistor and the start-up pull-up, then the Miller capacitors
-    channel_bottom = 0
-    pitch = dbu(0.6)
-    channel_top = channel_bottom + (TRACKS + 1) * pitch
+    channel = Channel(core, 0, TRACKS, partners=PARTNERS)
     tiers = Tier(core, cells, dbu(CELL_GAP))
-    y = channel_top + dbu(CHANNEL_GAP)
-    up1 = tiers.place(y, True, ["loads", (None, "error")])
+    y = channel.top + dbu(CHANNEL_GAP)
+    up1 = tiers.place(y, True, ["loads", ("sensor", "error")])
     y = tiers.top + dbu(TIER_GAP)
     up2 = tiers.place(y, True, ["second", ("nulling_p", "nulling_n"), ("reference", "pullup")])
     y = tiers.top + dbu(TIER_GAP)
     up3 = tiers.place(y, True, [None, ("miller_p", "miller_n")])
 
     # tiers below, nearest first: input pair between the sense resistors, then the bias row
-    y = channel_bottom - dbu(CHANNEL_GAP)
+    y = channel.bottom - dbu(CHANNEL_GAP)
     down1 = tiers.place(y, False, ["input", ("sense_p", "sense_n")])
     y = tiers.bottom - dbu(TIER_GAP)
     down2 = tiers.place(y, False, ["bias"])
 
     # pins
     extent = core.bbox()
-    edges = {net: (extent.left, extent.left) for net in LEFT}
-    edges.update({net: (extent.right, extent.right) for net in RIGHT})
-    channel = Channel(core, channel_bottom, TRACKS, edges)
+    channel.edges = {net: (extent.left, extent.left) for net in LEFT}
+    channel.edges.update({net: (extent.right, extent.right) for net in RIGHT})
     placed = {**up1, **up2, **up3, **down1, **down2}
     above = {name: name in {**up1, **up2, **up3} for name in placed}
     for name, row in ROWS.items():
         row_pins(placed[name], row, channel, above[name])
 
-    # start-up pull-up
-    pullup = placed["pullup"]
-    device, drain, gate = PULLUP["device"]
-    channel.add(Pin(drain, "track", pullup.port("A.d", "Metal2")))
-    channel.add(Pin(gate, "track", pullup.port("A.g", "Metal2")))
-    channel.add(Pin("vdd", "metal1", pick_side(ring_sides(pullup, "ring"), True)))
+    # start-up pull-up and sensor
+    for name, single in SINGLES.items():
+        here = placed[name]
+        device, drain, gate = single["device"]
+        channel.add(Pin(drain, "track", here.port("A.d", "Metal2")))
+        channel.add(Pin(gate, "track", here.port("A.g", "Metal2")))
+        channel.add(Pin(single["source"], "metal1", pick_side(ring_sides(here, "ring"), above[name])))
 
     # pairs: straps straight to the channel, tail by its Metal2 bar
     for name, pair in PAIRS.items():

@@ -2,21 +2,24 @@
 
 from blocks.gallery import DIFF_PAIRS
 
-# rows of one MOS type, one letter a finger pair; each letter is (device, drain, gate)
+# rows of one MOS type, one letter a finger pair; each letter is (device, drain, gate). tracks orders the devices'
+# tracks so that the two halves' nets have like neighbours, and the second stage's two tracks cross at the middle.
 ROWS = {
-    "bias": dict(kind="nmos", w=4.0, l=4.0, pairs="ULMLTRZTETMLMV", source="vss", devices={
+    "bias": dict(kind="nmos", w=4.0, l=4.0, pairs="ULMLTRTETMLMV", source="vss", tracks="RTELUVM", devices={
         "R": ("MNR", "nbias", "nbias"), "T": ("MNT", "tail", "nbias"), "E": ("MNE", "etail", "nbias"),
         "L": ("MNL", "outp", "nbias"), "M": ("MNM", "outn", "nbias"),
-        "U": ("MNU", "d1p", "vst"), "V": ("MNV", "d1n", "vst"), "Z": ("MNZ", "vst", "vsense")}),
-    "loads": dict(kind="pmos", w=1.0, l=4.0, pairs="PQPDFQPQ", source="vdd", devices={
+        "U": ("MNU", "d1p", "vst"), "V": ("MNV", "d1n", "vst")}),
+    "loads": dict(kind="pmos", w=1.0, l=4.0, pairs="PQPDFQPQ", source="vdd", tracks="PDQF", devices={
         "P": ("MPP", "d1p", "vcmfb"), "Q": ("MPQ", "d1n", "vcmfb"),
         "D": ("MPD", "vcmfb", "vcmfb"), "F": ("MPF", "vx", "vx")}),
-    "second": dict(kind="pmos", w=3.0, l=0.5, pairs="ABBABAAB", source="vdd", devices={
+    "second": dict(kind="pmos", w=3.0, l=0.5, pairs="ABBABAAB", source="vdd", crossed="A", devices={
         "A": ("MPA", "outp", "d1p"), "B": ("MPB", "outn", "d1n")}),
 }
 
-# start-up pull-up, a single long finger with its gate on vss
-PULLUP = dict(kind="pmos", w=0.5, l=30.0, device=("MPW", "vst", "vss"))
+# start-up pull-up and sensor, each a single finger: (device, drain, gate). The sensor's gate is kept small
+# because it loads vsense, whose pole lies inside the common-mode loop.
+SINGLES = {"pullup": dict(kind="pmos", w=0.5, l=30.0, device=("MPW", "vst", "vss"), source="vdd"),
+           "sensor": dict(kind="nmos", w=1.0, l=1.0, device=("MNZ", "vst", "vsense"), source="vss")}
 
 # input pair and the common-mode error amplifier's pair: (gate, drain) of A and B, and the tail
 PAIRS = {

@@ -41,15 +41,16 @@ class HandError(RuntimeError):
 
 def currents(folder):
     """Every device's drain current in uA and the supply current, from the ac bench's operating point."""
-    from blocks.ota_sizes import PAIRS, PULLUP, ROWS
+    from blocks.ota_sizes import PAIRS, ROWS, SINGLES
     devices = [(name, row["kind"]) for row in ROWS.values() for name, _, _ in row["devices"].values()]
-    devices.append((PULLUP["device"][0], PULLUP["kind"]))
+    devices += [(single["device"][0], single["kind"]) for single in SINGLES.values()]
     devices += [(f"M{key[0].upper()}{letter}", pair["kind"]) for key, pair in PAIRS.items() for letter in pair["nets"]]
     lines = ["op"]
     for name, kind in devices:
         lines += [f"let {name.lower()}_ua = abs({probe('x' + name.lower(), kind, 'ids')}) * 1e6",
                   f"echo {name.lower()}_ua = $&{name.lower()}_ua"]
-    lines += ["let supply_ua = -i(vsupply) * 1e6", "echo supply_ua = $&supply_ua"]
+    lines += ["let supply_ua = -i(vsupply) * 1e6", "echo supply_ua = $&supply_ua",
+              "let vst_mv = v(xota.vst) * 1e3", "echo vst_mv = $&vst_mv"]
     text = (BENCHES / "ac.spice").read_text()
     deck = sim.header("tt", 1.2, TEMP) + text.replace(".control", ".control\n" + "\n".join(lines), 1)
     return sim.figures(sim.run(deck, Path(folder) / "currents", "currents"))
@@ -148,6 +149,39 @@ def thermal_by_hand(point):
     return math.sqrt(8 * BOLTZMANN * kelvin * gamma / point["input_gm"] * share) * 1e9
 
 
+# channel noise sources of the input pair and the first-stage loads, as ngspice names their contributions
+CHANNEL = [f"onoise_n.xota.{device}.nsg13_lv_{kind}_idid"
+           for device, kind in (("xmia", "nmos"), ("xmib", "nmos"), ("xmpp", "pmos"), ("xmpq", "pmos"))]
+SWEEP = "noise v(outp, outn) vid dec 20 1k 100meg"
+
+
+def channel_noise(folder, frequencies=(1e6, 10e6)):
+    """The pair's and loads' channel noise at the output, referred to the input by the run's own gain, in nV/rtHz.
+
+    The noise bench runs again with a contribution summary at each frequency. ngspice keeps the channel (idid)
+    and flicker sources of each PSP device apart, so the thermal part is read directly.
+    """
+    text = (BENCHES / "noise.spice").read_text()
+    if text.count(SWEEP) != 1:
+        raise HandError(f"the noise bench has no single line '{SWEEP}'")
+    low, high = frequencies
+    columns = " ".join(CHANNEL)
+    lines = [f"noise v(outp, outn) vid lin 2 {low:g} {high:g} 1", "setplot noise1", "set wr_vecnames",
+             "set wr_singlescale", f"wrdata channel.txt onoise_spectrum inoise_spectrum {columns}"]
+    deck = sim.header("tt", 1.2, TEMP) + text.replace(SWEEP, "\n".join(lines))
+    here = Path(folder) / "channel"
+    sim.run(deck, here, "channel")
+    table, rows = bench.read_table(here / "channel.txt", ("frequency", "onoise_spectrum", "inoise_spectrum") + tuple(CHANNEL))
+    if rows != 2:
+        raise HandError(f"{here / 'channel.txt'}: {rows} rows, not the 2 frequencies asked")
+    found = {}
+    for index, frequency in enumerate(table["frequency"]):
+        gain = table["onoise_spectrum"][index] / table["inoise_spectrum"][index]
+        total = math.sqrt(sum(table[name][index] ** 2 for name in CHANNEL))
+        found[round(frequency)] = total / gain * 1e9
+    return found
+
+
 def noise_at(folder, frequency):
     """The noise bench's input-referred noise at a frequency, in nV/rtHz, read as the post script reads 100 kHz."""
     table = bench.read_sweep(Path(folder) / "noise.txt", ("frequency", "inoise_spectrum"), "frequency", 50)
@@ -169,8 +203,10 @@ def main():
     print(f"phase margin: {figures['pm_deg']:.1f} deg simulated, {margin_by_hand(point, figures['ugb_mhz']):.1f} deg "
           "by hand")
     point, folder = run_bench("noise", args.runs)
+    channel = channel_noise(args.runs)
     for frequency in (1e6, 10e6):
-        print(f"input noise at {frequency / 1e6:g} MHz: {noise_at(folder, frequency):.2f} nV/rtHz simulated, "
+        print(f"input noise at {frequency / 1e6:g} MHz: {noise_at(folder, frequency):.2f} nV/rtHz in all, "
+              f"{channel[round(frequency)]:.2f} nV/rtHz of it the pair's and loads' channel noise, "
               f"{thermal_by_hand(point):.2f} nV/rtHz thermal by hand")
 
 

@@ -44,7 +44,7 @@ First review
      - A plain 3 pF Miller capacitor puts a right-half-plane zero at 8 MHz (27 degrees left), and gm1 is 225 uS, not 100 uS, which takes the margin below zero.
      - serious
      - rppd nulling resistor of about 1/gm2 with each Miller capacitor, Cc about 6.5 pF from the measured gm1, second pole at 2.5 times the unity gain.
-     - Each Miller capacitor is a 68 by 68 um cap_cmim (6.95 pF) in series with a 4.0 kohm rppd nulling resistor, about 1/gm2 at gm2 near 230 uS, and gm1 is 180 uS at 6.2 uA a side on the schematic at typical (``python3 characterise/ota_hand.py``, Saket OTA, Circuit). On the extracted OTA the row ``phase_margin`` is met at all three corners, 71.4, 68.4 and 76.0 degrees at typical, slow and fast (``signoff run signoff/ota.toml``, Saket OTA, Specification). The fault ``shorted_nulling_resistor`` shorts both resistors and fails ``phase_margin``; on the schematic the margin falls to 31, 38 and 22 degrees at typical, slow and fast. The margin by hand from the second pole and the nulled zero, 75.5 degrees against 73.7 simulated at typical, is a test (Saket OTA, Hand checks).
+     - Each Miller capacitor is a 68 by 68 um cap_cmim (6.95 pF) in series with a 4.0 kohm rppd nulling resistor, about 1/gm2 at gm2 near 230 uS, and gm1 is 180 uS at 6.2 uA a side on the schematic at typical (``python3 characterise/ota_hand.py``, Saket OTA, Circuit). On the extracted OTA the row ``phase_margin`` is met at all three corners, 71.5, 68.6 and 76.2 degrees at typical, slow and fast (``signoff run signoff/ota.toml``, Saket OTA, Specification). The fault ``shorted_nulling_resistor`` shorts both resistors and fails ``phase_margin``: the sign-off's fault run reads 27.6, 35.2 and 16.9 degrees at typical, slow and fast. The margin by hand from the second pole and the nulled zero, 75.5 degrees against 73.7 simulated at typical, is a test (Saket OTA, Hand checks).
    * - 7
      - A trnoise kick forces a 10 ps step for the whole run, 60 s of CPU a tuning point.
      - serious
@@ -177,7 +177,7 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 23
      - The replica senses the tuning common mode through 50 kohm across the OTA's outputs, and the VCO's biases follow the tuning inputs while the OTA starts from 0 V.
      - Every VCO bias comes from its own supply, the tuning inputs load the OTA with at least 1 Mohm, and ``osc`` runs once with the tuning inputs at 0 V.
-     - The replica and its two 25 kohm sense lines are gone. The gate biases and ``vmid`` come from a divider on ``vdd``. ``python3 characterise/tuning_load.py`` gives at least 2,501 Mohm across the inputs at DC and bounds each input's capacitance at 1,653 fF (Saket VCO, Tuning-input load). The bench ``osc_tune0`` runs start-up with both inputs at 0 V under the own row ``rail_excess_tune0``: 0.069 V at worst (``signoff run signoff/vco.toml``). The OTA's ``ac`` and ``dc`` benches carry 2 pF on each output and 1 Mohm across the outputs, heavier than the VCO's inputs, and every row of ``signoff run signoff/ota.toml`` but ``cm_phase_margin`` is met with it: the outputs hold 0.6 V apart with ``swing_gain`` at least 48.7 dB and the common mode inside 0.601 to 0.610 V over the 30 mismatch samples (Saket OTA, Specification). The OTA's ``power_up`` bench: ``unbuilt:block:ota``.
+     - The replica and its two 25 kohm sense lines are gone. The gate biases and ``vmid`` come from a divider on ``vdd``. ``python3 characterise/tuning_load.py`` gives at least 2,501 Mohm across the inputs at DC and bounds each input's capacitance at 1,653 fF (Saket VCO, Tuning-input load). The bench ``osc_tune0`` runs start-up with both inputs at 0 V under the own row ``rail_excess_tune0``: 0.069 V at worst (``signoff run signoff/vco.toml``). The OTA's ``ac`` and ``dc`` benches carry 2 pF on each output and 1 Mohm across the outputs, heavier than the VCO's inputs, and every row of ``signoff run signoff/ota.toml`` but ``cm_phase_margin`` is met with it: the outputs hold 0.6 V apart with ``swing_gain`` at least 48.7 dB and the common mode inside 0.601 to 0.608 V over the 30 mismatch samples (Saket OTA, Specification). The OTA's ``power_up`` bench: ``unbuilt:block:ota``.
    * - 24
      - The least top and the greatest bottom can come from any of the seven conditions, not only from the fast corner.
      - The range is centred on the least top and the greatest bottom over the three corners and the four crossings.
@@ -282,3 +282,41 @@ The re-centred VCO was signed off on a clean clone and its tuning curve read bet
      - Loading ``cmfb`` with the VCO's inputs beside the 2 pF judges the loop at up to 3.65 pF, and gm over the output capacitance misreads its unity gain by 1.8 to 3.3 times.
      - ``cmfb`` loaded as ``ac``, and its unity gain checked against gm_cm/(2 pi Cc).
      - ``ota:spec:cm_phase_margin``
+
+Review of the OTA core
+----------------------
+
+The first OTA layout (commit 4a74bbf) was read against its issue and simulated by injection, noise contributions and extracted coupling, which gave cases 43 to 48.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by, or pending row
+   * - 43
+     - The start-up sensor ``MNZ`` was an 8/4 um device in the bias row, with 32 um2 of gate and a full-length gate track on ``vsense`` behind 100 kohm. Voltage injection at the error amplifier's gates on the extracted block gave a common-mode margin of 42.8 degrees at typical and 32.3 at fast, against 45, while ``signoff/pending`` said only that the bench was missing.
+     - ``MNZ`` drawn as a 1/1 um device in its own ring, and the measured margin written into the pending row and the datasheet until the ``cmfb`` bench exists.
+     - ``python3 characterise/ota_cm_loop.py`` on the extracted block: 52.7 degrees at fast, 58.8 at typical, 65.3 at slow, at least 60.4 at the four crossings (Saket OTA, Common-mode loop). The row itself: ``ota:spec:cm_phase_margin``.
+   * - 44
+     - The hand check of the thermal noise at 10 MHz compared the whole input-referred noise, which above the unity gain is the second stage's, so it missed by 12.7 dB and was parked as a known miss.
+     - The thermal part taken from ngspice's per-device channel noise of the pair and the loads, referred by the same run's gain.
+     - ``tests/test_ota_hand.py``: 11.41 nV/rtHz simulated against 12.22 by hand at 10 MHz (Saket OTA, Hand checks).
+   * - 45
+     - The channel router skipped any Metal3 obstacle whose bounding box touched a strap, reserved 0.3 um where a via stack draws a 0.38 um pad, and never looked at Metal2 beside a stack.
+     - Obstacles skipped only where their metal touches the pin, the stack's pad width reserved, and stacks kept clear of the cell's Metal2.
+     - ``tests/test_channel.py``.
+   * - 46
+     - Cells were mirrored but tracks were not: the extraction coupled ``d1p`` to ``outp`` by 34.2 fF and ``d1n`` to ``outn`` by 1.3 fF, and ``inp`` to ``outp`` by 8.45 fF against 0.38 fF.
+     - Partner nets share one channel track, each row's tracks ordered so that the first-stage outputs have like neighbours, and the second-stage row's two tracks crossed at its middle.
+     - The extraction of the current layout: 31.5 and 31.6 fF, 8.22 and 8.25 fF (Saket OTA, Layout). ``outp`` still couples 28 fF to the error amplifier's tail.
+   * - 47
+     - The fault patches applied only with fuzz, so the test that they apply could not see a hunk land in the wrong place; three were stale.
+     - Patches refreshed and the test run with ``--fuzz=0``.
+     - ``tests/test_faults.py``.
+   * - 48
+     - The test of the three ``mos`` steps compared ``mos`` with itself, since ``mos`` now runs the steps.
+     - Digests of five rows drawn by ``mos`` before the split, written by ``tests/cases/mos_reference.py`` from commit bfbe238, against ``mos`` and the steps.
+     - ``tests/test_mos_steps.py``.

@@ -23,7 +23,7 @@ Ports
      - differential output, common mode held at ``vcm``, each 0.3 to 0.9 V; rated for 2 pF on each output and 1 Mohm across them, the load of the VCO's tuning inputs (at most 1.65 pF each and at least 2.5 Gohm across them, Saket VCO, Tuning-input load)
    * - ``vcm``
      - input
-     - the 0.6 V common-mode reference; it drives one gate of the error amplifier and draws no DC current
+     - the 0.6 V common-mode reference, which you take from the chip's reference block; it drives one gate of the error amplifier and draws no DC current
 
 Every port is labelled on Metal4 at the block's edge: ``inp``, ``outp``, ``vdd`` and ``vcm`` on the left, ``inn``, ``outn`` and ``vss`` on the right.
 
@@ -68,24 +68,24 @@ The schematic is ``xschem/ota.sch``, written by ``python3 xschem/ota_sch.py`` fr
      - 8/1 um each; loads 2/4 um; tail 8/4 um
      - 2.08 and 1.90 uA; tail 3.99 uA
    * - bias
-     - rppd reference from ``vdd`` into the diode ``MNR``; ``MNR`` mirrors into the input pair's tail ``MNT``, the error amplifier's tail and the second-stage current sources
+     - rppd reference from ``vdd`` into the diode ``MNR``, which mirrors into the input pair's tail ``MNT``, the error amplifier's tail ``MNE`` and the second-stage current sources
      - 230 kohm, 23 segments of 0.5 by 19.385 um; ``MNR`` 8/4 um, ``MNT`` 24/4 um
      - 3.94 uA; tail 12.40 uA
    * - start-up
      - ``MPW`` pulls ``vst`` up; ``MNZ``, gate on ``vsense``, pulls it down once the output common mode rises; ``MNU`` and ``MNV``, gates on ``vst``, pull the first-stage outputs down while it is high
-     - ``MPW`` 0.5/30 um; ``MNZ``, ``MNU``, ``MNV`` 8/4 um
-     - 0.54 uA in ``MPW`` and ``MNZ``; ``MNU`` and ``MNV`` off (3 nA)
+     - ``MPW`` 0.5/30 um; ``MNZ`` 1/1 um; ``MNU``, ``MNV`` 8/4 um
+     - 0.54 uA in ``MPW`` and ``MNZ``; ``MNU`` and ``MNV`` off
 
-The loads mirror ``MPD`` at 3 to 1, so the common-mode loop holds the first stage at about 6 uA a side. When the outputs rise, ``vsense`` rises, ``MPD`` takes more current, ``vcmfb`` falls, the loads pass more current, the first-stage outputs rise and the second stage lowers the outputs. With every node at 0 V the input pair is off and the loads cannot start the first stage, so ``vst`` stays high and ``MNU`` and ``MNV`` pull the first-stage outputs down, which turns the second stage on. At 0.6 V of output common mode ``vst`` sits at 1.8 mV. The supply-ramp bench that shows this at every corner is not built yet (see Not met yet).
+The loads mirror ``MPD`` at 3 to 1, so the common-mode loop holds the first stage at about 6 uA a side. When the outputs rise, ``vsense`` rises, ``MPD`` takes more current, ``vcmfb`` falls, the loads pass more current, the first-stage outputs rise and the second stage lowers the outputs. With every node at 0 V the input pair is off and the loads cannot start the first stage, so ``vst`` stays high and ``MNU`` and ``MNV`` pull the first-stage outputs down, which turns the second stage on. At 0.6 V of output common mode ``vst`` sits at 4.4 mV. ``MNZ`` is kept small because its gate loads ``vsense``, whose pole with the two 200 kohm sense resistors lies inside the common-mode loop. Drawn as an 8/4 um device in the bias row, it cost the loop about 15 degrees of margin. The supply-ramp bench that shows the start-up at every corner is not built yet (see Not met yet).
 
-All MOS devices are sg13_lv_nmos and sg13_lv_pmos. The rows hold one finger of dummy at each end on the row's source net, and each pair four fingers of dummy on its tail.
+All MOS devices are sg13_lv_nmos and sg13_lv_pmos. Each row has one dummy finger at each end on the row's source net, and each pair has four dummy fingers on its tail.
 
 Layout
 ------
 
 .. image:: pictures/ota.png
 
-``blocks/ota.py`` draws the block from Saket's primitives (``python3 blocks/ota.py``, or ``make build/gds/ota.gds``). Cells are placed in tiers about a vertical axis with ``saket.place.Tier``, each pair of side cells the mirror image of the other, and joined through one horizontal channel of Metal4 tracks by Metal3 risers with ``saket.channel.Channel`` (Saket primitives, Placing and joining a block).
+You draw the block with ``python3 blocks/ota.py`` or ``make build/gds/ota.gds``. ``blocks/ota.py`` builds it from Saket's primitives. Cells are placed in tiers about a vertical axis with ``saket.place.Tier``, each pair of side cells the mirror image of the other, and joined through one horizontal channel of Metal4 tracks by Metal3 risers with ``saket.channel.Channel`` (Saket primitives, Placing and joining a block).
 
 .. list-table::
    :header-rows: 1
@@ -93,22 +93,22 @@ Layout
    * - tier
      - cells, axis outwards
    * - above the channel, nearest
-     - PMOS load row ``PQPDFQPQ`` (one letter a finger pair), the error amplifier's pair on the right
+     - PMOS load row ``PQPDFQPQ`` (one letter a finger pair) between the start-up sensor ``MNZ`` on the left and the error amplifier's pair on the right
    * - above, second
-     - second-stage row ``ABBABAAB``, the nulling resistors, then the reference resistor on the left and the start-up pull-up on the right
+     - second-stage row ``ABBABAAB``, whose two devices' tracks cross at its middle, the nulling resistors, then the reference resistor on the left and the start-up pull-up on the right
    * - above, third
      - the two Miller capacitors
    * - below the channel, nearest
      - input pair between the two sense resistors
    * - below, second
-     - NMOS bias row ``ULMLTRZTETMLMV``
+     - NMOS bias row ``ULMLTRTETMLMV``
 
-Each MOS row, each pair and each resistor sits in its own guard ring, a p tap ring in the substrate for NMOS and rppd, an n tap ring in an NWell for PMOS, and the block is wrapped in an outer p ring tied to ``vss``. The differential devices of each row mirror about its middle with their partners, which ``tests/test_ota_layout.py`` checks with the guard-ring check, the labels and the placement of the side cells. The block measures 143.1 by 156.7 um.
+Each MOS row, each pair and each resistor sits in its own guard ring, a p tap ring in the substrate for NMOS and rppd, an n tap ring in an NWell for PMOS, and the block is wrapped in an outer p ring tied to ``vss``. The differential devices of each row mirror about its middle with their partners. Each row's Metal2 tracks are ordered so that the first-stage outputs have like neighbours (``tracks`` of ``saket.devices.mos``), and each net of one half shares its channel track with its partner. In the extraction the first-stage outputs then couple to their own outputs by 31.5 and 31.6 fF and to ``vcmfb`` by 20.4 and 19.6 fF. The outputs are less even: ``outp`` couples 28 fF to the error amplifier's tail, which ``outn`` does not. ``tests/test_ota_layout.py`` runs the guard-ring check, and checks the labels and the placement of the side cells. The block measures 143.1 by 156.3 um.
 
 Specification
 -------------
 
-The rows are judged on the netlist that Magic extracts from the layout with wiring capacitance, at the three corners of the specification, with 2 pF on each output and 1 Mohm across them. Figures are from ``signoff run signoff/ota.toml``.
+You can rerun every row with ``signoff run signoff/ota.toml``. The rows are judged on the netlist that Magic extracts from the layout with wiring capacitance, at the three corners of the specification, with 2 pF on each output and 1 Mohm across them. Figures are from ``signoff run signoff/ota.toml``.
 
 .. include:: ota_table.rst
 
@@ -163,16 +163,59 @@ Hand checks
      - 75.5 deg, the second pole gm2 / (2 pi 2 pF) and the zero 1 / (2 pi Cc (1/gm2 - Rz)) at the simulated unity gain
      - 73.7 deg
      - 5 deg
-   * - thermal input noise at 1 MHz
-     - 12.22 nV/rtHz, 8kT gamma / gm1 with the loads' share, gamma half the pair's slope factor n = Id / (gm Ut)
-     - 14.63 nV/rtHz
-     - 2 dB
    * - thermal input noise at 10 MHz
+     - 12.22 nV/rtHz, 8kT gamma / gm1 with the loads' share, gamma half the pair's slope factor n = Id / (gm Ut)
+     - 11.41 nV/rtHz
+     - 2 dB
+   * - thermal input noise at 1 MHz
      - 12.22 nV/rtHz
-     - 53.00 nV/rtHz
-     - 2 dB, missed
+     - 11.43 nV/rtHz
+     - 2 dB
 
-At 10 MHz, above the unity gain, the input-referred noise is the second stage's and the loads' output noise over a gain below one, so the pair's thermal noise no longer sets it. The 10 MHz case stays in ``tests/misses``; the same formula holds at 1 MHz within 1.6 dB.
+The simulated thermal part is the channel noise of the pair and the first-stage loads, which ngspice reports apart from their flicker noise, referred to the input by the same run's gain. The whole input-referred noise is 14.63 nV/rtHz at 1 MHz and 53.00 nV/rtHz at 10 MHz. Above the unity gain the second-stage devices, the nulling resistors and the current sources dominate it, referred through a gain below one.
+
+Common-mode loop
+----------------
+
+The common-mode loop runs from ``vsense`` through the error amplifier, the first-stage loads and both stages back to the outputs and the sense resistors. Until the ``cmfb`` bench exists, ``python3 characterise/ota_cm_loop.py`` measures it on the netlist that ``signoff extract`` writes, loaded as the ``ac`` bench is, with a voltage source injected in series with the error amplifier's ``vsense`` gates. The gates present about 50 fF against a source of at most 100 kohm, so the injection reads the loop within a few percent up to its unity gain. The ``ac`` post script reads the unity gain and the margin from the loop gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - unity gain (MHz)
+     - phase margin (deg)
+     - loop gain at 1 Hz (dB)
+   * - typical
+     - 1.274
+     - 58.8
+     - 75.0
+   * - slow
+     - 0.782
+     - 65.3
+     - 71.8
+   * - fast
+     - 2.013
+     - 52.7
+     - 77.4
+   * - slow and cold (ss, -20 C, 1.08 V)
+     - 1.080
+     - 62.1
+     - 80.4
+   * - fast and hot at low supply (ff, 85 C, 1.08 V)
+     - 1.040
+     - 63.3
+     - 59.4
+   * - ss with bcs passives (85 C, 1.08 V)
+     - 0.966
+     - 63.5
+     - 70.4
+   * - ff with wcs passives (-20 C, 1.32 V)
+     - 1.500
+     - 60.4
+     - 78.3
+
+The limit of ``cm_phase_margin`` is 45 degrees. These figures are not the row's, because the row asks for the loop kept closed with a Tian probe and a common-mode step to confirm it.
 
 Faults
 ------
@@ -188,17 +231,17 @@ Faults
      - the guard-ring check reports NMOS and PMOS gates in the outer ring's hole
    * - ``shorted_nulling_resistor``
      - both nulling resistors shorted by a Metal1 bar, the Miller capacitors' top plates on the first-stage outputs in the schematic
-     - ``phase_margin`` fails at every corner; on the schematic the margin falls to 31, 38 and 22 degrees at typical, slow and fast
+     - ``phase_margin`` fails at every corner; the sign-off's fault run reads 27.6, 35.2 and 16.9 degrees at typical, slow and fast on the extracted block
 
 Not met yet
 -----------
 
-- ``cm_phase_margin`` is not measured: the ``cmfb`` bench, with the loop kept closed and a Tian probe at the sense node, is not built, so the row stands in ``signoff/pending``.
+- ``cm_phase_margin`` is not measured by its own bench, the ``cmfb`` bench with the loop kept closed and a Tian probe at the sense node, which is not built. The row stands in ``signoff/pending`` with the margins of the injection (see Common-mode loop).
 - The ``power_up`` bench, which ramps ``vdd`` from 0 V with the outputs fed back to the inputs, is not built. The start-up path is drawn, but its working is not judged by any row yet (``unbuilt:block:ota``).
 - The crossings (slow and cold, fast and hot at low supply, and passives against transistors both ways) have not been run for the OTA (``unbuilt:study:crossings``).
-- The stretch row ``area`` is missed: 22,423 um2 against 20,000. The two Miller capacitors take 9,600 um2 with their plates and set the block's width of 143 um, and with their pins they stand 77 um tall. The rest would have to fit in 63 um of height, where the tiers below the capacitors take 80 um.
+- The stretch row ``area`` is missed: 22,365 um2 against 20,000. The two Miller capacitors take 9,600 um2 with their plates and set the block's width of 143 um, and with their pins they stand 77 um tall. The rest would have to fit in 63 um of height, where the tiers below the capacitors take 80 um.
 
 Run time
 --------
 
-``signoff run signoff/ota.toml`` pinned to two cores (``taskset -c 2,3``) took 137 s, both faults included, against a budget of 10 minutes (the run of the layout described here). The 33 runs of the ``dc`` bench, three corners and 30 mismatch samples, take most of it.
+``signoff run signoff/ota.toml`` pinned to two cores (``taskset -c 4,5``) took 110 s, both faults included, against a budget of 10 minutes (the run of the layout described here). The 33 runs of the ``dc`` bench, three corners and 30 mismatch samples, take most of it.

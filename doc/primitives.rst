@@ -8,7 +8,7 @@ Each generator returns a ``Drawn`` record: the klayout.db cell, its ports (net n
 MOS transistors
 ---------------
 
-``saket.devices.mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None)`` draws a row of fingers on one Activ. The sources are shared, and every drain is shared by the two fingers on its sides, so a device is built from finger pairs.
+``saket.devices.mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None, tracks=None)`` draws a row of fingers on one Activ. The sources are shared, and every drain is shared by the two fingers on its sides, so a device is built from finger pairs.
 
 .. list-table::
    :header-rows: 1
@@ -25,6 +25,8 @@ MOS transistors
      - dummy fingers at each end; their gate, source and drain are on the source net, so they are off
    * - ``crossed``
      - one of exactly two devices, or ``None`` for straight tracks. The named device's tracks change places with the other's at the middle source of the row and cross on Metal3, while the other's step across on Metal2. Each track port is then a left and a right piece, and the finger count must be a multiple of 4
+   * - ``tracks``
+     - the row's devices once each, in the order of their tracks from the row upwards (for example ``RTELUVM``), or ``None`` for the order in which they first appear. Use it to give the nets of a differential pair of devices like neighbours
 
 Unless the tracks are crossed, the routing is fixed by the generator:
 
@@ -42,7 +44,7 @@ Unless the tracks are crossed, the routing is fixed by the generator:
 
 A PMOS row gets its pSD and an NWell around its Activ. ``saket.devices.tap`` draws a p tap (with pSD) or an n tap with a contact row and Metal1. A wrong argument raises ``ValueError`` naming the argument and, where it applies, the rule: for example ``l: 0.125 um is below 0.13 um, rule Gat.a1``. Infinity, NaN and ``True`` are not sizes, and a length beyond the layout's coordinate range (2147483.647 um at 1 nm a unit) is refused before anything is drawn. So is a name that the layout already holds, for the cell and for each child cell that a generator makes (``NAME_row``, ``NAME_ring`` and so on), because KLayout would otherwise rename the new cell. An unknown kit, such as ``nokit``, raises ``KitError``.
 
-``mos`` runs three steps, which you can also call one at a time. ``mos_place`` takes the same arguments, checks them and draws the devices only (Activ, poly, contacts, gate heads, dummies and implants), and returns a ``Row`` that holds the cell, the region centres and the track heights that it chose. ``mos_route(row)`` draws the metal: the Metal1 strips, the Via1 cuts, the source bus and the Metal2 tracks, with the Metal3 crossing of a crossed row. A row is routed once. ``mos_ports(row)`` returns the ``Drawn`` record that ``mos`` returns. The three steps draw exactly what ``mos`` draws, which the gallery's snapshots check.
+``mos`` runs three steps, which you can also call one at a time. ``mos_place`` takes the same arguments, checks them and draws the devices only (Activ, poly, contacts, gate heads, dummies and implants), and returns a ``Row`` that holds the cell, the region centres and the track heights that it chose. ``mos_route(row)`` draws the metal: the Metal1 strips, the Via1 cuts, the source bus and the Metal2 tracks, with the Metal3 crossing of a crossed row. A row is routed once. ``mos_ports(row)`` returns the ``Drawn`` record that ``mos`` returns. The three steps draw exactly what ``mos`` drew before it was split, which ``tests/test_mos_steps.py`` checks on five rows against digests of every layer.
 
 Guard ring
 ----------

@@ -42,10 +42,10 @@ class Channel:
     Pins below the channel rise to it and pins above drop to it. A riser takes the x nearest the pin's preferred x
     at which it keeps its clearance from every Metal3 shape already in the cell and from every other riser, counted
     over the riser's whole length to the far side of the channel; tracks are then shared by nets whose spans do not
-    overlap.
+    overlap, and partners (outp and outn, say) always share one.
     """
 
-    def __init__(self, cell, bottom, tracks, edges=None):
+    def __init__(self, cell, bottom, tracks, edges=None, partners=None):
         self.cell = cell
         self.bottom = bottom
         self.limit = tracks
@@ -53,6 +53,9 @@ class Channel:
         self.top = bottom + (tracks + 1) * self.pitch
         self.pins = []
         self.edges = dict(edges or {})
+        self.partners = {}
+        for net, partner in dict(partners or {}).items():
+            self.partners[net], self.partners[partner] = partner, net
 
     def add(self, pin):
         if pin.kind not in KINDS:
@@ -61,11 +64,22 @@ class Channel:
             raise ValueError(f"pin: {pin.net} lies inside the channel")
         self.pins.append(pin)
 
-    def obstacles(self):
-        """Metal3 boxes of the cell, flattened."""
-        index = self.cell.layout().layer(*tech.layer("Metal3"))
-        region = db.Region(self.cell.begin_shapes_rec(index)).merged()
-        return [polygon.bbox() for polygon in region.each()]
+    def obstacles(self, metal="Metal3"):
+        """Polygons of a metal in the cell, flattened and merged."""
+        index = self.cell.layout().layer(*tech.layer(metal))
+        return list(db.Region(self.cell.begin_shapes_rec(index)).merged().each())
+
+    @staticmethod
+    def stack_pad():
+        """Side of the Metal2 and Metal3 pads that a via stack draws, in dbu."""
+        step = dbu(tech.GRID)
+        least = -(-dbu(tech.rule("Mn.d") ** 0.5) // (2 * step)) * 2 * step
+        return max(least, route.landing("Metal3", "Via2"), route.metal_width("Metal3"))
+
+    def reserve(self, pin):
+        """Width kept clear for a pin's riser: its own, or the wider pad of its via stack."""
+        width = self.width(pin)
+        return max(width, self.stack_pad()) if pin.kind in ("metal1", "pad") else width
 
     def span(self, pin):
         """y extent of a pin's riser, to the far side of the channel."""
@@ -88,27 +102,36 @@ class Channel:
 
     def place(self):
         """Choose every riser's x, fixed pins first."""
-        blocked = [(box, None) for box in self.obstacles()]
+        blocked = [(polygon.bbox(), polygon) for polygon in self.obstacles()]
+        lower = [polygon.bbox() for polygon in self.obstacles("Metal2")]
         order = sorted(self.pins, key=lambda pin: (self.choices(pin)[1] - self.choices(pin)[0]))
         clear = dbu(CLEAR)
+        space = route.metal_space("Metal2")
         for pin in order:
             low, high = self.choices(pin)
             bottom, top = self.span(pin)
-            half = self.width(pin) // 2
+            half = self.reserve(pin) // 2
             intervals = []
-            for box, net in blocked:
+            for box, polygon in blocked:
                 if box.top + clear <= bottom or box.bottom - clear >= top:
                     continue
-                if net is None and pin.kind in ("riser", "bar") and box.touches(pin.box):
+                if polygon is not None and pin.kind in ("riser", "bar") and polygon.touches(pin.box):
                     continue
                 intervals.append((box.left - clear - half, box.right + clear + half))
+
+            # keep a via stack's Metal2 pad clear of the cell's Metal2
+            if pin.kind in ("metal1", "pad"):
+                y = pin.box.center().y
+                for box in lower:
+                    if box.top + space + half > y and box.bottom - space - half < y:
+                        intervals.append((box.left - space - half, box.right + space + half))
             prefer = on_grid(pin.prefer if pin.prefer is not None else (low + high) // 2)
             x = self.nearest(prefer, low, high, intervals)
             if x is None:
                 raise ValueError(f"route: no room for a riser of {pin.net} between x = {low / 1000} and "
                                  f"{high / 1000} um")
             pin.x = x
-            blocked.append((db.Box(x - half, bottom, x + half, top), pin.net))
+            blocked.append((db.Box(x - half, bottom, x + half, top), None))
 
     @staticmethod
     def nearest(prefer, low, high, intervals):
@@ -123,27 +146,47 @@ class Channel:
 
     def assign(self):
         """Share tracks among nets whose spans, with clearance, do not overlap; the track index of each net."""
-        spans = {}
+        spans, counts = {}, {}
         for pin in self.pins:
+            counts[pin.net] = counts.get(pin.net, 0) + 1
             half = self.width(pin) // 2 + dbu(0.1)
             left, right = spans.get(pin.net, (pin.x - half, pin.x + half))
             spans[pin.net] = (min(left, pin.x - half), max(right, pin.x + half))
+        lone = sorted(net for net, count in counts.items() if count < 2 and net not in self.edges)
+        if lone:
+            raise ValueError(f"route: {', '.join(lone)} has a single pin and leaves by no edge")
         for net, (left, right) in self.edges.items():
             low, high = spans.get(net, (left, right))
             spans[net] = (min(low, left), max(high, right))
-        ends, tracks = [], {}
+        # a net and its mirror partner take one track together, so that both halves see the same neighbours
+        groups, seen = [], set()
         for net in sorted(spans, key=lambda net: spans[net]):
-            left, right = spans[net]
-            for index, end in enumerate(ends):
-                if end + dbu(CLEAR) <= left:
-                    ends[index] = right
-                    tracks[net] = index
+            if net in seen:
+                continue
+            group = [net] + [partner for partner in (self.partners.get(net),) if partner in spans and partner != net]
+            seen.update(group)
+            groups.append(group)
+        groups.sort(key=lambda group: min(spans[net][0] for net in group))
+        taken, tracks = [], {}
+        clear = dbu(CLEAR)
+
+        def free(intervals, left, right):
+            return all(right + clear <= low or high + clear <= left for low, high in intervals)
+
+        for group in groups:
+            wanted = [spans[net] for net in group]
+            if len(wanted) == 2 and not free([wanted[0]], *wanted[1]):
+                raise ValueError(f"route: {group[0]} and {group[1]} overlap, so they cannot share a track")
+            for index, intervals in enumerate(taken):
+                if all(free(intervals, *span) for span in wanted):
                     break
             else:
-                tracks[net] = len(ends)
-                ends.append(right)
-        if len(ends) > self.limit:
-            raise ValueError(f"route: {len(ends)} tracks needed, the channel holds {self.limit}")
+                index = len(taken)
+                taken.append([])
+            taken[index] += wanted
+            tracks.update({net: index for net in group})
+        if len(taken) > self.limit:
+            raise ValueError(f"route: {len(taken)} tracks needed, the channel holds {self.limit}")
         return spans, tracks
 
     def draw(self):

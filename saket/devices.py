@@ -150,7 +150,7 @@ class Row:
         return heights[self.devices[1 - self.devices.index(device)]]
 
 
-def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
+def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None, tracks=None):
     """Fingers in a row on one Activ, sources shared, each drain shared by two fingers of one device.
 
     w is the width of one finger and l the gate length, in um. fingers is a count for a single
@@ -163,15 +163,17 @@ def mos(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
     middle of the row, hopping over on Metal3 while the other's drop on Metal2, so that both devices
     see the same tracks; each track port is then a left and a right piece.
 
+    tracks gives the order of the devices' tracks from the row upwards, first appearance by default.
+
     It runs mos_place, mos_route and mos_ports in turn. A block that places several rows before
     routing them can call the three itself.
     """
-    row = mos_place(layout, name, kind, w, l, fingers, dummies, crossed)
+    row = mos_place(layout, name, kind, w, l, fingers, dummies, crossed, tracks)
     mos_route(row)
     return mos_ports(row)
 
 
-def mos_place(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
+def mos_place(layout, name, kind, w, l, fingers, dummies=1, crossed=None, tracks=None):
     """Check the arguments of mos and draw its devices: Activ, poly, contacts, gate heads, dummies and implants.
 
     Returns the Row for mos_route, with no metal drawn yet.
@@ -193,6 +195,11 @@ def mos_place(layout, name, kind, w, l, fingers, dummies=1, crossed=None):
             raise ValueError(f"fingers: fingers {region - 1} and {region} share a drain but are devices "
                              f"{order[region - 1]} and {order[region]}")
     devices = list(dict.fromkeys(order))
+    if tracks is not None:
+        if not isinstance(tracks, str) or sorted(tracks) != sorted(devices):
+            raise ValueError(f"tracks: the row's devices {''.join(devices)} once each, in the order of their tracks, "
+                             f"got {tracks!r}")
+        devices = list(tracks)
     if crossed is not None:
         if len(devices) != 2 or crossed not in devices:
             raise ValueError(f"crossed: must name one of exactly two devices, got {crossed!r} for {''.join(devices)}")

@@ -120,3 +120,46 @@ def test_tier_below_aligns_upper_edges_and_refuses_a_bad_slot():
     assert placed["left"].box.top == -1000 and placed["left"].box.right == -500 and tiers.bottom == -4000
     with pytest.raises(ValueError, match="a pair of names"):
         tiers.place(0, True, [None, ("left",)])
+
+
+def test_net_with_one_pin_and_no_edge_is_refused():
+    layout, cell = cell_with()
+    channel = Channel(cell, 0, 4, edges={"out": (-5000, -5000)})
+    channel.add(Pin("out", "pad", db.Box(-200, -2200, 200, -1800)))
+    channel.add(Pin("typo", "pad", db.Box(2800, -2200, 3200, -1800)))
+    channel.place()
+    with pytest.raises(ValueError, match="typo has a single pin"):
+        channel.assign()
+
+
+def test_stack_pad_keeps_clear_of_metal2():
+    # a Metal2 track of another cell runs 0.11 um below where the pad would sit; the stack moves off one of its ends
+    layout, cell = cell_with()
+    shape(cell, "Metal2", db.Box(0, -2500, 3000, -2300))
+    channel = Channel(cell, 0, 4)
+    pin = Pin("a", "metal1", db.Box(-2000, -2150, 6000, -1850), prefer=1500)
+    channel.add(pin)
+    channel.add(Pin("a", "pad", db.Box(7800, -2200, 8200, -1800)))
+    channel.place()
+    half = Channel.stack_pad() // 2
+    assert pin.x <= -210 - half or pin.x >= 3000 + 210 + half
+
+
+def test_other_net_beside_a_strap_still_blocks_its_riser():
+    # an L of Metal3 whose box overlaps the strap but whose metal does not touch it
+    layout, cell = cell_with([db.Box(1000, -6000, 1400, -3000)])
+    other = db.Polygon([db.Point(1800, -2600), db.Point(1800, -3200), db.Point(3000, -3200), db.Point(3000, -1000),
+                        db.Point(2600, -1000), db.Point(2600, -2600)])
+    cell.shapes(layout.layer(*tech.layer("Metal3"))).insert(other)
+    channel = Channel(cell, 0, 4)
+    channel.add(Pin("a", "riser", db.Box(1000, -6000, 1400, -3000)))
+    channel.add(Pin("a", "pad", db.Box(7800, -2200, 8200, -1800)))
+    channel.place()
+    assert channel.pins[0].x == 1200
+    layout, cell = cell_with([db.Box(1000, -6000, 1400, -3000)])
+    cell.shapes(layout.layer(*tech.layer("Metal3"))).insert(db.Polygon([db.Point(1000, -2900), db.Point(1000, -2700),
+                                                                        db.Point(3000, -2700), db.Point(3000, -2900)]))
+    channel = Channel(cell, 0, 4)
+    channel.add(Pin("a", "riser", db.Box(1000, -6000, 1400, -3000)))
+    with pytest.raises(ValueError, match="no room for a riser of a"):
+        channel.place()

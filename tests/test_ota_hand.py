@@ -20,7 +20,9 @@ def ac(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def noise(tmp_path_factory):
-    return hand.run_bench("noise", tmp_path_factory.mktemp("ota_hand"))
+    folder = tmp_path_factory.mktemp("ota_hand")
+    point, _ = hand.run_bench("noise", folder)
+    return point, hand.channel_noise(folder)
 
 
 def test_dc_gain_by_stage_gains(ac):
@@ -44,8 +46,10 @@ def test_phase_margin_by_second_pole_and_zero(ac):
 
 @pytest.mark.parametrize("frequency", [10e6, 1e6])
 def test_thermal_noise_by_pair_and_loads(noise, frequency):
-    point, folder = noise
-    simulated, by_hand = hand.noise_at(folder, frequency), hand.thermal_by_hand(point)
+    # the channel noise of the pair and the loads, referred by the run's own gain, against 8kT gamma/gm1 and the
+    # loads' share; above the unity gain the second stage's noise dominates the total, which is left out here
+    point, channel = noise
+    simulated, by_hand = channel[round(frequency)], hand.thermal_by_hand(point)
     print(f"{simulated:.2f} nV/rtHz simulated at {frequency / 1e6:g} MHz against {by_hand:.2f} nV/rtHz by hand")
     assert abs(20 * math.log10(simulated / by_hand)) <= NOISE_TOLERANCE_DB
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from blocks.ota_sizes import MILLER, PAIRS, PULLUP, RESISTORS, ROWS
+from blocks.ota_sizes import MILLER, PAIRS, RESISTORS, ROWS, SINGLES
 from saket.primitives.bias_resistor import segments
 from sheet import Sheet
 
@@ -35,9 +35,12 @@ def sheet():
                  body, body, body, body)
         x += 150
 
-    # start-up pull-up
-    name, drain, gate = PULLUP["device"]
-    page.mos(name, PULLUP["kind"], x, -600, PULLUP["w"], PULLUP["l"], 1, drain, gate, "vdd", "vdd")
+    # start-up pull-up and sensor
+    for single in SINGLES.values():
+        name, drain, gate = single["device"]
+        page.mos(name, single["kind"], x, -600, single["w"], single["l"], 1, drain, gate, single["source"],
+                 single["source"])
+        x += 150
 
     # input pair and error amplifier pair
     x = 300
