@@ -297,7 +297,7 @@ The first OTA layout (commit 4a74bbf) was read against its issue and simulated b
      - fix
      - covered by, or pending row
    * - 43
-     - The start-up sensor ``MNZ`` was an 8/4 um device in the bias row, with 32 um2 of gate and a full-length gate track on ``vsense`` behind 100 kohm. Voltage injection at the error amplifier's gates on the extracted block gave a common-mode margin of 42.8 degrees at typical and 32.3 at fast, against 45, while ``signoff/pending`` said only that the bench was missing.
+     - The start-up sensor ``MNZ`` was an 8/4 um device in the bias row, with 32 um2 of gate and a full-length gate track on ``vsense`` behind 100 kohm. Voltage injection at the error amplifier's gates on the extracted block gave a common-mode margin of 42.7 degrees at typical and 32.3 at fast, against 45 (``python3 characterise/ota_cm_loop.py --netlist`` on that layout's extraction), while ``signoff/pending`` said only that the bench was missing.
      - ``MNZ`` drawn as a 1/1 um device in its own ring, and the measured margin written into the pending row and the datasheet until the ``cmfb`` bench exists.
      - ``python3 characterise/ota_cm_loop.py`` on the extracted block: 52.7 degrees at fast, 58.8 at typical, 65.3 at slow, at least 60.4 at the four crossings (Saket OTA, Common-mode loop). The row itself: ``ota:spec:cm_phase_margin``.
    * - 44
@@ -309,9 +309,9 @@ The first OTA layout (commit 4a74bbf) was read against its issue and simulated b
      - Obstacles skipped only where their metal touches the pin, the stack's pad width reserved, and stacks kept clear of the cell's Metal2.
      - ``tests/test_channel.py``.
    * - 46
-     - Cells were mirrored but tracks were not: the extraction coupled ``d1p`` to ``outp`` by 34.2 fF and ``d1n`` to ``outn`` by 1.3 fF, and ``inp`` to ``outp`` by 8.45 fF against 0.38 fF.
+     - Cells were mirrored but tracks were not: the extraction of the first layout coupled ``d1p`` to ``outp`` by 34.2 fF and ``d1n`` to ``outn`` by 1.3 fF, and ``inp`` to ``outp`` by 8.45 fF against 0.38 fF (``python3 characterise/ota_coupling.py --netlist`` on that extraction).
      - Partner nets share one channel track, each row's tracks ordered so that the first-stage outputs have like neighbours, and the second-stage row's two tracks crossed at its middle.
-     - The extraction of the current layout: 31.5 and 31.6 fF, 8.22 and 8.25 fF (Saket OTA, Layout). ``outp`` still couples 28 fF to the error amplifier's tail.
+     - ``python3 characterise/ota_coupling.py`` on the current layout: 31.5 and 31.6 fF, 8.2 and 8.3 fF (Saket OTA, Layout). ``outp`` still couples 28.1 fF to the error amplifier's tail and ``d1n`` 18.4 fF to ``vx``, each against 0.3 fF in the other half.
    * - 47
      - The fault patches applied only with fuzz, so the test that they apply could not see a hunk land in the wrong place; three were stale.
      - Patches refreshed and the test run with ``--fuzz=0``.

@@ -76,7 +76,7 @@ The schematic is ``xschem/ota.sch``, written by ``python3 xschem/ota_sch.py`` fr
      - ``MPW`` 0.5/30 um; ``MNZ`` 1/1 um; ``MNU``, ``MNV`` 8/4 um
      - 0.54 uA in ``MPW`` and ``MNZ``; ``MNU`` and ``MNV`` off
 
-The loads mirror ``MPD`` at 3 to 1, so the common-mode loop holds the first stage at about 6 uA a side. When the outputs rise, ``vsense`` rises, ``MPD`` takes more current, ``vcmfb`` falls, the loads pass more current, the first-stage outputs rise and the second stage lowers the outputs. With every node at 0 V the input pair is off and the loads cannot start the first stage, so ``vst`` stays high and ``MNU`` and ``MNV`` pull the first-stage outputs down, which turns the second stage on. At 0.6 V of output common mode ``vst`` sits at 4.4 mV. ``MNZ`` is kept small because its gate loads ``vsense``, whose pole with the two 200 kohm sense resistors lies inside the common-mode loop. Drawn as an 8/4 um device in the bias row, it cost the loop about 15 degrees of margin. The supply-ramp bench that shows the start-up at every corner is not built yet (see Not met yet).
+The loads mirror ``MPD`` at 3 to 1, so the common-mode loop holds the first stage at about 6 uA a side. When the outputs rise, ``vsense`` rises, ``MPD`` takes more current, ``vcmfb`` falls, the loads pass more current, the first-stage outputs rise and the second stage lowers the outputs. With every node at 0 V the input pair is off and the loads cannot start the first stage, so ``vst`` stays high and ``MNU`` and ``MNV`` pull the first-stage outputs down, which turns the second stage on. At 0.6 V of output common mode ``vst`` sits at 4.4 mV. ``MNZ`` is kept small because its gate loads ``vsense``, whose pole with the two 200 kohm sense resistors lies inside the common-mode loop. On the first layout (commit 4a74bbf), where it was an 8/4 um device in the bias row with a gate track the row's length, the loop's margin read 42.7 degrees at typical and 32.3 at fast (``python3 characterise/ota_cm_loop.py --netlist`` on that layout's extraction), against 58.8 and 52.7 now. The supply-ramp bench that shows the start-up at every corner is not built yet (see Not met yet).
 
 All MOS devices are sg13_lv_nmos and sg13_lv_pmos. Each row has one dummy finger at each end on the row's source net, and each pair has four dummy fingers on its tail.
 
@@ -103,12 +103,12 @@ You draw the block with ``python3 blocks/ota.py`` or ``make build/gds/ota.gds``.
    * - below, second
      - NMOS bias row ``ULMLTRTETMLMV``
 
-Each MOS row, each pair and each resistor sits in its own guard ring, a p tap ring in the substrate for NMOS and rppd, an n tap ring in an NWell for PMOS, and the block is wrapped in an outer p ring tied to ``vss``. The differential devices of each row mirror about its middle with their partners. Each row's Metal2 tracks are ordered so that the first-stage outputs have like neighbours (``tracks`` of ``saket.devices.mos``), and each net of one half shares its channel track with its partner. In the extraction the first-stage outputs then couple to their own outputs by 31.5 and 31.6 fF and to ``vcmfb`` by 20.4 and 19.6 fF. The outputs are less even: ``outp`` couples 28 fF to the error amplifier's tail, which ``outn`` does not. ``tests/test_ota_layout.py`` runs the guard-ring check, and checks the labels and the placement of the side cells. The block measures 143.1 by 156.3 um.
+Each MOS row, each pair and each resistor sits in its own guard ring, a p tap ring in the substrate for NMOS and rppd, an n tap ring in an NWell for PMOS, and the block is wrapped in an outer p ring tied to ``vss``. The differential devices of each row mirror about its middle with their partners. Each row's Metal2 tracks are ordered so that the first-stage outputs have like neighbours (``tracks`` of ``saket.devices.mos``), and each net of one half shares its channel track with its partner. ``python3 characterise/ota_coupling.py`` sets each coupling of one half in the extraction beside its mirror. The first-stage outputs couple to their own outputs by 31.5 and 31.6 fF and to ``vcmfb`` by 20.4 and 19.6 fF, and the inputs to the outputs by 8.2 and 8.3 fF. Three couplings stay uneven, each to a node that carries no differential signal: ``outp`` to the error amplifier's tail (28.1 against 0.3 fF), ``d1n`` to ``vx`` (18.4 against 0.3 fF) and ``outp`` to ``vdd`` (13.4 against 8.8 fF). ``tests/test_ota_layout.py`` runs the guard-ring check, and checks the labels and the placement of the side cells. The block measures 143.1 by 156.3 um.
 
 Specification
 -------------
 
-You can rerun every row with ``signoff run signoff/ota.toml``. The rows are judged on the netlist that Magic extracts from the layout with wiring capacitance, at the three corners of the specification, with 2 pF on each output and 1 Mohm across them. Figures are from ``signoff run signoff/ota.toml``.
+The rows are judged on the netlist that Magic extracts from the layout with wiring capacitance, at the three corners of the specification, with 2 pF on each output and 1 Mohm across them. The figures are from ``signoff run signoff/ota.toml``, which you can rerun as it stands.
 
 .. include:: ota_table.rst
 
@@ -177,7 +177,7 @@ The simulated thermal part is the channel noise of the pair and the first-stage 
 Common-mode loop
 ----------------
 
-The common-mode loop runs from ``vsense`` through the error amplifier, the first-stage loads and both stages back to the outputs and the sense resistors. Until the ``cmfb`` bench exists, ``python3 characterise/ota_cm_loop.py`` measures it on the netlist that ``signoff extract`` writes, loaded as the ``ac`` bench is, with a voltage source injected in series with the error amplifier's ``vsense`` gates. The gates present about 50 fF against a source of at most 100 kohm, so the injection reads the loop within a few percent up to its unity gain. The ``ac`` post script reads the unity gain and the margin from the loop gain.
+The common-mode loop runs from ``vsense`` through the error amplifier, the first-stage loads and both stages back to the outputs and the sense resistors. Until the ``cmfb`` bench exists, ``python3 characterise/ota_cm_loop.py`` measures it on the netlist that ``signoff extract`` writes, loaded as the ``ac`` bench is, with a voltage source injected in series with the error amplifier's ``vsense`` gates. An injection errs by about the ratio of the source impedance to the load impedance at its point. Here that is the sense resistors' 100 kohm against the capacitance of the amplifier's 8 um2 gate, about one tenth at 2 MHz by an estimate that was worked out and not simulated, so the margins below may be a few degrees off. The ``ac`` post script reads the unity gain and the margin from the loop gain.
 
 .. list-table::
    :header-rows: 1
