@@ -145,8 +145,8 @@ def ota():
     cells = build(layout)
 
     # tiers above the channel, nearest first: PMOS loads between the start-up sensor and the error amplifier's
-    # pair, then the second stage
-    # with the nulling resistors, the reference resistor and the start-up pull-up, then the Miller capacitors
+    # pair, then the second stage with the nulling resistors, the reference resistor and the start-up pull-up,
+    # then the Miller capacitors
     channel = Channel(core, 0, TRACKS, partners=PARTNERS)
     tiers = Tier(core, cells, dbu(CELL_GAP))
     y = channel.top + dbu(CHANNEL_GAP)

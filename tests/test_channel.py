@@ -163,3 +163,26 @@ def test_other_net_beside_a_strap_still_blocks_its_riser():
     channel.add(Pin("a", "riser", db.Box(1000, -6000, 1400, -3000)))
     with pytest.raises(ValueError, match="no room for a riser of a"):
         channel.place()
+
+
+def test_partners_share_a_track_even_where_another_net_would_fit():
+    layout, cell = cell_with()
+    channel = Channel(cell, 0, 4, partners={"outp": "outn"})
+    for net, x0, x1 in (("outp", -6000, -2000), ("other", -1000, 1000), ("outn", 2000, 6000)):
+        channel.add(Pin(net, "pad", db.Box(x0 - 200, -2200, x0 + 200, -1800)))
+        channel.add(Pin(net, "pad", db.Box(x1 - 200, -4200, x1 + 200, -3800)))
+    channel.place()
+    spans, tracks = channel.assign()
+    print(tracks)
+    assert tracks["outp"] == tracks["outn"]
+
+
+def test_partners_that_overlap_are_refused():
+    layout, cell = cell_with()
+    channel = Channel(cell, 0, 4, partners={"outp": "outn"})
+    for net, x0, x1 in (("outp", -6000, 1000), ("outn", -1000, 6000)):
+        channel.add(Pin(net, "pad", db.Box(x0 - 200, -2200, x0 + 200, -1800)))
+        channel.add(Pin(net, "pad", db.Box(x1 - 200, -4200, x1 + 200, -3800)))
+    channel.place()
+    with pytest.raises(ValueError, match="outp and outn overlap"):
+        channel.assign()
