@@ -51,9 +51,15 @@ def currents(folder):
                   f"echo {name.lower()}_ua = $&{name.lower()}_ua"]
     lines += ["let supply_ua = -i(vsupply) * 1e6", "echo supply_ua = $&supply_ua",
               "let vst_mv = v(xota.vst) * 1e3", "echo vst_mv = $&vst_mv"]
-    text = (BENCHES / "ac.spice").read_text()
-    deck = sim.header("tt", 1.2, TEMP) + text.replace(".control", ".control\n" + "\n".join(lines), 1)
-    return sim.figures(sim.run(deck, Path(folder) / "currents", "currents"))
+    path = BENCHES / "ac.spice"
+    if not path.is_file():
+        raise HandError(f"{path} is missing; run {COMMAND}")
+    deck = sim.header("tt", 1.2, TEMP) + path.read_text().replace(".control", ".control\n" + "\n".join(lines), 1)
+    found = sim.figures(sim.run(deck, Path(folder) / "currents", "currents"))
+    missing = [f"{name.lower()}_ua" for name, _ in devices if f"{name.lower()}_ua" not in found]
+    if missing or "supply_ua" not in found or "vst_mv" not in found:
+        raise HandError(f"currents: nothing printed for {', '.join(missing) or 'the supply or vst'}")
+    return found
 
 
 def probe(device, kind, quantity):

@@ -750,7 +750,7 @@ Placing and joining a block
    * - ``bar``
      - a horizontal Metal3 shape, anywhere along it
 
-``draw()`` runs a 0.3 um Metal3 riser from each pin straight to its net's track. It chooses each riser's x nearest the pin's preferred x at which the riser keeps 0.3 um from every Metal3 shape already in the cell and from every other riser, over its whole length to the far side of the channel, so a riser never meets another one. Nets whose spans do not overlap share a track. ``edges`` stretches a net's span to the block's edge, for its port. A pin that cannot be placed, and a channel that needs more tracks than it holds, raise ``ValueError``. Risers cross Metal1 and Metal2 freely. The via stack of a ``metal1`` or ``pad`` pin puts a Metal2 pad of the least area on the pin, so such a pin must lie clear of other Metal2, as ring sides and resistor heads do. ``blocks/ota.py`` is the worked example.
+``draw()`` runs a 0.3 um Metal3 riser from each pin straight to its net's track. It chooses each riser's x nearest the pin's preferred x at which the riser keeps 0.3 um from every Metal3 shape already in the cell and from every other riser, over its whole length to the far side of the channel, so a riser never meets another one. Nets whose spans do not overlap share a track, and ``partners`` (``{"outp": "outn"}``, say) always put a net of one half on its partner's track, so that both halves see the same neighbours. ``edges`` stretches a net's span to the block's edge, for its port. Risers cross Metal1 and Metal2 freely. The via stack of a ``metal1`` or ``pad`` pin puts a Metal2 pad of the least area on the pin, and its riser's x is kept clear of the cell's Metal2 there. A pin that cannot be placed, a net with a single pin and no edge, partners whose spans overlap, and a channel that needs more tracks than it holds raise ``ValueError``. ``blocks/ota.py`` is the worked example.
 
 Gallery
 -------

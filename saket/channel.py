@@ -158,6 +158,7 @@ class Channel:
         for net, (left, right) in self.edges.items():
             low, high = spans.get(net, (left, right))
             spans[net] = (min(low, left), max(high, right))
+
         # a net and its mirror partner take one track together, so that both halves see the same neighbours
         groups, seen = [], set()
         for net in sorted(spans, key=lambda net: spans[net]):

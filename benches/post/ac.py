@@ -18,7 +18,6 @@ DC_HZ = 10.0
 START_PHASE_DEG = 10.0
 
 
-
 def read_table(path):
     """The run's columns, starting near DC with the gain above 0 dB and the phase near 0 degrees."""
     table = bench.read_sweep(path, COLUMNS, "frequency", LEAST_ROWS)

@@ -21,7 +21,6 @@ WINDOW_V = 0.02
 LEAST_WINDOW_ROWS = 3
 
 
-
 def crossing(table, level):
     """The row before the single crossing of vod through level, and the share of the step to it."""
     vdiff, vod = table["vdiff"], table["vod"]

@@ -17,7 +17,6 @@ LEAST_ROWS = 50
 AT_HZ = 1e5
 
 
-
 def read_table(path):
     """The run's columns, spanning 100 kHz with a positive noise at every row."""
     table = bench.read_sweep(path, COLUMNS, "frequency", LEAST_ROWS)
