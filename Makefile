@@ -15,7 +15,7 @@ GALLERY := guard_ring_n guard_ring_p cross_pair_vco cross_pair_small \
 	cap_bank_vco cap_bank_small \
 	diff_pair_ota diff_pair_small
 BLOCKS := vco ota
-BENCHES := cross resistor mirror vco_bias varactor bank pair osc ac noise dc
+BENCHES := cross resistor mirror vco_bias varactor bank pair osc ac noise dc power_up
 CONFIGS := primitives vco ota
 
 GDS := $(GALLERY:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)

@@ -20,7 +20,11 @@ START_PHASE_DEG = 10.0
 
 def read_table(path):
     """The run's columns, starting near DC with the gain above 0 dB and the phase near 0 degrees."""
-    table = bench.read_sweep(path, COLUMNS, "frequency", LEAST_ROWS)
+    return checked(bench.read_sweep(path, COLUMNS, "frequency", LEAST_ROWS), path)
+
+
+def checked(table, path):
+    """The table, once its first row is shown to be near DC, above 0 dB and near 0 degrees."""
     frequency, gain, phase = (table[name][0] for name in COLUMNS)
     if frequency > DC_HZ:
         raise BenchError(f"{path}: the table starts at {frequency:.6g} Hz, above {DC_HZ:g} Hz, "
