@@ -3,7 +3,6 @@
 the common-mode reference"""
 
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -128,18 +127,14 @@ def deck(header, netlist_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", help="where the run goes (default: $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="corner lines to include (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the cells (default: $SIGNOFF_NETLIST)")
+    sim.command_options(parser)
     arguments = parser.parse_args(argv)
 
     # take what signoff gives
     try:
-        folder = Path(arguments.folder or os.environ["SIGNOFF_DIR"])
-        header = Path(arguments.header or os.environ["SIGNOFF_HEADER"]).resolve()
-        cells = Path(arguments.netlist or os.environ["SIGNOFF_NETLIST"]).resolve()
-    except KeyError as error:
-        print(f"cmfb: {error.args[0]} is not set and no option gives it", file=sys.stderr)
+        folder, header, cells = sim.command_paths(arguments)
+    except sim.SimulationError as error:
+        print(f"cmfb: {error}", file=sys.stderr)
         return 1
 
     # put the probe in, run, then measure

@@ -34,7 +34,8 @@ set wr_singlescale
 * uic: every node and capacitor starts at 0 V, with the supply at 0 V
 tran 1n 3.1u 0 uic
 let vocm = (v(outp) + v(outn)) / 2
+let vod = v(outp) - v(outn)
 let supply = v(vdd)
-wrdata power_up.txt vocm supply
+wrdata power_up.txt vocm vod supply
 .endc
 "}

@@ -149,18 +149,14 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=CYCLES, help="run length in cycles of 403.5 MHz")
     parser.add_argument("--per-cycle", type=int, default=PER_CYCLE, help="largest time step, as points a cycle")
     parser.add_argument("--workers", type=int, help="parallel runs (default: the cores this process may use)")
-    parser.add_argument("--folder", help="where the points run (default: $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="corner lines to include (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the cells (default: $SIGNOFF_NETLIST)")
+    sim.command_options(parser)
     arguments = parser.parse_args(argv)
 
     # take what signoff gives
     try:
-        folder = Path(arguments.folder or os.environ["SIGNOFF_DIR"])
-        header = Path(arguments.header or os.environ["SIGNOFF_HEADER"]).resolve()
-        cells = Path(arguments.netlist or os.environ["SIGNOFF_NETLIST"]).resolve()
-    except KeyError as error:
-        print(f"tuning: {error.args[0]} is not set and no option gives it", file=sys.stderr)
+        folder, header, cells = sim.command_paths(arguments)
+    except sim.SimulationError as error:
+        print(f"tuning: {error}", file=sys.stderr)
         return 1
 
     # run the grid, then measure it

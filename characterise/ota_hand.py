@@ -1,4 +1,4 @@
-"""OTA gain, unity gain and noise against the operating point by hand"""
+"""OTA gain, unity gain, noise and common-mode loop against the operating point by hand"""
 
 import argparse
 import math
@@ -16,8 +16,11 @@ from saket import bench, models, sim  # noqa: E402
 from saket.primitives.bias_resistor import segments  # noqa: E402
 
 BENCHES = ROOT / "build" / "benches"
+NETLIST = ROOT / "build" / "netlists" / "ota.spice"
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
 RUNS = ROOT / "build" / "characterise" / "ota_hand"
-COMMAND = "make build/benches/ac.spice build/benches/noise.spice && python3 characterise/ota_hand.py"
+COMMAND = ("make build/benches/ac.spice build/benches/noise.spice build/netlists/ota.spice && "
+           "python3 characterise/ota_hand.py")
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -27,9 +30,11 @@ TEMP = 37.0
 LOAD_CONDUCTANCE = 1 / 0.5e6
 LOAD_CAPACITANCE = 2e-12
 
-# devices of one half, as the schematic names them: input, load, second stage and its current source
-DEVICES = {"input": ("xmia", "nmos"), "load": ("xmpp", "pmos"), "second": ("xmpa", "pmos"), "source": ("xmnl", "nmos")}
-QUANTITIES = ("gm", "gds", "ids")
+# devices of one half, as the schematic names them: input, load, second stage and its current source, then the
+# common-mode error pair's vsense side (one instance of 8 fingers) and the diode it drains into
+DEVICES = {"input": ("xmia", "nmos"), "load": ("xmpp", "pmos"), "second": ("xmpa", "pmos"), "source": ("xmnl", "nmos"),
+           "error": ("xmea", "nmos"), "diode": ("xmpd", "pmos")}
+QUANTITIES = ("gm", "gds", "ids", "cjd", "cgdol")
 
 # long-channel thermal noise factor of the loads, which run in strong inversion
 LOAD_GAMMA = 2 / 3
@@ -67,7 +72,7 @@ def probe(device, kind, quantity):
 
 
 def with_probes(path):
-    """A bench deck whose control block prints each device's gm, gds and drain current first."""
+    """A bench deck whose control block prints each device's gm, gds, drain current and drain capacitances first."""
     path = Path(path)
     if not path.is_file():
         raise HandError(f"{path} is missing; run {COMMAND}")
@@ -123,6 +128,51 @@ def gain_by_hand(point):
 def unity_by_hand(point):
     """Unity-gain frequency in MHz, gm1 over 2 pi Cc."""
     return point["input_gm"] / (2 * math.pi * miller_capacitance()) / 1e6
+
+
+def cm_transconductance(point):
+    """Common-mode transconductance from vsense to the first-stage outputs, in S.
+
+    Half the error pair's gm reaches vcmfb, which the diode MPD loads with its gm and both devices' output
+    conductance, and the loads MPP and MPQ turn vcmfb into current by their gm.
+    """
+    vcmfb = point["diode_gm"] + point["diode_gds"] + point["error_gds"]
+    return point["error_gm"] / 2 / vcmfb * point["load_gm"]
+
+
+def output_capacitance(point):
+    """Capacitance of one output in F besides the Miller capacitor: the bench's 2 pF and the second stage's drains."""
+    drains = sum(point[f"{role}_cjd"] + point[f"{role}_cgdol"] for role in ("second", "source"))
+    return LOAD_CAPACITANCE + drains
+
+
+def cm_unity_by_hand(point):
+    """Unity-gain frequency of the common-mode loop in MHz, gm_cm over 2 pi Cc."""
+    return cm_transconductance(point) / (2 * math.pi * miller_capacitance()) / 1e6
+
+
+def cm_unity_by_output(point):
+    """The same gm_cm over the output capacitance in MHz, which ignores the Miller capacitor."""
+    return cm_transconductance(point) / (2 * math.pi * output_capacitance(point)) / 1e6
+
+
+def cmfb_bench(folder):
+    """Figures of the cmfb bench on the schematic netlist at the typical corner."""
+    if not NETLIST.is_file():
+        raise HandError(f"{NETLIST} is missing; run {COMMAND}")
+    here = Path(folder) / "cmfb"
+    here.mkdir(parents=True, exist_ok=True)
+    header = here / "header.spice"
+    header.write_text(sim.corner_header(sim.corners(LIMITS)["typical"]))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "cmfb.py"), "--folder", str(here),
+                           "--header", str(header), "--netlist", str(NETLIST)],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise HandError(f"cmfb bench failed: {done.stderr.strip()}")
+    found = sim.figures(done.stdout)
+    if "ugf_mhz" not in found:
+        raise HandError("cmfb bench printed no ugf_mhz")
+    return found
 
 
 def nulling_resistance():
@@ -196,7 +246,8 @@ def noise_at(folder, frequency):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Compare the OTA's gain, unity gain and noise with hand figures")
+    parser = argparse.ArgumentParser(description="Compare the OTA's gain, unity gain, noise and common-mode loop "
+                                                 "with hand figures")
     parser.add_argument("--runs", default=str(RUNS))
     args = parser.parse_args()
     for name, value in currents(args.runs).items():
@@ -208,6 +259,12 @@ def main():
     print(f"unity gain: {figures['ugb_mhz']:.3f} MHz simulated, {unity_by_hand(point):.3f} MHz by hand")
     print(f"phase margin: {figures['pm_deg']:.1f} deg simulated, {margin_by_hand(point, figures['ugb_mhz']):.1f} deg "
           "by hand")
+    loop = cmfb_bench(args.runs)
+    print(f"gm_cm = {cm_transconductance(point) * 1e6:.1f} uS from gm of MEA {point['error_gm'] * 1e6:.1f} uS, "
+          f"MPD {point['diode_gm'] * 1e6:.1f} uS and MPP {point['load_gm'] * 1e6:.1f} uS")
+    print(f"common-mode unity gain: {loop['ugf_mhz']:.3f} MHz simulated, {cm_unity_by_hand(point):.3f} MHz by hand "
+          f"over Cc ({miller_capacitance() * 1e12:.2f} pF), {cm_unity_by_output(point):.3f} MHz over the output's "
+          f"{output_capacitance(point) * 1e12:.2f} pF")
     point, folder = run_bench("noise", args.runs)
     channel = channel_noise(args.runs)
     for frequency in (1e6, 10e6):

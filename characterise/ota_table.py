@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build" / "signoff" / "ota" / "spec" / "values.csv"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
+CONFIG = ROOT / "signoff" / "ota.toml"
 TABLE = ROOT / "doc" / "ota_table.rst"
 COMMAND = "signoff run signoff/ota.toml && python3 characterise/ota_table.py"
 CORNERS = ("typical", "slow", "fast")
@@ -78,7 +79,8 @@ def main():
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--out", default=str(TABLE))
     args = parser.parse_args()
-    limits = tomllib.loads(LIMITS.read_text())["spec"]
+    # the specification's rows, then the project's own
+    limits = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(CONFIG.read_text()).get("spec", [])
     text = table_text(read_values(args.values), limits)
     Path(args.out).write_text(text)
     print(f"wrote {args.out}")

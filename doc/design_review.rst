@@ -54,7 +54,7 @@ First review
      - A pair sized for 0.76 V of headroom (160/480 um) adds 0.70 pF, more than the on-chip budget, and the largest pair that fits leaves the tail 0.13 V at ss -20 C.
      - moderate
      - Pair and routing capacitance counted first, pair near 40/120 um, tail mirror saturated at 0.1 V, tail voltage printed at the slow-and-cold crossing.
-     - ``cross_pair_vco`` was drawn at 40/120 um and is now 40/48 um, because the pair's capacitance at the fundamental (124 to 312 fF over the seven conditions, ``python3 characterise/vco_capacitance.py``) was the largest lever for the band. The ``cross`` bench prints its tail voltage, 0.169 V at slow with an ideal sink (``signoff run signoff/primitives.toml``). The bias study (``make build/benches/vco_bias.spice && python3 characterise/vco_bias.py``) finds that at ss 1.08 V -20 C the pair leaves the tail node 0.070 V with 63.2 uA, and 81.1 uA at slow against the 82 uA minimum (listed in ``tests/misses``); the slow-and-cold case with the oscillator running: ``unbuilt:study:crossings``.
+     - ``cross_pair_vco`` was drawn at 40/120 um and is now 40/48 um, because the pair's capacitance at the fundamental (124 to 312 fF over the seven conditions, ``python3 characterise/vco_capacitance.py``) was the largest lever for the band. The ``cross`` bench prints its tail voltage, 0.169 V at slow with an ideal sink (``signoff run signoff/primitives.toml``). The bias study (``make build/benches/vco_bias.spice && python3 characterise/vco_bias.py``) finds that at ss 1.08 V -20 C the pair leaves the tail node 0.070 V with 63.2 uA, and 81.1 uA at slow against the 82 uA minimum (listed in ``tests/misses``); the slow-and-cold crossing with the oscillator running: 0.281 V mean and 0.221 V least on the tail node (``python3 characterise/crossings.py``, Saket VCO, Corners and crossings).
    * - 9
      - With outn(t) = outp(t + T/2) the differential output has no even harmonics, so the second-harmonic row passes for any symmetric core.
      - moderate
@@ -97,11 +97,11 @@ The second review read the plan and the specification without simulating. Each c
    * - 1
      - In a loop filter that feeds the outputs back to the inputs, a supply ramp with every node at 0 V leaves the NMOS input pair off, the first-stage outputs at vdd and the second stage off. The common-mode loop can only turn the loads off, so the outputs can stay at 0 V, while every bench starts from a solved operating point and passes.
      - A start-up path pulls the first-stage outputs down while the output common mode is low, and a supply-ramp bench from 0 V with output-to-input feedback runs at every corner and crossing.
-     - The start-up path is drawn: ``MPW`` holds ``vst`` high until ``vsense`` turns ``MNZ`` on, and ``MNU`` and ``MNV`` pull the first-stage outputs down meanwhile; at the operating point ``vst`` sits at 1.8 mV (Saket OTA, Circuit). The supply-ramp bench is not built: ``unbuilt:block:ota``.
+     - The start-up path is drawn: ``MPW`` holds ``vst`` high until ``vsense`` turns ``MNZ`` on, and ``MNU`` and ``MNV`` pull the first-stage outputs down meanwhile. The ``power_up`` bench ramps ``vdd`` from 0 V in 100 ns with every node at 0 V and the outputs fed back through 20 kohm and 40 pF, and the rows ``power_up_cm``, ``power_up_vod`` and ``power_up_settle`` hold it at every corner (``signoff run signoff/ota.toml``) and crossing (``python3 characterise/ota_crossings.py``). The feared state was not reached in any run, with or without the path (cases 54 and 55 below, Saket OTA, Power-up).
    * - 2
      - The crossings run only the shortest bench, which for the VCO is ``osc`` with one code and no frequency. A core whose lowest frequency is 370 MHz at typical reaches only 404 MHz at ss with bcs, and the crossing still counts as closed. The OTA's shortest bench shows the same gap.
      - Every bench that feeds a binding row runs at each crossing, ``tuning`` over all codes included.
-     - For the VCO, ``python3 characterise/crossings.py --cycles 160 --compare 120`` runs ``tuning`` over the eight codes at five points, ``osc`` at the condition's supply and at 1.08 V, and ``osc_tune0`` at the three corners and the four crossings, and judges the rows: every binding row is met at every condition, with coverage at least 4.44 MHz (slow and cold) and swing at least 0.832 V (Saket VCO, Corners and crossings). The OTA's part: ``unbuilt:study:crossings``.
+     - For the VCO, ``python3 characterise/crossings.py --cycles 160 --compare 120`` runs ``tuning`` over the eight codes at five points, ``osc`` at the condition's supply and at 1.08 V, and ``osc_tune0`` at the three corners and the four crossings, and judges the rows: every binding row is met at every condition, with coverage at least 4.44 MHz (slow and cold) and swing at least 0.832 V (Saket VCO, Corners and crossings). For the OTA, ``python3 characterise/ota_crossings.py`` runs ``ac``, ``noise``, ``dc``, ``cmfb`` and ``power_up`` at the same seven conditions and judges every row: all are met, the smallest margin 3.0 degrees of ``phase_margin`` at passives against transistors (Saket OTA, Corners and crossings).
    * - 3
      - An off bank switch with its drain and source biased to vdd sees the tank swing through the series capacitor, about 1.32 + 0.4 V on a 1.2 V device at the fast corner, and no row looks at device voltages.
      - Off switches are biased near mid-supply, and the peak terminal voltages of every transistor are checked at the fast corner.
@@ -113,7 +113,7 @@ The second review read the plan and the specification without simulating. Each c
    * - 5
      - Cutting the common-mode loop at the sense node removes the pole of the sense resistors and the amplifier's input. With 200 kohm resistors and 100 fF the pole is at 16 MHz, and the bench reads 50 degrees where the loop has about 33.
      - The loop stays closed with a Tian probe at the sense node, and a common-mode step confirms it.
-     - ``ota:spec:cm_phase_margin``
+     - The ``cmfb`` bench puts the probe between the sense resistors and every gate on ``vsense`` and steps ``vcm`` by 20 mV; the row ``cm_phase_margin`` and the own row ``cm_step_agreement`` are met at every corner (``signoff run signoff/ota.toml``) and crossing (``python3 characterise/ota_crossings.py``), the least margin 50.9 degrees at fast (Saket OTA, Common-mode loop).
 
 Found while building
 --------------------
@@ -177,11 +177,11 @@ The first VCO was measured on a clean clone: its decks were rerun on the extract
    * - 23
      - The replica senses the tuning common mode through 50 kohm across the OTA's outputs, and the VCO's biases follow the tuning inputs while the OTA starts from 0 V.
      - Every VCO bias comes from its own supply, the tuning inputs load the OTA with at least 1 Mohm, and ``osc`` runs once with the tuning inputs at 0 V.
-     - The replica and its two 25 kohm sense lines are gone. The gate biases and ``vmid`` come from a divider on ``vdd``. ``python3 characterise/tuning_load.py`` gives at least 2,501 Mohm across the inputs at DC and bounds each input's capacitance at 1,653 fF (Saket VCO, Tuning-input load). The bench ``osc_tune0`` runs start-up with both inputs at 0 V under the own row ``rail_excess_tune0``: 0.069 V at worst (``signoff run signoff/vco.toml``). The OTA's ``ac`` and ``dc`` benches carry 2 pF on each output and 1 Mohm across the outputs, heavier than the VCO's inputs, and every row of ``signoff run signoff/ota.toml`` but ``cm_phase_margin`` is met with it: the outputs hold 0.6 V apart with ``swing_gain`` at least 48.7 dB and the common mode inside 0.601 to 0.608 V over the 30 mismatch samples (Saket OTA, Specification). The OTA's ``power_up`` bench: ``unbuilt:block:ota``.
+     - The replica and its two 25 kohm sense lines are gone. The gate biases and ``vmid`` come from a divider on ``vdd``. ``python3 characterise/tuning_load.py`` gives at least 2,501 Mohm across the inputs at DC and bounds each input's capacitance at 1,653 fF (Saket VCO, Tuning-input load). The bench ``osc_tune0`` runs start-up with both inputs at 0 V under the own row ``rail_excess_tune0``: 0.069 V at worst (``signoff run signoff/vco.toml``). The OTA's ``ac`` and ``dc`` benches carry 2 pF on each output and 1 Mohm across the outputs, heavier than the VCO's inputs, and every row of ``signoff run signoff/ota.toml`` but ``cm_phase_margin`` is met with it: the outputs hold 0.6 V apart with ``swing_gain`` at least 48.7 dB and the common mode inside 0.601 to 0.608 V over the 30 mismatch samples (Saket OTA, Specification). The OTA's ``power_up`` bench prints when its outputs' common mode enters the window: 398 to 846 ns from the start of a 100 ns supply ramp at the seven conditions (``python3 characterise/ota_crossings.py``, Saket OTA, Power-up).
    * - 24
      - The least top and the greatest bottom can come from any of the seven conditions, not only from the fast corner.
      - The range is centred on the least top and the greatest bottom over the three corners and the four crossings.
-     - ``python3 characterise/vco_capacitance.py`` runs the tuning grid's ends at all seven conditions. The least top is the fast corner's (422.5 MHz) and the greatest bottom that of ss with bcs passives (397.4 MHz), and each condition's coverage margin is at least 4.44 MHz (Saket VCO, The seven conditions). The five-point grid at the crossings and the crossings' ``osc``: ``unbuilt:study:crossings``.
+     - ``python3 characterise/vco_capacitance.py`` runs the tuning grid's ends at all seven conditions. The least top is the fast corner's (422.5 MHz) and the greatest bottom that of ss with bcs passives (397.4 MHz), and each condition's coverage margin is at least 4.44 MHz (Saket VCO, The seven conditions). The five-point grid and ``osc`` at the crossings are run by ``python3 characterise/crossings.py``, and every binding row is met there (Saket VCO, Corners and crossings).
    * - 25
      - At slow the lowest codes carry only about 0.25 V of swing to a gate, so a mid-supply gate bias leaves the PMOS varactor hardly inverting in the lower half of the range.
      - Bias and coupling chosen from large-signal curves at both extremes of swing, and each code's span printed.
@@ -281,7 +281,7 @@ The re-centred VCO was signed off on a clean clone and its tuning curve read bet
    * - 42
      - Loading ``cmfb`` with the VCO's inputs beside the 2 pF judges the loop at up to 3.65 pF, and gm over the output capacitance misreads its unity gain by 1.8 to 3.3 times.
      - ``cmfb`` loaded as ``ac``, and its unity gain checked against gm_cm/(2 pi Cc).
-     - ``ota:spec:cm_phase_margin``
+     - ``cmfb`` carries the ``ac`` bench's load and DC feedback. ``tests/test_ota_hand.py`` runs it on the schematic at typical: 1.324 MHz against 1.441 MHz by hand over Cc, and 4.94 MHz over the output's 2.03 pF, which is not judged (Saket OTA, Hand checks).
 
 Review of the OTA core
 ----------------------
@@ -299,7 +299,7 @@ The first OTA layout (commit 4a74bbf) was read against its issue and simulated b
    * - 43
      - The start-up sensor ``MNZ`` was an 8/4 um device in the bias row, with 32 um2 of gate and a full-length gate track on ``vsense`` behind 100 kohm. Voltage injection at the error amplifier's gates on the extracted block gave a common-mode margin of 42.7 degrees at typical and 32.3 at fast, against 45 (``python3 characterise/ota_cm_loop.py --netlist`` on that layout's extraction), while ``signoff/pending`` said only that the bench was missing.
      - ``MNZ`` drawn as a 1/1 um device in its own ring, and the measured margin written into the pending row and the datasheet until the ``cmfb`` bench exists.
-     - ``python3 characterise/ota_cm_loop.py`` on the extracted block: 52.7 degrees at fast, 58.8 at typical, 65.3 at slow, at least 60.4 at the four crossings (Saket OTA, Common-mode loop). The row itself: ``ota:spec:cm_phase_margin``.
+     - Injection on the extracted block of commit 8b87dcb (``python3 characterise/ota_cm_loop.py``, a study since replaced by the ``cmfb`` bench): 52.7 degrees at fast, 58.8 at typical, 65.3 at slow, at least 60.4 at the four crossings. The row itself is met by the ``cmfb`` bench with its Tian probe: 50.9 degrees at fast, 57.5 at typical, 64.3 at slow (Saket OTA, Common-mode loop).
    * - 44
      - The hand check of the thermal noise at 10 MHz compared the whole input-referred noise, which above the unity gain is the second stage's, so it missed by 12.7 dB and was parked as a known miss.
      - The thermal part taken from ngspice's per-device channel noise of the pair and the loads, referred by the same run's gain.
@@ -320,3 +320,49 @@ The first OTA layout (commit 4a74bbf) was read against its issue and simulated b
      - The test of the three ``mos`` steps compared ``mos`` with itself, since ``mos`` now runs the steps.
      - Digests of five rows drawn by ``mos`` before the split, written by ``tests/cases/mos_reference.py`` from commit bfbe238, against ``mos`` and the steps.
      - ``tests/test_mos_steps.py``.
+
+Review of the start-up path
+---------------------------
+
+The ``power_up`` bench found that the OTA comes up without its start-up path at every corner and crossing, so the path's removal was proposed. Before any change a fresh reading of the plan, the specification's limits and a one-page account of the runs gave cases 54 to 61. The path stays, and the proposal was not carried out. The runs that answer the cases are from ``python3 characterise/ota_start_up.py``, which runs ten power-up cases at the three corners and the four crossings on the extracted block, once as drawn and once with the path's two pull-downs deleted from the netlist (Saket OTA, Power-up).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by, or pending row
+   * - 54
+     - The account said that the loads turn off and the input pair's leakage then pulls the first-stage outputs down. Worked by hand, about 2 nA into 6.5 pF takes about 1.6 ms for 0.5 V, so something else brought the outputs up in under 1 us.
+     - Trace the recovery and name what moves ``d1p`` and ``d1n``.
+     - In a 1 ms ramp at slow and cold without the path, ``d1p`` stays at 0.032 V while ``vdd`` is at 0.432 V, and ``vcmfb`` follows ``vdd``: with ``vcm`` rising with the supply and the outputs low, the error amplifier's ``vsense`` half is off, ``MPD`` carries almost nothing, and the loads never pull the first stage up. The pair's leakage only has to hold a node that never rose, and the second stage turns on as soon as ``vdd`` passes its threshold. The ramp enters the window at 943 us, where ``vcm`` itself reaches it.
+   * - 55
+     - With ``uic`` every capacitor starts empty, so in a 100 ns ramp the Miller capacitors push the outputs up and the floating inputs follow them through the empty 40 pF; the bench may pass for that reason alone. A latch forced at the operating point and released was not run, nor the inputs held at 0 V by the charge pump.
+     - Force the latch at the operating point and release it; hold the inputs at 0 V through the charge pump and release them.
+     - The 1 ms and 10 us ramps come up without the path as the 100 ns ramp does. Two cases do not come up, with or without the path alike: the outputs forced low by 50 uA at the operating point with the inputs leaking to ground through 1 Gohm, released at 1 us, end at 0.41 to 0.53 V after 50 us; the inputs held at 0 V through 1 kohm for 100 us and released end at 0.36 to 0.47 V 10 us later. In both the inputs sit near 0 V, outside the input common mode of 0.6 V, the input pair is off, and the path's pull-downs change the end by at most 0.1 V, mostly by under 0.01 V. The PLL must keep the inputs' common mode near 0.6 V: no row covers it, and the datasheet names it (Saket OTA, Power-up).
+   * - 56
+     - Conditions left out: ramps up to 1 ms, plateaus of the supply at 0.6 and 0.8 V, dropouts of 10 us and 1 ms, ``vcm`` late by up to 1 ms, and the loop filter over its range.
+     - Run them.
+     - Run: ramps of 1 ns, 100 ns, 10 us and 1 ms; ``vcm`` before the supply and 2 us late; a dip to 0.4 V for 1 us; a dropout to 0 V for 200 ns. Not run: the plateaus, the longer dropouts, ``vcm`` later than 2 us, and other loop filter values.
+   * - 57
+     - The escape rests on off-currents, the models' least trusted part, and no mismatch sample was run; a latch with one output at each rail leaves the common mode in the window.
+     - Mismatch samples of the power-up; the outputs' difference judged.
+     - The ``power_up`` bench prints ``vod_v``, held within 0.1 V by the own row ``power_up_vod``. The power-up has not been run with mismatch samples.
+   * - 58
+     - With the missing path a miss, no planted fault fails ``power_up``.
+     - A planted fault that must fail it.
+     - ``swapped_error_inputs`` swaps the error amplifier's inputs in the schematic and the layout, so the common-mode loop's feedback is positive, and fails ``power_up_cm`` at every corner, at 1.07 to 1.32 V (``tests/test_ota_start_up.py`` on the schematic; the sign-off's fault run on the extracted block).
+   * - 59
+     - Settling timed from the start of the ramp cannot be met by a 10 us ramp and means nothing when ``vcm`` is late.
+     - Time settling from the later of the supply and the reference reaching their levels.
+     - Not done: the issue defines ``cm_settle_ns`` from the start of the ramp, and the bench keeps that. The 10 us ramp and the late ``vcm`` are study cases, whose entry times are read against their own supply and reference in the datasheet's table.
+   * - 60
+     - Removing ``MNZ`` moves the sense node's pole by about 10 %, so ``cmfb`` would need rerunning.
+     - Rerun ``cmfb`` after any layout change.
+     - Not needed: the path stays as drawn.
+   * - 61
+     - If loading ``vsense`` is the concern, the trigger could read ``vcmfb`` from a small replica of the loads.
+     - Weigh it before a removal.
+     - Not done, since the path stays.

@@ -76,7 +76,7 @@ The schematic is ``xschem/ota.sch``, written by ``python3 xschem/ota_sch.py`` fr
      - ``MPW`` 0.5/30 um; ``MNZ`` 1/1 um; ``MNU``, ``MNV`` 8/4 um
      - 0.54 uA in ``MPW`` and ``MNZ``; ``MNU`` and ``MNV`` off
 
-The loads mirror ``MPD`` at 3 to 1, so the common-mode loop holds the first stage at about 6 uA a side. When the outputs rise, ``vsense`` rises, ``MPD`` takes more current, ``vcmfb`` falls, the loads pass more current, the first-stage outputs rise and the second stage lowers the outputs. With every node at 0 V the input pair is off and the loads cannot start the first stage, so ``vst`` stays high and ``MNU`` and ``MNV`` pull the first-stage outputs down, which turns the second stage on. At 0.6 V of output common mode ``vst`` sits at 4.4 mV. ``MNZ`` is kept small because its gate loads ``vsense``, whose pole with the two 200 kohm sense resistors lies inside the common-mode loop. On the first layout (commit 4a74bbf), where it was an 8/4 um device in the bias row with a gate track the row's length, the loop's margin read 42.7 degrees at typical and 32.3 at fast (``python3 characterise/ota_cm_loop.py --netlist`` on that layout's extraction), against 58.8 and 52.7 now. The supply-ramp bench that shows the start-up at every corner is not built yet (see Not met yet).
+The loads mirror ``MPD`` at 3 to 1, so the common-mode loop holds the first stage at about 6 uA a side. When the outputs rise, ``vsense`` rises, ``MPD`` takes more current, ``vcmfb`` falls, the loads pass more current, the first-stage outputs rise and the second stage lowers the outputs. The start-up path was drawn for a supply ramp with every node at 0 V, where the input pair is off: while ``vsense`` is low, ``MPW`` holds ``vst`` high and ``MNU`` and ``MNV`` pull the first-stage outputs down, which turns the second stage on. At 0.6 V of output common mode ``vst`` sits at 4.4 mV. In every power-up run so far the OTA comes up as well without the path, and the path stays until the runs that the review asked for are made (see Power-up). ``MNZ`` is kept small because its gate loads ``vsense``, whose pole with the two 200 kohm sense resistors lies inside the common-mode loop. On the first layout (commit 4a74bbf), where it was an 8/4 um device in the bias row with a gate track the row's length, the loop's margin by injection read 42.7 degrees at typical and 32.3 at fast.
 
 All MOS devices are sg13_lv_nmos and sg13_lv_pmos. Each row has one dummy finger at each end on the row's source net, and each pair has four dummy fingers on its tail.
 
@@ -112,7 +112,7 @@ The rows are judged on the netlist that Magic extracts from the layout with wiri
 
 .. include:: ota_table.rst
 
-``output_cm`` and ``output_cm_mismatch`` judge each of the five output levels of the ``dc`` bench (-0.6, -0.3, 0, +0.3 and +0.6 V between the outputs), the latter over the 30 mismatch samples at typical. ``swing_gain`` is the lesser of the gains at +0.6 and -0.6 V. ``supply_current`` is judged at typical only, as the specification states.
+The last four rows are the project's own, in ``signoff/ota.toml``: the common-mode step's agreement with the probe's margin, and the power-up's end and settling (see Common-mode loop and Power-up). ``output_cm`` and ``output_cm_mismatch`` judge each of the five output levels of the ``dc`` bench (-0.6, -0.3, 0, +0.3 and +0.6 V between the outputs), the latter over the 30 mismatch samples at typical, so the worst sample at each level is held to the window. ``swing_gain`` is the lesser of the gains at +0.6 and -0.6 V. ``supply_current`` is judged at typical only, as the specification states.
 
 .. image:: pictures/ota_bode.png
 
@@ -137,12 +137,19 @@ Benches
      - a sweep of the input difference from -6 to +6 mV in 4 uV steps, with the 1 Mohm load
      - ``vocm_v`` at each of the five output levels, ``gain_at_swing_db`` from a line fitted over 20 mV of output either side of +0.6 and -0.6 V, ``supply_ua`` at zero output
 
-The post scripts (``benches/post/ac.py``, ``noise.py``, ``dc.py``) refuse a table that is missing, garbled or short, a gain that never crosses 0 dB, a phase that does not start near 0 degrees (an inverted sense), a level that the output does not cross once, and a negative slope or supply current. ``tests/test_ota_post.py`` runs them on tables worked by hand, from ``tests/cases/ota_make_cases.py``.
+   * - ``cmfb``
+     - the ``ac`` bench's drive, load and DC feedback; a Tian probe between the sense resistors' node and every gate on ``vsense`` (a voltage source in series, a current source into the resistors' side), put into the extracted netlist by ``benches/cmfb.py``; one AC run driven by each source, 10 Hz to 1 GHz; then a transient in which ``vcm`` steps by 20 mV
+     - ``pm_deg`` and ``ugf_mhz`` of the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), ``loop_gain_db`` at 10 Hz, ``inject_pm_deg`` and ``inject_ugf_mhz`` of the voltage ratio Tv alone for comparison, ``step_overshoot_pct``, ``step_pm_deg`` (the margin of a second-order loop with that overshoot) and ``step_error_deg``, its distance from ``pm_deg``
+   * - ``power_up``
+     - ``vdd`` and ``vcm`` ramp from 0 V in 100 ns, every node starting at 0 V (``uic``); each output feeds the opposite input through 20 kohm and 40 pF in series, as the loop filter's network, with no other path to the inputs; 2 pF on each output and 1 Mohm across; 3.1 us
+     - ``vocm_v`` and ``vod_v`` at the end, ``cm_settle_ns`` from the start of the ramp to the last entry of the common mode into the ``output_cm`` window, or 100,000 when it ends outside or enters less than 1 us before the end
+
+The post scripts (``benches/post/ac.py``, ``noise.py``, ``dc.py``, ``cmfb.py``, ``power_up.py``) refuse a table that is missing, garbled or short, a gain that never crosses 0 dB, a phase that does not start near 0 degrees (an inverted sense), a level that the output does not cross once, a negative slope or supply current, a reference step that is not 20 mV, an output that does not follow it or has not settled, a supply that does not start at 0 V and a common mode already in the window at the start. ``tests/test_ota_post.py``, ``tests/test_cmfb.py`` and ``tests/test_power_up.py`` run them on tables worked by hand, from ``tests/cases/ota_make_cases.py`` and ``tests/cases/ota_cm_make_cases.py``. ``tests/test_cmfb.py`` also runs the probe's two AC runs on a loop of ideal elements whose loop gain is known by hand, and the loop gain agrees within 1 % from 100 Hz to 100 MHz, while the voltage ratio alone reads 1.68 times the loop gain at DC.
 
 Hand checks
 -----------
 
-``tests/test_ota_hand.py`` runs the ``ac`` and ``noise`` benches at typical on the schematic and compares them with the operating point (``python3 characterise/ota_hand.py``).
+``tests/test_ota_hand.py`` runs the ``ac``, ``noise`` and ``cmfb`` benches at typical on the schematic and compares them with the operating point (``python3 characterise/ota_hand.py``).
 
 .. list-table::
    :header-rows: 1
@@ -171,51 +178,52 @@ Hand checks
      - 12.22 nV/rtHz
      - 11.43 nV/rtHz
      - 2 dB
+   * - common-mode unity gain
+     - 1.441 MHz, gm_cm / (2 pi Cc), with gm_cm = (gm of the error amplifier's ``vsense`` half / 2) / (gm + gds of ``MPD`` + gds of that half) x gm of a load, 62.9 uS (the gds terms lower it by 16 %)
+     - 1.324 MHz
+     - 30 %
+
+The common-mode loop integrates on the Miller capacitors, so gm_cm over the output's 2.03 pF, which the script prints for the record, reads 4.94 MHz, 3.7 times the simulated figure (Design review, case 42).
 
 The simulated thermal part is the channel noise of the pair and the first-stage loads, which ngspice reports apart from their flicker noise, referred to the input by the same run's gain. The whole input-referred noise is 14.63 nV/rtHz at 1 MHz and 53.00 nV/rtHz at 10 MHz. Above the unity gain the second-stage devices, the nulling resistors and the current sources dominate it, referred through a gain below one.
 
 Common-mode loop
 ----------------
 
-The common-mode loop runs from ``vsense`` through the error amplifier, the first-stage loads and both stages back to the outputs and the sense resistors. Until the ``cmfb`` bench exists, ``python3 characterise/ota_cm_loop.py`` measures it on the netlist that ``signoff extract`` writes, loaded as the ``ac`` bench is, with a voltage source injected in series with the error amplifier's ``vsense`` gates. An injection errs by about the ratio of the source impedance to the load impedance at its point. Here that is the sense resistors' 100 kohm against the capacitance of the amplifier's 8 um2 gate, about one tenth at 2 MHz by an estimate that was worked out and not simulated, so the margins below may be a few degrees off. The ``ac`` post script reads the unity gain and the margin from the loop gain.
+The common-mode loop runs from ``vsense`` through the error amplifier, the first-stage loads and both stages back to the outputs and the sense resistors. The ``cmfb`` bench keeps it closed and measures it with Tian's probe at ``vsense``: ``benches/cmfb.py`` moves every gate on ``vsense`` (the error amplifier's and the start-up sensor's, nine in the extraction) behind a voltage source in series, and puts a current source into the sense resistors' side, so the pole of the resistors and the gates stays in the loop. One AC run drives the voltage source and one the current source, and the post script combines the voltage ratio Tv and the current ratio Ti as T = (Tv Ti - 1)/(Tv + Ti + 2). A transient then steps ``vcm`` by 20 mV, and the overshoot of the outputs' common mode is read as the damping of a second-order loop, whose phase margin must lie within 10 degrees of the probe's (own row ``cm_step_agreement``).
 
-.. list-table::
-   :header-rows: 1
+.. image:: pictures/ota_cm_loop.png
 
-   * - condition
-     - unity gain (MHz)
-     - phase margin (deg)
-     - loop gain at 1 Hz (dB)
-   * - typical
-     - 1.274
-     - 58.8
-     - 75.0
-   * - slow
-     - 0.782
-     - 65.3
-     - 71.8
-   * - fast
-     - 2.013
-     - 52.7
-     - 77.4
-   * - slow and cold (ss, -20 C, 1.08 V)
-     - 1.080
-     - 62.1
-     - 80.4
-   * - fast and hot at low supply (ff, 85 C, 1.08 V)
-     - 1.040
-     - 63.3
-     - 59.4
-   * - ss with bcs passives (85 C, 1.08 V)
-     - 0.966
-     - 63.5
-     - 70.4
-   * - ff with wcs passives (-20 C, 1.32 V)
-     - 1.500
-     - 60.4
-     - 78.3
+.. image:: pictures/ota_cm_step.png
 
-The limit of ``cm_phase_margin`` is 45 degrees. These figures are not the row's, because the row asks for the loop kept closed with a Tian probe and a common-mode step to confirm it.
+The pictures are drawn from the sign-off run's ``cmfb`` tables (``python3 characterise/ota_pictures.py``). In that run the loop's margin is 57.5 degrees at typical, 64.3 at slow and 50.9 at fast, at 1.290, 0.792 and 2.052 MHz, against the limit of 45 degrees, and the step's overshoot of 10.3, 2.1 and 17.9 % reads as 58.3, 68.9 and 50.2 degrees. The four crossings are in Corners and crossings below. The voltage ratio alone (``inject_pm_deg``), which the earlier study by injection used, reads 1.3 to 2.5 degrees more than the loop gain at the seven conditions, within the few degrees that its estimate gave.
+
+Power-up
+--------
+
+The ``power_up`` bench starts with every node at 0 V and ramps ``vdd`` and ``vcm`` together in 100 ns. Each output feeds the opposite input through 20 kohm and 40 pF in series, the network of an active PI loop filter with its zero at 199 kHz. These values are taken here, since the PLL's filter is not designed yet. The charge pump is left off, so the inputs follow the outputs through the empty capacitors. The own rows hold the outputs' common mode at the end inside the ``output_cm`` window (``power_up_cm``), their difference within 0.1 V (``power_up_vod``, which a latch with one output at each rail would fail), and the common mode's last entry into the window within 1 us of the start of the ramp (``power_up_settle``, the VCO's start-up time).
+
+.. image:: pictures/ota_power_up.png
+
+The picture is the slowest corner of the sign-off run, slow, inside the window from 663 ns (``python3 characterise/ota_pictures.py``). At the three corners the common mode enters the window for good 552, 663 and 516 ns after the start of the ramp.
+
+``python3 characterise/ota_start_up.py`` runs the bench's deck with ten supply and reference cases at the three corners and the four crossings, on the extracted block as drawn and again with ``MNU`` and ``MNV`` deleted from the netlist. Each cell gives the time in ns from the start of the run at which the common mode enters the window for good, as drawn and then without the path, or the value at which it ends outside the window.
+
+.. include:: ota_start_up_table.rst
+
+- The ramp 100 times slower than the bench's (10 us) comes up at every condition, inside the window 9.1 to 10.2 us after the start; ``vcm`` reaches 0.57 V at 9.5 us.
+- Without the path the OTA comes up in every case that comes up with it: at most 46 ns later than with it in the cases whose edges last 100 ns or less, 101 ns later in the 10 us ramp and 2.1 us later in the 1 ms ramp (fast and hot at low supply), and in most cases at the same time or a few ns earlier. In a ramp the error amplifier's ``vsense`` half stays off while the outputs are low, so ``MPD`` carries almost nothing, the loads stay off and the first-stage outputs never rise; the second stage turns on as soon as the supply passes its threshold. ``vst`` stays under 0.15 V with the path in every ramp, so the path hardly acts.
+- Two cases do not come up, with or without the path alike: the inputs held at 0 V by the charge pump through 1 kohm for 100 us, and the outputs forced low at the operating point with the inputs leaking to ground. In both the inputs stay near 0 V, below the input pair's threshold and far from the input common mode of 0.6 V. The first stage then has no current to pull its outputs down, and the outputs' common mode stays at 0.36 to 0.53 V, mostly above the sensor's threshold, so the start-up path does not act either. The PLL's charge pump must keep the inputs' common mode near 0.6 V; no row covers this.
+- So the planted fault ``missing_start_up_path`` is not caught (see Faults). The issue asked that the path stay only if a run shows a case that needs it, and none does. The review of the proposal to remove it (Design review, cases 54 to 61) found that the runs do not cover mismatch, plateaus of the supply, longer dropouts or other loop filters, so the path stays as drawn until those runs are made.
+
+Corners and crossings
+---------------------
+
+``python3 characterise/ota_crossings.py`` runs every bench that feeds a row (``ac``, ``noise``, ``dc``, ``cmfb`` and ``power_up``) on the extracted block at the three corners and the four crossings, and judges every row. The mismatch row and ``area`` are left out, and ``supply_current`` is judged at typical only.
+
+.. include:: ota_crossings_table.rst
+
+Every row is met at every condition. The smallest margins are 3.0 degrees of ``phase_margin`` at passives against transistors (63.0 against 60), 3.9 degrees of ``cm_step_agreement`` there (6.1 against 10), 5.9 degrees of ``cm_phase_margin`` at fast (50.9 against 45) and 154 ns of ``power_up_settle`` at fast and hot at low supply (846 against 1000 ns). The run on the extraction of this layout took 67 s on four cores.
 
 Faults
 ------
@@ -232,16 +240,22 @@ Faults
    * - ``shorted_nulling_resistor``
      - both nulling resistors shorted by a Metal1 bar, the Miller capacitors' top plates on the first-stage outputs in the schematic
      - ``phase_margin`` fails at every corner; the sign-off's fault run reads 27.6, 35.2 and 16.9 degrees at typical, slow and fast on the extracted block
+   * - ``swapped_error_inputs``
+     - the error amplifier's two inputs swapped in the schematic and the layout, so that the common-mode loop's feedback is positive
+     - ``power_up_cm`` fails at every corner; on the schematic the outputs' common mode ends at 1.195, 1.073 and 1.315 V at typical, slow and fast (``tests/test_ota_start_up.py``)
+   * - ``missing_start_up_path``
+     - ``MPW``, ``MNZ``, ``MNU`` and ``MNV`` removed from the schematic and the layout
+     - not caught: ``power_up`` is met without the path at every corner, on the schematic (``tests/test_ota_start_up.py``, a listed miss) and on the layout drawn without it; the entry runs only with ``--release``
 
 Not met yet
 -----------
 
-- ``cm_phase_margin`` is not measured by its own bench, the ``cmfb`` bench with the loop kept closed and a Tian probe at the sense node, which is not built. The row stands in ``signoff/pending`` with the margins of the injection (see Common-mode loop).
-- The ``power_up`` bench, which ramps ``vdd`` from 0 V with the outputs fed back to the inputs, is not built. The start-up path is drawn, but its working is not judged by any row yet (``unbuilt:block:ota``).
-- The crossings (slow and cold, fast and hot at low supply, and passives against transistors both ways) have not been run for the OTA (``unbuilt:study:crossings``).
 - The stretch row ``area`` is missed: 22,365 um2 against 20,000. The two Miller capacitors take 9,600 um2 with their plates and set the block's width of 143 um, and with their pins they stand 77 um tall. The rest would have to fit in 63 um of height, where the tiers below the capacitors take 80 um.
+- The planted fault ``missing_start_up_path`` is not caught, and ``tests/misses`` lists it (see Power-up).
+- The power-up has not been run with mismatch samples, with plateaus of the supply, with dropouts longer than 200 ns, with ``vcm`` later than 2 us or with other loop filter values (Design review, cases 56 and 57).
+- With its inputs held near 0 V the OTA does not bring its outputs' common mode into the window, with or without the start-up path; the charge pump of the next release must hold the inputs' common mode (see Power-up).
 
 Run time
 --------
 
-``signoff run signoff/ota.toml`` pinned to two cores (``taskset -c 4,5``) took 110 s, both faults included, against a budget of 10 minutes (the run of the layout described here). The 33 runs of the ``dc`` bench, three corners and 30 mismatch samples, take most of it.
+``signoff run signoff/ota.toml`` pinned to two cores (``taskset -c 2,3``) took 163 s and ended in SIGNOFF PASS, against a budget of 10 minutes: 141 s of specification runs and 21 s for the three faults that run in CI (the run of the layout described here, whose figures fill the tables above). The ``cmfb`` bench's two AC runs and transient take about 15 s a corner, ``power_up`` a few seconds, and the 33 runs of the ``dc`` bench, three corners and 30 mismatch samples, most of the rest. ``missing_start_up_path`` runs only with ``--release``.

@@ -138,3 +138,20 @@ def figures(text):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def command_options(parser):
+    """The options of a sign-off command bench that name what signoff gives it."""
+    parser.add_argument("--folder", help="where the run goes (default: $SIGNOFF_DIR)")
+    parser.add_argument("--header", help="corner lines to include (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="the cells (default: $SIGNOFF_NETLIST)")
+
+
+def command_paths(arguments):
+    """The run folder, corner header and netlist of a command bench: its options, else what signoff sets."""
+    try:
+        return (Path(arguments.folder or os.environ["SIGNOFF_DIR"]),
+                Path(arguments.header or os.environ["SIGNOFF_HEADER"]).resolve(),
+                Path(arguments.netlist or os.environ["SIGNOFF_NETLIST"]).resolve())
+    except KeyError as error:
+        raise SimulationError(f"{error.args[0]} is not set and no option gives it") from None

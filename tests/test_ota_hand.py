@@ -1,4 +1,4 @@
-"""OTA gain, unity gain and noise against the operating point by hand"""
+"""OTA gain, unity gain, noise and common-mode loop against the operating point by hand"""
 
 import math
 
@@ -10,12 +10,18 @@ GAIN_TOLERANCE_DB = 3.0
 UNITY_TOLERANCE = 0.20
 NOISE_TOLERANCE_DB = 2.0
 MARGIN_TOLERANCE_DEG = 5.0
+CM_UNITY_TOLERANCE = 0.30
 
 
 @pytest.fixture(scope="module")
 def ac(tmp_path_factory):
     point, folder = hand.run_bench("ac", tmp_path_factory.mktemp("ota_hand"))
     return point, hand.post("ac", folder)
+
+
+@pytest.fixture(scope="module")
+def cmfb(tmp_path_factory):
+    return hand.cmfb_bench(tmp_path_factory.mktemp("ota_hand"))
 
 
 @pytest.fixture(scope="module")
@@ -44,6 +50,14 @@ def test_phase_margin_by_second_pole_and_zero(ac):
     assert abs(figures["pm_deg"] - by_hand) <= MARGIN_TOLERANCE_DEG
 
 
+def test_cm_unity_gain_by_gm_over_miller_capacitance(ac, cmfb):
+    point, _ = ac
+    by_hand, by_output = hand.cm_unity_by_hand(point), hand.cm_unity_by_output(point)
+    print(f"{cmfb['ugf_mhz']:.3f} MHz simulated against {by_hand:.3f} MHz by hand over Cc; "
+          f"{by_output:.3f} MHz over the output capacitance, not judged")
+    assert cmfb["ugf_mhz"] == pytest.approx(by_hand, rel=CM_UNITY_TOLERANCE)
+
+
 @pytest.mark.parametrize("frequency", [10e6, 1e6])
 def test_thermal_noise_by_pair_and_loads(noise, frequency):
     # the channel noise of the pair and the loads, referred by the run's own gain, against 8kT gamma/gm1 and the
@@ -57,7 +71,8 @@ def test_thermal_noise_by_pair_and_loads(noise, frequency):
 # hand formulas on an operating point worked out on paper
 POINT = dict(input_gm=200e-6, input_gds=4e-6, input_ids=6e-6, load_gm=40e-6, load_gds=1e-6,
              second_gm=250e-6, second_gds=2e-6, second_ids=12e-6, source_gds=3e-6, source_gm=1e-4, source_ids=12e-6,
-             load_ids=6e-6)
+             load_ids=6e-6, error_gm=50e-6, diode_gm=12.5e-6, error_gds=2e-6, diode_gds=0.5e-6, second_cjd=4e-15, second_cgdol=9e-15,
+             source_cjd=5e-15, source_cgdol=12e-15)
 
 
 def test_gain_formula_on_paper():
@@ -82,6 +97,16 @@ def test_margin_formula_on_paper(monkeypatch):
     assert 77.5 < expected < 77.7
 
 
+def test_cm_unity_formula_on_paper(monkeypatch):
+    # (50/2)/(12.5 + 0.5 + 2) x 40 = 66.67 uS; over 2 pi 7 pF 1.516 MHz, over 2 pF and 30 fF of drains 5.227 MHz
+    monkeypatch.setattr(hand, "miller_capacitance", lambda: 7e-12)
+    assert hand.cm_transconductance(POINT) == pytest.approx(25 / 15 * 40e-6, rel=1e-9)
+    assert hand.cm_unity_by_hand(POINT) == pytest.approx(25 / 15 * 40e-6 / (2 * math.pi * 7e-12) / 1e6, rel=1e-9)
+    assert hand.cm_unity_by_output(POINT) == pytest.approx(25 / 15 * 40e-6 / (2 * math.pi * 2.03e-12) / 1e6, rel=1e-9)
+    assert 1.511 < hand.cm_unity_by_hand(POINT) < 1.521
+    assert 5.222 < hand.cm_unity_by_output(POINT) < 5.232
+
+
 def test_thermal_formula_on_paper():
     # n = 6 uA / (200 uS x 26.73 mV) = 1.1224, gamma 0.5612; loads add 1 + (2/3)(40)/(0.5612 x 200)
     ut = hand.BOLTZMANN * 310.15 / hand.CHARGE
@@ -96,6 +121,12 @@ def test_missing_bench_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(hand, "BENCHES", tmp_path)
     with pytest.raises(hand.HandError, match="missing"):
         hand.run_bench("ac", tmp_path)
+
+
+def test_missing_netlist_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(hand, "NETLIST", tmp_path / "ota.spice")
+    with pytest.raises(hand.HandError, match="missing"):
+        hand.cmfb_bench(tmp_path)
 
 
 def test_missing_probe_is_refused(tmp_path, monkeypatch):

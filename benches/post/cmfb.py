@@ -121,14 +121,20 @@ def step_figures(wave):
 def report(loop_table, wave):
     frequency, (loop, injection) = loop_table
     found = margins(frequency, loop)
-    injected = margins(frequency, injection)
     step = step_figures(wave)
     lines = [f"pm_deg = {found['pm_deg']:.4f}", f"ugf_mhz = {found['ugb_mhz']:.5f}",
-             f"loop_gain_db = {found['gain_db']:.4f}",
-             f"inject_pm_deg = {injected['pm_deg']:.4f}", f"inject_ugf_mhz = {injected['ugb_mhz']:.5f}",
-             f"step_mv = {step['step_mv']:.4f}", f"step_overshoot_pct = {step['step_overshoot_pct']:.4f}",
-             f"step_pm_deg = {step['step_pm_deg']:.4f}",
-             f"step_error_deg = {abs(step['step_pm_deg'] - found['pm_deg']):.4f}"]
+             f"loop_gain_db = {found['gain_db']:.4f}"]
+
+    # The voltage ratio alone is printed beside the loop gain for comparison; no row reads it. Where the gates
+    # load the sense node more than its own capacitance it stays above 0 dB, and a note says so instead.
+    try:
+        injected = margins(frequency, injection)
+        lines += [f"inject_pm_deg = {injected['pm_deg']:.4f}", f"inject_ugf_mhz = {injected['ugb_mhz']:.5f}"]
+    except BenchError as error:
+        lines.append(f"* the voltage ratio alone gives no margin: {error}")
+    lines += [f"step_mv = {step['step_mv']:.4f}", f"step_overshoot_pct = {step['step_overshoot_pct']:.4f}",
+              f"step_pm_deg = {step['step_pm_deg']:.4f}",
+              f"step_error_deg = {abs(step['step_pm_deg'] - found['pm_deg']):.4f}"]
     return lines
 
 

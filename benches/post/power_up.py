@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""OTA power-up: the output common mode at the end of the supply ramp's run, and when it enters the output_cm
-window for good"""
+"""OTA power-up: the output common mode and difference at the end of the supply ramp's run, and when the common
+mode enters the output_cm window for good"""
 
 import sys
 import tomllib
@@ -15,7 +15,7 @@ from saket import bench  # noqa: E402
 from saket.bench import BenchError, emit  # noqa: E402
 
 TABLE = "power_up.txt"
-COLUMNS = ("time", "vocm", "supply")
+COLUMNS = ("time", "vocm", "vod", "supply")
 LEAST_ROWS = 100
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 WINDOW_ROW = "output_cm"
@@ -25,7 +25,7 @@ WINDOW_ROW = "output_cm"
 HOLD_S = 1e-6
 NEVER_NS = 100000.0
 
-# the supply must start at 0 V and end at its corner's value
+# the supply must start at 0 V
 START_V = 0.01
 
 
@@ -42,15 +42,17 @@ def window(path=LIMITS, row=WINDOW_ROW):
 
 
 def figures(wave, bounds):
-    """vocm_v, the common mode at the end, and cm_settle_ns, the time from the start of the ramp after which it
-    stays inside the window."""
-    time, vocm, supply = (wave[name] for name in COLUMNS)
+    """vocm_v and vod_v, the common mode and the difference of the outputs at the end, and cm_settle_ns, the time
+    from the start of the ramp after which the common mode stays inside the window. The difference shows an OTA
+    whose outputs stand at opposite rails with their common mode inside the window."""
+    time, vocm, vod, supply = (wave[name] for name in COLUMNS)
+    end = dict(vocm_v=vocm[-1], vod_v=vod[-1])
     if abs(supply[0]) > START_V:
         raise BenchError(f"the supply starts at {supply[0]:.4g} V, not 0 V")
     low, high = bounds
     inside = (vocm >= low) & (vocm <= high)
     if not inside[-1]:
-        return dict(vocm_v=vocm[-1], cm_settle_ns=NEVER_NS)
+        return dict(end, cm_settle_ns=NEVER_NS)
     outside = np.flatnonzero(~inside)
     if not outside.size:
         raise BenchError(f"the common mode is inside the window at {time[0]:.4g} s, where the supply is "
@@ -62,13 +64,14 @@ def figures(wave, bounds):
     share = (edge - vocm[last]) / (vocm[last + 1] - vocm[last])
     entry = time[last] + share * (time[last + 1] - time[last])
     if entry > time[-1] - HOLD_S:
-        return dict(vocm_v=vocm[-1], cm_settle_ns=NEVER_NS)
-    return dict(vocm_v=vocm[-1], cm_settle_ns=(entry - time[0]) * 1e9)
+        return dict(end, cm_settle_ns=NEVER_NS)
+    return dict(end, cm_settle_ns=(entry - time[0]) * 1e9)
 
 
 def report(wave, bounds):
     found = figures(wave, bounds)
-    return [f"vocm_v = {found['vocm_v']:.5f}", f"cm_settle_ns = {found['cm_settle_ns']:.2f}"]
+    return [f"vocm_v = {found['vocm_v']:.5f}", f"vod_v = {found['vod_v']:.5f}",
+            f"cm_settle_ns = {found['cm_settle_ns']:.2f}"]
 
 
 def main(argv=None):

@@ -42,7 +42,7 @@ The VCO is signed off in CI on the extraction with wiring capacitance only. `sig
 | `blocks/vco.py`, `blocks/vco_bias.py` | the VCO block and its tail bias, laid out whole from the primitives |
 | `blocks/ota.py`, `blocks/ota_sizes.py` | the OTA block and the device sizes that its layout and its schematic generator (`xschem/ota_sch.py`) share |
 | `xschem/` | schematics and symbols of every signed-off cell |
-| `benches/` | testbenches, their post scripts (`benches/post/`), the tuning grid's runner (`tuning.py`) and the board model (`board.spice`) |
+| `benches/` | testbenches, their post scripts (`benches/post/`), the command benches that put their own decks round the extracted netlist (the VCO's tuning grid, `tuning.py`, and the OTA's common-mode loop probe, `cmfb.py`) and the board model (`board.spice`) |
 | `characterise/` | studies run outside CI, which write tables and plots under `doc/` |
 | `signoff/` | configurations, the locked limits and `pending`; `signoff/extraction/` the corners that each extraction variant of the VCO adds |
 | `doc/` | the VCO's and the OTA's datasheets (`vco.rst`, `ota.rst`), user guide (`primitives.rst`), the inductor study (`inductor.rst`) and the design review |
