@@ -337,7 +337,7 @@ The ``power_up`` bench found that the OTA comes up without its start-up path at 
    * - 54
      - The account said that the loads turn off and the input pair's leakage then pulls the first-stage outputs down. Worked by hand, about 2 nA into 6.5 pF takes about 1.6 ms for 0.5 V, so something else brought the outputs up in under 1 us.
      - Trace the recovery and name what moves ``d1p`` and ``d1n``.
-     - In a 1 ms ramp at slow and cold without the path, ``d1p`` stays at 0.032 V while ``vdd`` is at 0.432 V, and ``vcmfb`` follows ``vdd``: with ``vcm`` rising with the supply and the outputs low, the error amplifier's ``vsense`` half is off, ``MPD`` carries almost nothing, and the loads never pull the first stage up. The pair's leakage only has to hold a node that never rose, and the second stage turns on as soon as ``vdd`` passes its threshold. The ramp enters the window at 943 us, where ``vcm`` itself reaches it.
+     - In a 1 ms ramp at slow and cold without the path (a scratch run of the study's case that also wrote the inner nodes, not kept), ``d1p`` stays at 0.032 V while ``vdd`` is at 0.432 V, and ``vcmfb`` follows ``vdd``: with ``vcm`` rising with the supply and the outputs low, the error amplifier's ``vsense`` half is off, ``MPD`` carries almost nothing, and the loads never pull the first stage up. The pair's leakage only has to hold a node that never rose, and the second stage turns on as soon as ``vdd`` passes its threshold. The ramp enters the window at 943 us, where ``vcm`` itself reaches it.
    * - 55
      - With ``uic`` every capacitor starts empty, so in a 100 ns ramp the Miller capacitors push the outputs up and the floating inputs follow them through the empty 40 pF; the bench may pass for that reason alone. A latch forced at the operating point and released was not run, nor the inputs held at 0 V by the charge pump.
      - Force the latch at the operating point and release it; hold the inputs at 0 V through the charge pump and release them.

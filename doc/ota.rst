@@ -212,7 +212,7 @@ The picture is the slowest corner of the sign-off run, slow, inside the window f
 .. include:: ota_start_up_table.rst
 
 - The ramp 100 times slower than the bench's (10 us) comes up at every condition, inside the window 9.1 to 10.2 us after the start; ``vcm`` reaches 0.57 V at 9.5 us.
-- Without the path the OTA comes up in every case that comes up with it: at most 46 ns later than with it in the cases whose edges last 100 ns or less, 101 ns later in the 10 us ramp and 2.1 us later in the 1 ms ramp (fast and hot at low supply), and in most cases at the same time or a few ns earlier. In a ramp the error amplifier's ``vsense`` half stays off while the outputs are low, so ``MPD`` carries almost nothing, the loads stay off and the first-stage outputs never rise; the second stage turns on as soon as the supply passes its threshold. ``vst`` stays under 0.15 V with the path in every ramp, so the path hardly acts.
+- Without the path the OTA comes up in every case that comes up with it: at most 46 ns later than with it in the cases whose edges last 100 ns or less, 101 ns later in the 10 us ramp and 2.1 us later in the 1 ms ramp (fast and hot at low supply), and in most cases at the same time or a few ns earlier. In a ramp the error amplifier's ``vsense`` half stays off while the outputs are low, so ``MPD`` carries almost nothing, the loads stay off and the first-stage outputs never rise; the second stage turns on as soon as the supply passes its threshold. In scratch runs of the same cases that also wrote ``vst`` (not kept), it stayed under 0.11 V with the path in the ramps of 10 us or less and reached 0.27 V in the 1 ms ramp at slow and cold, so the path hardly acts.
 - Two cases do not come up, with or without the path alike: the inputs held at 0 V by the charge pump through 1 kohm for 100 us, and the outputs forced low at the operating point with the inputs leaking to ground. In both the inputs stay near 0 V, below the input pair's threshold and far from the input common mode of 0.6 V. The first stage then has no current to pull its outputs down, and the outputs' common mode stays at 0.36 to 0.53 V, mostly above the sensor's threshold, so the start-up path does not act either. The PLL's charge pump must keep the inputs' common mode near 0.6 V; no row covers this.
 - So the planted fault ``missing_start_up_path`` is not caught (see Faults). The issue asked that the path stay only if a run shows a case that needs it, and none does. The review of the proposal to remove it (Design review, cases 54 to 61) found that the runs do not cover mismatch, plateaus of the supply, longer dropouts or other loop filters, so the path stays as drawn until those runs are made.
 
