@@ -97,7 +97,7 @@ The second review read the plan and the specification without simulating. Each c
    * - 1
      - In a loop filter that feeds the outputs back to the inputs, a supply ramp with every node at 0 V leaves the NMOS input pair off, the first-stage outputs at vdd and the second stage off. The common-mode loop can only turn the loads off, so the outputs can stay at 0 V, while every bench starts from a solved operating point and passes.
      - A start-up path pulls the first-stage outputs down while the output common mode is low, and a supply-ramp bench from 0 V with output-to-input feedback runs at every corner and crossing.
-     - The start-up path is drawn: ``MPW`` holds ``vst`` high until ``vsense`` turns ``MNZ`` on, and ``MNU`` and ``MNV`` pull the first-stage outputs down meanwhile. The ``power_up`` bench ramps ``vdd`` from 0 V in 100 ns with every node at 0 V and the outputs fed back through 20 kohm and 40 pF, and the rows ``power_up_cm``, ``power_up_vod`` and ``power_up_settle`` hold it at every corner (``signoff run signoff/ota.toml``) and crossing (``python3 characterise/ota_crossings.py``). The feared state was not reached in any run, with or without the path (cases 54 and 55 below, Saket OTA, Power-up).
+     - The start-up path is drawn: ``MPW`` holds ``vst`` high until ``vsense`` turns ``MNZ`` on, and ``MNU`` and ``MNV`` pull the first-stage outputs down meanwhile. The ``power_up`` bench ramps ``vdd`` from 0 V in 100 ns with every node at 0 V and the outputs fed back through 20 kohm and 40 pF, and the rows ``power_up_cm``, ``power_up_vod`` and ``power_up_settle`` hold it at every corner (``signoff run signoff/ota.toml``) and crossing (``python3 characterise/ota_crossings.py``). Every ramp, dip and dropout of ``python3 characterise/ota_start_up.py`` comes up with or without the path; the two cases that hold the inputs near 0 V do not come up either way (cases 54 and 55 below, Saket OTA, Power-up).
    * - 2
      - The crossings run only the shortest bench, which for the VCO is ``osc`` with one code and no frequency. A core whose lowest frequency is 370 MHz at typical reaches only 404 MHz at ss with bcs, and the crossing still counts as closed. The OTA's shortest bench shows the same gap.
      - Every bench that feeds a binding row runs at each crossing, ``tuning`` over all codes included.
@@ -337,7 +337,7 @@ The ``power_up`` bench found that the OTA comes up without its start-up path at 
    * - 54
      - The account said that the loads turn off and the input pair's leakage then pulls the first-stage outputs down. Worked by hand, about 2 nA into 6.5 pF takes about 1.6 ms for 0.5 V, so something else brought the outputs up in under 1 us.
      - Trace the recovery and name what moves ``d1p`` and ``d1n``.
-     - In a 1 ms ramp at slow and cold without the path (a scratch run of the study's case that also wrote the inner nodes, not kept), ``d1p`` stays at 0.032 V while ``vdd`` is at 0.432 V, and ``vcmfb`` follows ``vdd``: with ``vcm`` rising with the supply and the outputs low, the error amplifier's ``vsense`` half is off, ``MPD`` carries almost nothing, and the loads never pull the first stage up. The pair's leakage only has to hold a node that never rose, and the second stage turns on as soon as ``vdd`` passes its threshold. The ramp enters the window at 943 us, where ``vcm`` itself reaches it.
+     - In the 1 ms ramp without the path the first-stage outputs stand at 0.013 to 0.039 V where the supply reaches 0.4 V over the seven conditions, and at 0.018 to 0.123 V in every ramp (the study prints it for each run). In a scratch run of that ramp at slow and cold, not kept, ``vcmfb`` followed ``vdd``: with ``vcm`` rising with the supply and the outputs low, the error amplifier's ``vsense`` half is off, ``MPD`` carries almost nothing, and the loads never pull the first stage up. The pair's leakage only has to hold a node that never rose, and the second stage turns on as soon as ``vdd`` passes its threshold. The ramp enters the window at 943 us, where ``vcm`` itself reaches it.
    * - 55
      - With ``uic`` every capacitor starts empty, so in a 100 ns ramp the Miller capacitors push the outputs up and the floating inputs follow them through the empty 40 pF; the bench may pass for that reason alone. A latch forced at the operating point and released was not run, nor the inputs held at 0 V by the charge pump.
      - Force the latch at the operating point and release it; hold the inputs at 0 V through the charge pump and release them.
@@ -357,7 +357,7 @@ The ``power_up`` bench found that the OTA comes up without its start-up path at 
    * - 59
      - Settling timed from the start of the ramp cannot be met by a 10 us ramp and means nothing when ``vcm`` is late.
      - Time settling from the later of the supply and the reference reaching their levels.
-     - Not done: the issue defines ``cm_settle_ns`` from the start of the ramp, and the bench keeps that. The 10 us ramp and the late ``vcm`` are study cases, whose entry times are read against their own supply and reference in the datasheet's table.
+     - Not done: the issue defines ``cm_settle_ns`` from the start of the ramp, and the bench keeps that. The 10 us ramp and the late ``vcm`` are study cases outside the rows; the datasheet's table gives their entry times from the start of the run, and the text beside it names when the supply or the reference arrives.
    * - 60
      - Removing ``MNZ`` moves the sense node's pole by about 10 %, so ``cmfb`` would need rerunning.
      - Rerun ``cmfb`` after any layout change.

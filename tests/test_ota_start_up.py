@@ -4,7 +4,10 @@ import shutil
 import subprocess
 import sys
 
+import pytest
+
 from conftest import ROOT
+from post_runner import limit
 from saket import sim
 
 POST = ROOT / "benches" / "post" / "power_up.py"
@@ -42,9 +45,14 @@ def power_up(tmp_path, patch=None):
 
 
 def missed(figures):
-    """The corners at which power_up_cm or power_up_settle misses."""
+    """The corners at which power_up_cm, power_up_vod or power_up_settle misses."""
+    def meets(row, value):
+        low = limit(row, "min") if row != "power_up_settle" else -float("inf")
+        return low <= value <= limit(row, "max")
+
     return [name for name, found in figures.items()
-            if not 0.570 <= found["vocm_v"] <= 0.630 or found["cm_settle_ns"] > 1000.0]
+            if not (meets("power_up_cm", found["vocm_v"]) and meets("power_up_vod", found["vod_v"])
+                    and meets("power_up_settle", found["cm_settle_ns"]))]
 
 
 def test_power_up_is_met_on_the_schematic(tmp_path):
@@ -57,6 +65,17 @@ def test_swapped_error_inputs_fail_power_up(tmp_path):
     assert missed(figures) == list(CORNERS), figures
 
 
-def test_missing_start_up_path_fails_power_up(tmp_path):
-    figures = power_up(tmp_path, ROOT / "tests" / "faults" / "ota_missing_start_up_path.patch")
-    assert missed(figures), f"the OTA comes up without its start-up path at every corner: {figures}"
+@pytest.fixture(scope="module")
+def without_path(tmp_path_factory):
+    return power_up(tmp_path_factory.mktemp("start_up"), ROOT / "tests" / "faults" / "ota_missing_start_up_path.patch")
+
+
+def test_missing_start_up_path_builds_and_runs(without_path):
+    # the patch applies, the schematic and the bench build, and every corner's run gives its figures, so that the
+    # listed miss below fails on its verdict alone
+    assert sorted(without_path) == sorted(CORNERS)
+    assert all({"vocm_v", "vod_v", "cm_settle_ns"} <= set(found) for found in without_path.values())
+
+
+def test_missing_start_up_path_fails_power_up(without_path):
+    assert missed(without_path), f"the OTA comes up without its start-up path at every corner: {without_path}"

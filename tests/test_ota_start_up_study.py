@@ -43,7 +43,8 @@ def test_case_deck_replaces_sources_and_run():
     deck = study.case_deck(DECK, study.CASES["outputs forced low, then released"], 1.08)
     assert "vsupply vdd 0 1.08" in deck and "vref vcm 0 0.6" in deck
     assert "bforce_p outp 0" in deck and "rleak_n inn 0 1g" in deck
-    assert "tran 5n 5e-05 0\n" in deck and "uic" not in deck
+    assert "tran 5n 5e-05 0\nwrdata inner.txt v(vdd) v(xota.d1p) v(xota.d1n) v(xota.vst)\n" in deck
+    assert "uic" not in deck
     ramp = study.case_deck(DECK, study.CASES["ramp 1 ms"], 1.2)
     assert "pwl(0 0 1m 1.2)" in ramp and "tran 20n 0.0012 0 uic" in ramp
 
@@ -79,8 +80,39 @@ def test_end_just_inside_and_just_past(end, inside):
     assert (entry is not None) == inside
 
 
-def test_a_run_that_never_leaves_the_window_has_no_entry():
-    assert study.outcome(wave([(0, 0.6), (3e-6, 0.6)]), WINDOW)[1] is None
+def test_a_run_that_never_leaves_the_window_enters_at_its_start():
+    assert study.outcome(wave([(0, 0.6), (3e-6, 0.6)]), WINDOW)[1] == 0.0
+
+
+def test_entry_is_interpolated():
+    # 0.56 V at 400 ns to 0.58 V at 401 ns crosses 0.57 V at 400.5 ns
+    time = np.array([0, 400e-9, 401e-9, 3e-6])
+    found = study.outcome(dict(time=time, vocm=np.array([0.0, 0.56, 0.58, 0.6])), WINDOW)
+    assert found[1] == pytest.approx(400.5e-9, abs=1e-15)
+
+
+def test_inner_reads_the_first_stage_where_the_supply_reaches_its_level():
+    time = np.linspace(0, 1e-6, 101)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.2
+    nodes = dict(time=time, supply=supply, d1p=supply / 4, d1n=supply / 2, vst=np.where(time < 5e-7, 0.3, 0.01))
+    vst, first_stage = study.inner(nodes)
+    index = np.flatnonzero(supply >= 0.4)[0]
+    assert vst == pytest.approx(0.3)
+    assert first_stage == pytest.approx(supply[index] * 3 / 8)
+    assert study.inner(dict(nodes, supply=supply / 10))[1] is None
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("time v(vdd) v(xota.d1p)\n" + "0 0 0\n" * 200, "not a table"),
+    ("time v(vdd) v(xota.d1p) v(xota.d1n) v(xota.vst)\n" + "0 0 0 0 0\n" * 199 + "0 0 O 0 0\n", "not numbers"),
+])
+def test_unusable_inner_table_fails(text, message, tmp_path):
+    path = tmp_path / "inner.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(study.StartUpError, match=message):
+        study.read_inner(path)
 
 
 def test_table_gives_both_variants():

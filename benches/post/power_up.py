@@ -41,6 +41,22 @@ def window(path=LIMITS, row=WINDOW_ROW):
     return float(found[0]["min"]), float(found[0]["max"])
 
 
+def last_entry(time, vocm, bounds):
+    """The time of the common mode's last entry into the window, interpolated between the sample outside and the
+    one after it; None when it ends outside, and the first time when it never leaves."""
+    low, high = bounds
+    inside = (vocm >= low) & (vocm <= high)
+    if not inside[-1]:
+        return None
+    outside = np.flatnonzero(~inside)
+    if not outside.size:
+        return time[0]
+    last = outside[-1]
+    edge = low if vocm[last] < low else high
+    share = (edge - vocm[last]) / (vocm[last + 1] - vocm[last])
+    return time[last] + share * (time[last + 1] - time[last])
+
+
 def figures(wave, bounds):
     """vocm_v and vod_v, the common mode and the difference of the outputs at the end, and cm_settle_ns, the time
     from the start of the ramp after which the common mode stays inside the window. The difference shows an OTA
@@ -50,20 +66,11 @@ def figures(wave, bounds):
     if abs(supply[0]) > START_V:
         raise BenchError(f"the supply starts at {supply[0]:.4g} V, not 0 V")
     low, high = bounds
-    inside = (vocm >= low) & (vocm <= high)
-    if not inside[-1]:
-        return dict(end, cm_settle_ns=NEVER_NS)
-    outside = np.flatnonzero(~inside)
-    if not outside.size:
+    if low <= vocm[0] <= high:
         raise BenchError(f"the common mode is inside the window at {time[0]:.4g} s, where the supply is "
                          f"{supply[0]:.4g} V, so the run does not start from 0 V")
-
-    # interpolate the last entry into the window between the sample outside and the one after it
-    last = outside[-1]
-    edge = low if vocm[last] < low else high
-    share = (edge - vocm[last]) / (vocm[last + 1] - vocm[last])
-    entry = time[last] + share * (time[last + 1] - time[last])
-    if entry > time[-1] - HOLD_S:
+    entry = last_entry(time, vocm, bounds)
+    if entry is None or entry > time[-1] - HOLD_S:
         return dict(end, cm_settle_ns=NEVER_NS)
     return dict(end, cm_settle_ns=(entry - time[0]) * 1e9)
 
