@@ -357,7 +357,7 @@ The ``power_up`` bench found that the OTA comes up without its start-up path at 
    * - 59
      - Settling timed from the start of the ramp cannot be met by a 10 us ramp and means nothing when ``vcm`` is late.
      - Time settling from the later of the supply and the reference reaching their levels.
-     - Not done: the issue defines ``cm_settle_ns`` from the start of the ramp, and the bench keeps that. The 10 us ramp and the late ``vcm`` are study cases outside the rows; the datasheet's table gives their entry times from the start of the run, and the text beside it names when the supply or the reference arrives.
+     - Not done: ``cm_settle_ns`` stays timed from the start of the ramp, the definition that the row was written with. The 10 us ramp and the late ``vcm`` are study cases outside the rows; the datasheet's table gives their entry times from the start of the run, and the text beside it names when the supply or the reference arrives.
    * - 60
      - Removing ``MNZ`` moves the sense node's pole by about 10 %, so ``cmfb`` would need rerunning.
      - Rerun ``cmfb`` after any layout change.

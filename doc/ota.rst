@@ -190,7 +190,7 @@ The simulated thermal part is the channel noise of the pair and the first-stage 
 Common-mode loop
 ----------------
 
-The common-mode loop runs from ``vsense`` through the error amplifier, the first-stage loads and both stages back to the outputs and the sense resistors. The ``cmfb`` bench keeps it closed and measures it with Tian's probe at ``vsense``: ``benches/cmfb.py`` moves every gate on ``vsense`` (the error amplifier's and the start-up sensor's, nine in the extraction) behind a voltage source in series, and puts a current source into the sense resistors' side, so the pole of the resistors and the gates stays in the loop. One AC run drives the voltage source and one the current source, and the post script combines the voltage ratio Tv and the current ratio Ti as T = (Tv Ti - 1)/(Tv + Ti + 2). A transient then steps ``vcm`` by 20 mV, which commands a 20 mV step of the common mode of both outputs; the issue asked for a step on both outputs, and a step of the reference was taken because it needs no source inside the block and gives the same closed loop apart from the sense node's pole, which then lies in the feedback path. The overshoot of the outputs' common mode is read as the damping of a second-order loop, whose phase margin must lie within 10 degrees of the probe's (own row ``cm_step_agreement``).
+The common-mode loop runs from ``vsense`` through the error amplifier, the first-stage loads and both stages back to the outputs and the sense resistors. The ``cmfb`` bench keeps it closed and measures it with Tian's probe at ``vsense``: ``benches/cmfb.py`` moves every gate on ``vsense`` (the error amplifier's and the start-up sensor's, nine in the extraction) behind a voltage source in series, and puts a current source into the sense resistors' side, so the pole of the resistors and the gates stays in the loop. One AC run drives the voltage source and one the current source, and the post script combines the voltage ratio Tv and the current ratio Ti as T = (Tv Ti - 1)/(Tv + Ti + 2). A transient then steps ``vcm`` by 20 mV, which commands a 20 mV step of the common mode of both outputs. The reference is stepped rather than the outputs themselves because that needs no source inside the block, and it gives the same closed loop apart from the sense node's pole, which then lies in the feedback path. The overshoot of the outputs' common mode is read as the damping of a second-order loop, whose phase margin must lie within 10 degrees of the probe's (own row ``cm_step_agreement``).
 
 .. image:: pictures/ota_cm_loop.png
 
@@ -214,7 +214,7 @@ The picture is the slowest of the sign-off run's three corners, slow, inside the
 - The ramp 100 times slower than the bench's (10 us) comes up at every condition, inside the window 9.1 to 10.2 us after the start; ``vcm`` reaches 0.57 V at 9.5 us.
 - Without the path the OTA comes up in every case that comes up with it: at most 47 ns later than with it where the supply's and reference's edges last 100 ns or less (the reference held at 0 V for 2 us), at most 2 ns later in the 10 us ramp and 2.1 us later in the 1 ms ramp (fast and hot at low supply); in most cases at the same time or earlier, by up to 102 ns. In a ramp the error amplifier's ``vsense`` half stays off while the outputs are low, so ``MPD`` carries almost nothing, the loads stay off and the first-stage outputs never rise; the second stage turns on as soon as the supply passes its threshold. Where the supply first reaches 0.4 V the first-stage outputs stand at 0.010 to 0.123 V in every ramp, with or without the path. With the path ``vst`` stays under 0.1 V in the ramps of 100 ns or less, the dip and the dropout, and reaches 0.25 V in the 10 us ramp, 0.27 V in the 1 ms ramp and 0.29 V with ``vcm`` held at 0 V, so the path hardly acts (the study prints both figures for each run).
 - Two cases do not come up, with or without the path alike: the inputs held at 0 V by the charge pump through 1 kohm for 100 us, and the outputs forced low at the operating point with the inputs leaking to ground. In both the inputs stay near 0 V, below the input pair's threshold and far from the input common mode of 0.6 V. The first stage then has no current to pull its outputs down, and the outputs' common mode stays at 0.36 to 0.53 V, mostly above the sensor's threshold, so the start-up path does not act either. The PLL's charge pump must keep the inputs' common mode near 0.6 V; no row covers this.
-- So the planted fault ``missing_start_up_path`` is not caught (see Faults). The issue asked that the path stay only if a run shows a case that needs it, and none does. The review of the proposal to remove it (Design review, cases 54 to 61) found that the runs do not cover mismatch, plateaus of the supply, longer dropouts or other loop filters, so the path stays as drawn until those runs are made.
+- No run shows a case that needs the path, so the planted fault ``missing_start_up_path`` is not caught (see Faults). The review of the proposal to remove the path (Design review, cases 54 to 61) found that the runs do not cover mismatch, plateaus of the supply, longer dropouts or other loop filters, so the path stays as drawn until those runs are made.
 
 Corners and crossings
 ---------------------
