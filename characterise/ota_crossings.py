@@ -87,13 +87,8 @@ def deck_text(condition, deck, netlist_text):
         text = Path(deck).read_text()
     except OSError as error:
         raise CrossingError(f"cannot read {deck}: {error.strerror}; run make {deck}") from None
-    title, body = text.split("\n", 1)
-
-    # Take the corner's solver line out and leave the choice to the deck, as signoff does, because ngspice runs no
-    # noise analysis under KLU.
-    header = "".join(line for line in sim.corner_header(condition).splitlines(keepends=True)
-                     if line.strip().lower() != ".option klu")
-    return sim.with_cells(f"{title}\n{header}{body}", netlist_text)
+    # leave the solver to the deck, as signoff does, because the noise bench cannot run under KLU
+    return sim.corner_deck(condition, text, netlist_text, klu=False)
 
 
 def run_bench(condition, bench, folder, netlist_path):
@@ -108,7 +103,7 @@ def run_bench(condition, bench, folder, netlist_path):
 
     # a command bench takes the corner's lines from a file, as signoff gives them
     header = folder / "header.spice"
-    header.write_text(sim.corner_header(condition))
+    header.write_text(sim.corner_header(condition, klu=False))
     done = subprocess.run(python_command(bench["command"]) + ["--folder", str(folder), "--header", str(header),
                                                               "--netlist", str(netlist_path)],
                           cwd=ROOT, capture_output=True, text=True)

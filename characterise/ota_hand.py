@@ -163,7 +163,7 @@ def cmfb_bench(folder):
     here = Path(folder) / "cmfb"
     here.mkdir(parents=True, exist_ok=True)
     header = here / "header.spice"
-    header.write_text(sim.corner_header(sim.corners(LIMITS)["typical"]))
+    header.write_text(sim.corner_header(sim.corners(LIMITS)["typical"], klu=False))
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "cmfb.py"), "--folder", str(here),
                            "--header", str(header), "--netlist", str(NETLIST)],
                           cwd=ROOT, capture_output=True, text=True)

@@ -123,7 +123,7 @@ def run_one(condition, case_name, variant, netlists, folder):
     case = CASES[case_name]
     here = folder / condition["name"] / variant.replace(" ", "_") / case_name.split(" (")[0].replace(" ", "_")
     cells = netlists[variant]
-    deck = sim.corner_header(condition) + sim.with_cells(case_deck(DECK.read_text(), case, condition["vdd"]), cells)
+    deck = sim.corner_deck(condition, case_deck(DECK.read_text(), case, condition["vdd"]), cells, klu=False)
     for name in (power_up.TABLE, INNER):
         (here / name).unlink(missing_ok=True)
     sim.run(deck, here, "power_up", timeout=3600)

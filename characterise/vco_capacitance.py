@@ -226,8 +226,7 @@ def osc_deck(corner, netlist_path, bench=OSC, vdd=None, extra=()):
     # probe inner nets as Magic names them, as signoff does
     text = re.sub(r"\bxvco\.(x\d+)\.", r"xvco.\1_", text)
     condition = dict(corner, vdd=vdd if vdd is not None else corner["vdd"])
-    title, body = text.split("\n", 1)
-    return sim.with_cells(f"{title}\n{sim.corner_header(condition, [BOARD])}{body}", Path(netlist_path).read_text())
+    return sim.corner_deck(condition, text, Path(netlist_path).read_text(), [BOARD])
 
 
 def run_osc(corner, netlist_path, folder, bench=OSC, vdd=None, extra=(), reuse=False):

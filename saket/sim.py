@@ -78,14 +78,23 @@ def corners(path):
     return {table["name"]: table for table in tables}
 
 
-def corner_header(corner, includes=()):
-    """The lines that signoff puts before a deck at a corner: models, solver, conditions and parameters."""
+def corner_header(corner, includes=(), klu=True):
+    """The lines that signoff puts before a deck at a corner: models, conditions and parameters, and KLU unless
+    klu is false. ngspice refuses .noise under KLU, so a deck that runs one leaves the solver to itself."""
     lines = [f"* {corner['name']}", header(corner["process"], corner["vdd"], corner["temp"],
-                                           corner.get("res", "typ"), corner.get("cap", "typ")).rstrip("\n"),
-             ".option klu"]
+                                           corner.get("res", "typ"), corner.get("cap", "typ")).rstrip("\n")]
+    if klu:
+        lines.append(".option klu")
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
     lines += [f'.include "{Path(path).resolve()}"' for path in includes]
     return "\n".join(lines) + "\n"
+
+
+def corner_deck(corner, deck, cells, includes=(), klu=True):
+    """A bench deck at a corner, as signoff runs it: the corner's lines after its title line, and the cells given
+    in place of the deck's own copies."""
+    title, body = deck.split("\n", 1)
+    return with_cells(f"{title}\n{corner_header(corner, includes, klu)}{body}", cells)
 
 
 def extract(root, config, cell):
