@@ -27,7 +27,7 @@ def tables(folder):
 
 def plot(found, path):
     pictures.plot_bode({corner: (table, None) for corner, table in found.items()}, path,
-                       "OTA open loop, extracted block, 2 pF and 1 Mohm load", 60, "gain (dB)", COMMAND)
+                       "OTA open loop, extracted block, 2 pF and 1 Mohm load", 60, "gain (dB)", -200, COMMAND)
 
 
 def main():

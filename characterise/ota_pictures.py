@@ -79,9 +79,10 @@ def finish(figure, path, command=COMMAND):
     print(f"drew {path}", flush=True)
 
 
-def plot_bode(found, path, title, margin_deg, ylabel, command=COMMAND):
-    """Gain and phase of each corner's Bode table, with the phase that leaves margin_deg marked. Where a corner
-    comes with its figures, its label names them and its unity gain is marked on both axes."""
+def plot_bode(found, path, title, margin_deg, ylabel, phase_floor, command=COMMAND):
+    """Gain and phase of each corner's Bode table, with the phase that leaves margin_deg marked and the phase axis
+    from phase_floor degrees. Where a corner comes with its figures, its label names them and its unity gain is
+    marked on both axes."""
     figure, (gain, phase) = pyplot().subplots(2, 1, sharex=True, figsize=(6.4, 5.6), dpi=100)
     for corner, (bode, figures) in found.items():
         label = corner if figures is None else f"{corner}, {figures['pm_deg']:.1f} deg at {figures['ugb_mhz']:.2f} MHz"
@@ -102,12 +103,13 @@ def plot_bode(found, path, title, margin_deg, ylabel, command=COMMAND):
     for axes in (gain, phase):
         axes.grid(True, color="0.9")
         axes.legend(fontsize="small")
-    phase.set_ylim(-270 if margin_deg < 60 else -200, 10)
+    phase.set_ylim(phase_floor, 10)
     finish(figure, path, command)
 
 
 def plot_loop(found, path):
-    plot_bode(found, path, "OTA common-mode loop at the sense node, 2 pF and 1 Mohm load", 45, "loop gain (dB)")
+    plot_bode(found, path, "OTA common-mode loop at the sense node, 2 pF and 1 Mohm load", 45, "loop gain (dB)",
+              -270)
 
 
 def plot_step(found, path):
