@@ -144,6 +144,10 @@ These cases were found while the parts were built and measured. Each one is carr
      - The varactor gates swing with the tank about their replica biases, near 0.1 V (PMOS) and 1.0 V (NMOS), because the coupling MIM is five times the varactor. They go 0.24 to 0.57 V beyond the rails on the extracted block (0.57 V at fast), although no junction sits on a gate. The oxide sees the gate against ``tune_p`` or ``tune_n``, so with ``tune_p`` at 0.9 V a PMOS gate at -0.57 V would stand 1.47 V from its channel, above the 1.32 V of the fast supply. That swing was measured at zero tuning only.
      - For a while the osc bench printed the gates apart as ``gate_excess_v`` under a stretch row, and ``rail_excess`` covered every other terminal. That narrowed the project's own row, and it is whole again: ``osc`` and ``tuning`` both print ``rail_excess_v`` over every net on a transistor terminal, the gates included, and a test holds the osc bench's list to the schematic's nets. The rows ``rail_excess`` and ``rail_excess_tuning`` are missed, at 0.571 V and 0.687 V at fast (``signoff run signoff/vco.toml``).
      - The gates are biased near mid-supply from a divider on ``vdd`` and coupled at 1.5 times their oxide, and ``rail_excess``, ``rail_excess_tuning`` and ``rail_excess_tune0`` are met with 0.076, 0.077 and 0.069 V at worst (``signoff run signoff/vco.toml``). The oxide voltage is not printed as a figure of its own (case 34).
+   * - B5
+     - Raising ``en`` with the supply up takes the bank's on-switch nodes over 0.1 V below ground at slow and cold, tuning inputs at 0 V (run not kept).
+     - The datasheet names the rail figures' supply-ramp power-up.
+     - No row covers it.
 
 Review of the first VCO
 -----------------------
