@@ -176,7 +176,7 @@ The supply current at fast, 155.9 uA, is above 150 uA, but the specification set
 
 The run was 440 cycles long before ``settle_ns`` read late start-ups as failing, because only that length kept a dead oscillator's reading (the run's length) above 1000 ns. The 200-cycle run was checked against the 440-cycle waveforms of the clean-clone ``.ci/run`` of commit 463505d, cut at 200 cycles and measured by the new post script (a scratch script, not kept): ``settle_ns`` agrees within one cycle at every corner and sample, the amplitude within 0.5 %, the supply current within 1.3 uA and the second harmonic within 1.6 dB, and the frequency reads 0.2 to 0.8 MHz higher, because the varactor gates' means are still relaxing. No row takes the frequency of ``osc``.
 
-The bench ``osc_tune0`` is ``osc`` with both tuning inputs held at 0 V from the start, as the loop filter's outputs are before they charge. The Makefile writes its deck from ``build/benches/osc.spice``. It gives a ``rail_excess_v`` of 0.067, 0.038 and 0.068 V at typical, slow and fast, start-up in 83.1, 98.5 and 78.2 ns, and 389.9, 401.9 and 382.5 MHz at code 4 with the varactors at their largest capacitance. With the first VCO the same run put the varactor gates 0.676 V and the other terminals 0.123 V beyond the rails at fast, because the bank's off bias and the gate biases followed the tuning inputs down (Design review, case 23). Each gate now swings about a fixed fraction of ``vdd``, and after a supply ramp with ``en`` tied to ``vdd`` no terminal leaves the rails by more than 0.076 V. In single tuning points at fast that printed every net (schematic runs while sizing, not kept), the largest excursion in the settled waveform was a tank node's own peak, about 0.075 V above ``vdd``, and the gates came next. Raising ``en`` with the supply already up takes the bank's on-switch nodes further below ground than the supply ramp does, while the tail current turns on, because the tank's common mode falls and the bank's cap_cmim units couple that step onto nodes held at ground only through their rppd bias lines. At slow and cold with both tuning inputs at 0 V they go more than 0.1 V below ground, which fails the 0.1 V limit of Saket's own row ``rail_excess`` (a run of the extracted block with the board's tank and ``en`` driven through an sg13g2_buf_1 cell, not kept).
+The bench ``osc_tune0`` is ``osc`` with both tuning inputs held at 0 V from the start, as the loop filter's outputs are before they charge. The Makefile writes its deck from ``build/benches/osc.spice``. It gives a ``rail_excess_v`` of 0.067, 0.038 and 0.068 V at typical, slow and fast, start-up in 83.1, 98.5 and 78.2 ns, and 389.9, 401.9 and 382.5 MHz at code 4 with the varactors at their largest capacitance. With the first VCO the same run put the varactor gates 0.676 V and the other terminals 0.123 V beyond the rails at fast, because the bank's off bias and the gate biases followed the tuning inputs down (Design review, case 23). Each gate now swings about a fixed fraction of ``vdd``, and after a supply ramp with ``en`` tied to ``vdd`` no terminal leaves the rails by more than 0.076 V. In single tuning points at fast that printed every net (schematic runs while sizing, not kept), the largest excursion in the settled waveform was a tank node's own peak, about 0.075 V above ``vdd``, and the gates came next. Raising ``en`` with the supply already up takes the bank's on-switch nodes further below ground than the supply ramp does. As the tail current turns on, the tank's common mode falls, and the bank's cap_cmim units couple that step onto nodes held at ground only through their rppd bias lines. At slow and cold with both tuning inputs at 0 V they go more than 0.1 V below ground, which fails the 0.1 V limit of Saket's own row ``rail_excess`` (a run of the extracted block at code 6 with the board's tank and ``en`` driven through an sg13g2_buf_1 cell, not kept).
 
 Tuning
 ------
